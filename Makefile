@@ -1,0 +1,52 @@
+# hakion readout channel
+
+PYTHON ?= python3
+CONFIG := signoff/hakion.toml
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all tables logic sim wake test signoff layout model clean
+
+all: tables logic
+
+tables:
+	$(PYTHON) -m hakion.tables --out build/tables --plots doc
+
+logic: build/logic/sar_ctrl.vvp build/logic/sar_ctrl.spice
+
+build/logic/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s sar_ctrl_cosim -o $@ $^
+
+build/logic/cells.lib: $(LIBERTY)
+	mkdir -p build/logic
+	cp $< $@
+
+build/logic/sar_ctrl.json: rtl/sar_ctrl.sv scripts/synth.ys build/logic/cells.lib
+	TMPDIR=/tmp yosys -q -s scripts/synth.ys -l build/logic/synth.log
+
+build/logic/sar_ctrl.spice: build/logic/sar_ctrl.json hakion/netlist.py
+	$(PYTHON) -m hakion.netlist $< $@ --top sar_ctrl
+
+sim: logic
+	signoff sim $(CONFIG) transfer --corner $(CORNER) $(AT)
+
+wake: logic
+	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	signoff run $(CONFIG)
+
+layout model:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+* hakion transfer: reset from a trapped-charge offset, then nine pH inputs from 2 to 12
+
+.include top/row.spice
+.include top/channel.spice
+.param vrst=0.3
+.param tclk=83.3333n
+
+* logic through d_cosim
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_ctrl.vvp"]
+.model to_logic adc_bridge in_low=0.7 in_high=1.0 rise_delay=20p fall_delay=20p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+ABIN [CLKI PD COMP] [dclk dpd dcomp] to_logic
+ALOGIC [dclk dpd dcomp] [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0
++ dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] control
+ABOUT [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0]
++ [SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0] to_analog
+ACODE [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [code7 code6 code5 code4 code3 code2 code1 code0 valid] to_analog
+
+* channel and row
+XCHAN VDD VSS BUS IREF PD SELREF_B SELSIG_B SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L
++ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP channel
+XROW VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL row
+
+* supplies and reference
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+IREF VDD IREF 0.9u
+RIREF VDD IREF 100meg
+
+* clock through its input buffer, PD released at 100 ns
+VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+RCLK CLKS CLKP 100
+XCLK CLKP VSS VSS VDD VDD CLKI sky130_fd_sc_hd__buf_1
+VPD PDS 0 PWL(0 {vdd} 100n {vdd} 101n 0)
+RPD PDS PD 100
+
+* pixel reset: released with a slow edge in the SAR cycles of the first conversion
+VVRST VRSTS 0 {vrst}
+RVRST VRSTS VRST 1k
+VRST RSTS 0 PWL(0 {vdd} 1.55u {vdd} 1.85u 0)
+RRST RSTS RST 1k
+VRSTB RSTBS 0 PWL(0 0 1.55u 0 1.85u {vdd})
+RRSTB RSTBS RST_B 1k
+
+* solution: 16.7 mV/pH, pH 7 during reset, then pH 2 to 12 in steps of 1.25, one a conversion
+VSOL SOLS 0 PWL(0 0 2177n 0 2197n 0.0835 3177n 0.0835 3197n 0.062625 4177n 0.062625 4197n 0.04175
++ 5177n 0.04175 5197n 0.020875 6177n 0.020875 6197n 0 7177n 0 7197n -0.020875 8177n -0.020875
++ 8197n -0.04175 9177n -0.04175 9197n -0.062625 10177n -0.062625 10197n -0.0835)
+RSOL SOLS SOL 100
+
+* trapped charge: the floating gate starts 1 V above the reset level
+.ic v(FGSIG)={vrst+1}
+
+.control
+set num_threads=1
+save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(vdd) v.xchan.vhold#branch v(fgsig) v(vrst)
+tran 1n 11.25u
+meas tran gate_after_reset find v(fgsig) at=2.15u
+meas tran reset_level find v(vrst) at=2.15u
+let pedestal = (gate_after_reset - reset_level) * 1000
+echo "reset_pedestal_mv = $&pedestal"
+let ihold = v.xchan.vhold#branch
+let valid = v(valid)
+let vdd = v(vdd)
+let code7 = v(code7)
+let code6 = v(code6)
+let code5 = v(code5)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+linearize valid vdd ihold code7 code6 code5 code4 code3 code2 code1 code0
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.txt valid vdd ihold code7 code6 code5 code4 code3 code2 code1 code0
+.endc
+.end

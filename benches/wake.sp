@@ -1,0 +1,74 @@
+* hakion wake: PD held with the clock running, then released; logic as kit cells at transistor level
+
+.include top/row.spice
+.include top/channel.spice
+.include build/logic/sar_ctrl.spice
+.param vrst=0.3
+.param tclk=83.3333n
+
+* macro: channel and its logic
+XLOGIC VDD VSS CLK PD COMP SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0
++ code7 code6 code5 code4 code3 code2 code1 code0 valid sar_ctrl
+XCHAN VDD VSS BUS IREF PD SELREF_B SELSIG_B SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L
++ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP channel
+XROW VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL row
+
+* output loads
+CCODE7 code7 0 5f
+CCODE6 code6 0 5f
+CCODE5 code5 0 5f
+CCODE4 code4 0 5f
+CCODE3 code3 0 5f
+CCODE2 code2 0 5f
+CCODE1 code1 0 5f
+CCODE0 code0 0 5f
+CVALID valid 0 5f
+
+* supplies and reference
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+IREF VDD IREF 0.9u
+RIREF VDD IREF 100meg
+
+* clock runs throughout; PD released at 1 us; PD current over 0.5 to 1 us, power over one
+* whole conversion from 4.1 to 5.1 us
+VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+RCLK CLKS CLK 100
+VPD PDS 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
+RPD PDS PD 100
+
+* pixel: gate left 20 mV below the reset level, reset off, solution still
+VVRST VRSTS 0 {vrst}
+RVRST VRSTS VRST 1k
+VRST RST 0 0
+VRSTB RST_B 0 {vdd}
+VSOL SOL 0 0
+.ic v(FGSIG)={vrst-0.02}
+
+.control
+set num_threads=1
+save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) vdd#branch
+tran 1n 6.2u
+meas tran idle_current avg vdd#branch from=0.5u to=1.0u
+meas tran supply_current avg vdd#branch from=4.1u to=5.1u
+meas tran supply_level avg v(vdd) from=4.1u to=5.1u
+let pd_na = abs(idle_current) * 1e9
+let power = abs(supply_current) * supply_level * 1e3
+echo "pd_current_na = $&pd_na"
+echo "power_mw = $&power"
+let valid = v(valid)
+let vdd = v(vdd)
+let code7 = v(code7)
+let code6 = v(code6)
+let code5 = v(code5)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+linearize valid vdd code7 code6 code5 code4 code3 code2 code1 code0
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt valid vdd code7 code6 code5 code4 code3 code2 code1 code0
+.endc
+.end

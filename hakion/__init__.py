@@ -1,0 +1,1 @@
+"""Measurements and design tables of the hakion readout channel."""

@@ -1,0 +1,140 @@
+"""Post-processing of the transfer and wake benches.
+
+Each bench writes a table with ngspice's wrdata (one scale column, vector
+names on the first line) into $SIGNOFF_DIR; this module reads it and prints
+the figures as "name = number".  A missing or garbled table is an error.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import fit, wake
+
+CODE_BITS = [f"code{k}" for k in range(7, -1, -1)]
+PH_VALUES = [2 + 1.25 * k for k in range(9)]
+LSB_AT_HOLD = 0.9e-6 / 32
+
+
+class BenchDataError(RuntimeError):
+    pass
+
+
+def read_table(path):
+    """Read a wrdata table with a header line into a dict of columns."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchDataError(f"no bench output {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchDataError(f"{path} holds no data")
+    names = [_short(name) for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise BenchDataError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(x) for x in fields]
+        except ValueError as error:
+            raise BenchDataError(f"{path}:{number}: {error}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def _short(name):
+    """v(code7) -> code7, i(vhold) -> vhold, time stays time."""
+    name = name.lower()
+    if "(" in name and name.endswith(")"):
+        name = name[name.index("(") + 1:-1]
+    return name.split("#")[0]
+
+
+def need(columns, names):
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise BenchDataError(f"bench output lacks {', '.join(missing)}")
+
+
+def strobes(columns, threshold):
+    """(rising-edge time, middle row) of each VALID pulse; CODE is steady over the pulse."""
+    need(columns, ["time", "valid"])
+    times, valid = columns["time"], columns["valid"]
+    found, start = [], None
+    for index, value in enumerate(valid):
+        if value > threshold and start is None:
+            start = index
+        elif value <= threshold and start is not None:
+            found.append((times[start], (start + index - 1) // 2))
+            start = None
+    if start is not None:
+        found.append((times[start], (start + len(valid) - 1) // 2))
+    return found
+
+
+def code_at(columns, index, threshold):
+    value = 0
+    for name in CODE_BITS:
+        value = 2 * value + (1 if columns[name][index] > threshold else 0)
+    return value
+
+
+def transfer(columns, skip, inputs):
+    need(columns, ["time", "valid", "vdd", "ihold"] + CODE_BITS)
+    threshold = 0.5 * max(columns["vdd"])
+    found = strobes(columns, threshold)
+    if len(found) < skip + len(inputs):
+        raise BenchDataError(f"{len(found)} VALID strobes, expected {skip + len(inputs)}")
+    found = found[skip:skip + len(inputs)]
+    codes = [code_at(columns, index, threshold) for _, index in found]
+    holds = [columns["ihold"][index] for _, index in found]
+    figures = {
+        "fit_error_lsb": fit.worst_error(inputs, codes),
+        "hold_fit_error_pct": fit.share_of_span(inputs, holds),
+        "clipped_codes": sum(1 for code in codes if code in (0, 255)),
+        "code_slope_per_ph": fit.best_fit(inputs, codes)[0],
+        "hold_span_ua": fit.span(holds) * 1e6,
+    }
+    for number, code in enumerate(codes, start=1):
+        figures[f"code_{number}"] = code
+    return figures
+
+
+def wake_figures(columns, release):
+    need(columns, ["time", "valid", "vdd"] + CODE_BITS)
+    threshold = 0.5 * max(columns["vdd"])
+    found = [(t, code_at(columns, i, threshold)) for t, i in strobes(columns, threshold)]
+    found = [(t, c) for t, c in found if t > release]
+    return {
+        "wake_us": wake.wake_time(release, found, count=2) * 1e6,
+        "codes_after_release": len(found),
+        "settled_code": wake.settled_code([c for _, c in found], 2),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["transfer", "wake"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--skip", type=int, default=1, help="conversions before the first input")
+    parser.add_argument("--release", type=float, default=None, help="PD release time in s")
+    args = parser.parse_args(argv)
+    try:
+        columns = read_table(Path(args.dir) / f"{args.bench}.txt")
+        if args.bench == "transfer":
+            figures = transfer(columns, args.skip, PH_VALUES)
+        else:
+            if args.release is None:
+                raise BenchDataError("wake needs --release")
+            figures = wake_figures(columns, args.release)
+    except (BenchDataError, ValueError) as error:
+        print(f"hakion.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+import pytest
+
+from hakion import post
+
+VDD = 1.8
+
+
+def table(path, rows, names):
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{v:.9g}" for v in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def transfer_rows(codes, holds):
+    # each conversion: VALID low for 3 samples, then high for 3, code bits steady
+    rows, time = [], 0.0
+    for code, hold in zip(codes, holds):
+        for valid in (0, 0, 0, 1, 1, 1):
+            bits = [VDD if code >> k & 1 else 0.0 for k in range(7, -1, -1)]
+            rows.append([time, VDD * valid, VDD, hold] + bits)
+            time += 1e-7
+    return rows
+
+
+NAMES = ["time", "v(valid)", "v(vdd)", "ihold"] + [f"v(code{k})" for k in range(7, -1, -1)]
+
+
+def test_transfer_figures(tmp_path):
+    codes = [99] + [20 + 22 * x for x in range(9)]
+    codes[5] += 3
+    holds = [1e-6] + [0.5e-6 + 0.7e-6 * x for x in range(9)]
+    table(tmp_path / "transfer.txt", transfer_rows(codes, holds), NAMES)
+    columns = post.read_table(tmp_path / "transfer.txt")
+    figures = post.transfer(columns, 1, post.PH_VALUES)
+    assert figures["code_1"] == codes[1]
+    assert figures["clipped_codes"] == 0
+    assert figures["fit_error_lsb"] == pytest.approx(8 / 3)
+    assert figures["hold_fit_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_clipped_codes_are_counted(tmp_path):
+    codes = [0, 0, 0, 10, 60, 110, 160, 210, 255, 255]
+    holds = [1e-6 * k for k in range(10)]
+    table(tmp_path / "transfer.txt", transfer_rows(codes, holds), NAMES)
+    figures = post.transfer(post.read_table(tmp_path / "transfer.txt"), 1, post.PH_VALUES)
+    assert figures["clipped_codes"] == 4
+
+
+def test_bit_order(tmp_path):
+    codes = [0] + [1, 2, 4, 8, 16, 32, 64, 128, 129]
+    table(tmp_path / "transfer.txt", transfer_rows(codes, [float(k) for k in range(10)]), NAMES)
+    figures = post.transfer(post.read_table(tmp_path / "transfer.txt"), 1, post.PH_VALUES)
+    assert [figures[f"code_{k}"] for k in range(1, 10)] == codes[1:]
+
+
+def test_too_few_strobes_fail(tmp_path):
+    table(tmp_path / "transfer.txt", transfer_rows([1, 2, 3], [1, 2, 3]), NAMES)
+    with pytest.raises(post.BenchDataError):
+        post.transfer(post.read_table(tmp_path / "transfer.txt"), 1, post.PH_VALUES)
+
+
+def test_missing_file_fails(tmp_path):
+    assert post.main(["transfer", "--dir", str(tmp_path)]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    (tmp_path / "transfer.txt").write_text("time v(valid)\n0 1\n1e-9 nonsense\n")
+    with pytest.raises(post.BenchDataError):
+        post.read_table(tmp_path / "transfer.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    table(tmp_path / "transfer.txt", [[0, 0], [1, 1]], ["time", "v(valid)"])
+    with pytest.raises(post.BenchDataError):
+        post.transfer(post.read_table(tmp_path / "transfer.txt"), 1, post.PH_VALUES)
+
+
+def wake_rows(release, codes):
+    rows, time, step = [], 0.0, 1e-8
+    strobe_times = [release + 1e-6 * (k + 1) for k in range(len(codes))]
+    end = strobe_times[-1] + 5e-7
+    while time < end:
+        code, valid = 0, 0
+        for t, c in zip(strobe_times, codes):
+            if t <= time < t + 8e-8:
+                code, valid = c, 1
+        bits = [VDD if code >> k & 1 else 0.0 for k in range(7, -1, -1)]
+        rows.append([time, VDD * valid, VDD] + bits)
+        time += step
+    return rows
+
+
+WAKE_NAMES = ["time", "valid", "vdd"] + [f"code{k}" for k in range(7, -1, -1)]
+
+
+def test_wake_figures(tmp_path):
+    table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 129, 130, 130]), WAKE_NAMES)
+    figures = post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
+    assert figures["wake_us"] == pytest.approx(2.0, abs=0.011)
+    assert figures["codes_after_release"] == 4
+
+
+def test_wake_slow_settling(tmp_path):
+    table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 100, 127, 130, 130]), WAKE_NAMES)
+    figures = post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
+    assert figures["wake_us"] == pytest.approx(4.0, abs=0.011)
+
+
+def test_wake_without_release_fails(tmp_path):
+    table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 129, 130, 130]), WAKE_NAMES)
+    assert post.main(["wake", "--dir", str(tmp_path)]) == 1

@@ -1,0 +1,65 @@
+* hakion channel: analog blocks and their switch drivers
+
+* The logic (rtl/sar_ctrl.sv) connects at the logic-level ports. Benches run it through
+* d_cosim or as its netlist of kit cells (top/logic.spice). Zero-volt probes sit at the
+* block ports whose currents the benches read.
+.subckt channel VDD VSS BUS IREF PD SELREF_B SELSIG_B
++ SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP
+
+* power-down drivers
+XPD1 PD VSS VSS VDD VDD PD_N sky130_fd_sc_hd__inv_2
+XPD2 PD_N VSS VSS VDD VDD PD_A sky130_fd_sc_hd__inv_2
+XPD3 PD_A VSS VSS VDD VDD PD_B sky130_fd_sc_hd__inv_2
+
+* select drivers: each select is made only after a delay and broken at once
+XSR1 SEL_REF VSS VSS VDD VDD SEL_REF_D sky130_fd_sc_hd__dlygate4sd3_1
+XSR2 SEL_REF SEL_REF_D VSS VSS VDD VDD SELREF_B sky130_fd_sc_hd__nand2_2
+XSS1 SEL_SIG VSS VSS VDD VDD SEL_SIG_D sky130_fd_sc_hd__dlygate4sd3_1
+XSS2 SEL_SIG SEL_SIG_D VSS VSS VDD VDD SELSIG_B sky130_fd_sc_hd__nand2_2
+
+* switch drivers: each switch opens before its dummy closes
+XAZ1 AZ_L VSS VSS VDD VDD AZ sky130_fd_sc_hd__buf_1
+XAZ2 AZ VSS VSS VDD VDD AZ_B sky130_fd_sc_hd__inv_1
+XTR1 TRACK_L VSS VSS VDD VDD TRACK sky130_fd_sc_hd__buf_1
+XTR2 TRACK VSS VSS VDD VDD TRACK_B sky130_fd_sc_hd__inv_1
+XRS1 RSTC_L VSS VSS VDD VDD RSTC sky130_fd_sc_hd__buf_1
+XRS2 RSTC VSS VSS VDD VDD RSTC_B sky130_fd_sc_hd__inv_1
+
+* DAC bit drivers
+XD7A DAC7 VSS VSS VDD VDD D7_B sky130_fd_sc_hd__inv_1
+XD7B D7_B VSS VSS VDD VDD D7 sky130_fd_sc_hd__inv_1
+XD6A DAC6 VSS VSS VDD VDD D6_B sky130_fd_sc_hd__inv_1
+XD6B D6_B VSS VSS VDD VDD D6 sky130_fd_sc_hd__inv_1
+XD5A DAC5 VSS VSS VDD VDD D5_B sky130_fd_sc_hd__inv_1
+XD5B D5_B VSS VSS VDD VDD D5 sky130_fd_sc_hd__inv_1
+XD4A DAC4 VSS VSS VDD VDD D4_B sky130_fd_sc_hd__inv_1
+XD4B D4_B VSS VSS VDD VDD D4 sky130_fd_sc_hd__inv_1
+XD3A DAC3 VSS VSS VDD VDD D3_B sky130_fd_sc_hd__inv_1
+XD3B D3_B VSS VSS VDD VDD D3 sky130_fd_sc_hd__inv_1
+XD2A DAC2 VSS VSS VDD VDD D2_B sky130_fd_sc_hd__inv_1
+XD2B D2_B VSS VSS VDD VDD D2 sky130_fd_sc_hd__inv_1
+XD1A DAC1 VSS VSS VDD VDD D1_B sky130_fd_sc_hd__inv_1
+XD1B D1_B VSS VSS VDD VDD D1 sky130_fd_sc_hd__inv_1
+XD0A DAC0 VSS VSS VDD VDD D0_B sky130_fd_sc_hd__inv_1
+XD0B D0_B VSS VSS VDD VDD D0 sky130_fd_sc_hd__inv_1
+
+* comparator output to the logic
+XCO OUT VSS VSS VDD VDD COMP sky130_fd_sc_hd__buf_1
+
+* analog blocks
+XBIAS VDD VSS IREF PD_A PD_B VD VDUMP NB PB NC PC VDACG VDACC bias
+XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD_A PD_B core
+VMEM M N 0
+XMIR VDD VSS N H0 NB NC mirror
+VMIR H0 H 0
+XHOLD VDD VSS H C0 TRACK TRACK_B PC PD_B hold
+VHOLD C0 C 0
+XDAC VDD VSS C VDUMP D7 D6 D5 D4 D3 D2 D1 D0 D7_B D6_B D5_B D4_B D3_B D2_B D1_B D0_B VDACG VDACC dac
+XCMP VDD VSS C RSTC RSTC_B OUT VREST PB PD_A PD_B comparator
+
+* wire estimates
+CWM M VSS 20f
+CWN N VSS 10f
+CWH H VSS 10f
+CWC C VSS 15f
+.ends channel
