@@ -7,7 +7,8 @@
 
 * logic through d_cosim
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_ctrl.vvp"]
-.model to_logic adc_bridge in_low=0.7 in_high=1.0 rise_delay=20p fall_delay=20p
+* one threshold, so that no edge passes through an unknown state, which Icarus counts as an edge
+.model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 ABIN [CLKI PD COMP] [dclk dpd dcomp] to_logic
 ALOGIC [dclk dpd dcomp] [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0
@@ -27,11 +28,12 @@ VSS VSS 0 0
 IREF VDD IREF 0.9u
 RIREF VDD IREF 100meg
 
-* clock through its input buffer, PD released at 100 ns
+* clock through its input buffer; PD asserted at 1 ns so that the logic sees a reset edge,
+* released at 100 ns
 VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 RCLK CLKS CLKP 100
 XCLK CLKP VSS VSS VDD VDD CLKI sky130_fd_sc_hd__buf_1
-VPD PDS 0 PWL(0 {vdd} 100n {vdd} 101n 0)
+VPD PDS 0 PWL(0 0 1n {vdd} 100n {vdd} 101n 0)
 RPD PDS PD 100
 
 * pixel reset: released with a slow edge in the SAR cycles of the first conversion

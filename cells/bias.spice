@@ -35,9 +35,14 @@ X2 drain gate vss bias_units4
 * closes the loop from IREF to VDACG, so each unit sinks exactly IREF/32 and
 * the follower's offset only moves the IREF pin.
 Xreference refcas VDACG VSS bias_units32
-XMrefcas IREF VDACC refcas VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32
+XMrefcas IREF refgate refcas VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32
+* The reference cascode takes VDACC through its own low-pass, so the DAC's
+* switching kicks on VDACC do not reach the reference loop.
+Xrefgatefilter VDACC refgate VSS sky130_fd_pr__res_high_po w=1 l=60
+Xrefgatecap refgate VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XMfollow followdrain IREF VDACG VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-XMfollowon followdrain PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* long switches, the short ones leaked 0.4 uA in power-down at ff 70 C
+XMfollowon followdrain PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 * resistive follower load, 25 uA at tt, so the loop needs no other bias line to start
 Xfollowload VDACG VSS VSS sky130_fd_pr__res_high_po w=1 l=65.3
 * loop compensation
@@ -50,16 +55,16 @@ Xrefzero IREF refcomp VSS sky130_fd_pr__res_high_po w=1 l=150
 Xrefkick refcomp PD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xrefcomp refcomp VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
-* copy of nine units for the bus mirrors, 0.253 uA
-* Left without a cascode on purpose, because VDACC itself comes from these
-* mirrors and a cascode here would give the chain a zero-current state.
+* copy of nine units for the bus mirrors, 0.253 uA nominal
+* No cascode here, so the copy runs about 4% high from drain bias.
 Xcopy8 seed VDACG VSS bias_units8
 Xcopy1 seed VDACG VSS bias_unit
-XMseed seed seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* small seed mirror, so the 0.25 uA copy pulls it down from VDD quickly after power-down
+XMseed seed seed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * NB, four n units at 4 uA
-* feed width 1.977 makes the 9/32 copy exactly 4 uA
-XMnbfeed NB seed VDD VDD sky130_fd_pr__pfet_01v8 w=1.977 l=2 ad=0.5733 as=0.5733 pd=4.534 ps=4.534 nf=1 m=16
+* feed width 0.99 scales the nine-unit copy to 4 uA
+XMnbfeed NB seed VDD VDD sky130_fd_pr__pfet_01v8 w=0.99 l=1 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 nf=1 m=16
 XMnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4
 Xnbdecap NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -68,18 +73,21 @@ XMpbfeed PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4
 Xpbdecap VDD PB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* NC, n unit VGS plus 0.35 V, gm/ID 9 at 1 uA
-XMncfeed NC PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XMnc NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* NC, n unit VGS plus about 0.32 V, 2 uA
+XMncfeed NC PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+XMnc NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2
+Xncdecap NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* PC, p unit VSG plus 0.28 V, gm/ID 8 at 1 uA
-XMpcfeed PC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XMpc PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* PC, p unit VSG plus about 0.28 V, 2 uA
+* The decap holds PC against the hold's output cascode, whose drain swings rail to rail.
+XMpcfeed PC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+XMpc PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2
+Xpcdecap VDD PC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * VD divider, twelve equal segments of 15 kOhm
 * VDACC is the 5/12 tap. It must be up before the reference loop can act, so it
 * is taken from the divider rather than from the mirrors that follow VDACG.
-XMdividon divtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XMdividon divtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 Xdiv12 divtop tap11 VSS sky130_fd_pr__res_high_po w=1 l=45
 Xdiv11 tap11 VD VSS sky130_fd_pr__res_high_po w=1 l=45
 Xdiv10 VD tap9 VSS sky130_fd_pr__res_high_po w=1 l=45
@@ -93,11 +101,19 @@ Xdiv3 tap3 tap2 VSS sky130_fd_pr__res_high_po w=1 l=45
 Xdiv2 tap2 tap1 VSS sky130_fd_pr__res_high_po w=1 l=45
 Xdiv1 tap1 VSS VSS sky130_fd_pr__res_high_po w=1 l=45
 Xvddecap VD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xvdaccdecap VDACC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* VDUMP follower from the 11/12 tap, 3 uA standing plus the DAC's dump current
-XMdump VDD tap11 VDUMP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* VDUMP, replica of the comparator's first stage
+* dumplevel copies that stage's NMOS (1.8/2 at 10 uA) at its current density,
+* and a follower matched to the lift device over it gives the level back at
+* VDUMP, 3 uA standing plus the DAC's dump current.
+XMdumpfeed dumpgate PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+XMdumplift dumpgate dumpgate dumplevel VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XMdumplevel dumplevel dumplevel VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=5 ad=0.261 as=0.261 pd=2.38 ps=2.38 nf=1
+XMdump VDD dumpgate VDUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 m=3
 XMdumpsink VDUMP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=3
-Xdumpdecap VDUMP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xdumpgatecap dumpgate VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xdumpdecap VDUMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * power-down clamps
 XMrefoff IREF PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -107,5 +123,6 @@ XMnboff NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMpboff PB PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMncoff NC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMpcoff PC PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMdumpgateoff dumpgate PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMdumpoff VDUMP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends bias

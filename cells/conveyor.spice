@@ -19,8 +19,8 @@ XDRIVE GATE FIRST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 XSINK GATE NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8
 
 * Miller compensation with nulling resistor
-XCOMP FIRST ZERO sky130_fd_pr__cap_mim_m3_1 w=CCW l=CCW m=1
-XNULL ZERO GATE VSS sky130_fd_pr__res_high_po w=0.35 l=RZL m=1
+XCOMP FIRST ZERO sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=1
+XNULL ZERO GATE VSS sky130_fd_pr__res_high_po w=0.35 l=20 m=1
 
 * pass device, gm/ID 16 to 18 at 4 to 11 uA
 XPASS M GATE BUS VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 m=1

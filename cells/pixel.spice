@@ -10,9 +10,10 @@ XSENSE DRAIN FG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 XSELECT BUS SEL_B DRAIN VDD sky130_fd_pr__pfet_01v8 w=18 l=0.18 ad=2.61 as=5.22 pd=18.58 ps=37.16 nf=2 m=1
 
 * reset pair
-* The pfet never conducts near VRST, so it only cancels the nfet's overlap charge
-* on the falling edge. Its width is set by simulation (pedestal -0.1 to -0.5 mV for
-* 100 to 600 ns edges at every corner), since its overlap per micron is lower.
+* The pfet never conducts near VRST, so it only cancels the nfet's overlap charge on the
+* falling edge. Its width comes from simulation, since its overlap per micron is lower.
+* Note that every device carries m=1, because ngspice drops an instance's m (the row's
+* idle pixels) from any kit device without one.
 XRESETN FG RST VRST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 XRESETP FG RST_B VRST VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 m=1
 

@@ -54,7 +54,8 @@ XMIR VDD VSS N H0 NB NC mirror
 VMIR H0 H 0
 XHOLD VDD VSS H C0 TRACK TRACK_B PC PD_B hold
 VHOLD C0 C 0
-XDAC VDD VSS C VDUMP D7 D6 D5 D4 D3 D2 D1 D0 D7_B D6_B D5_B D4_B D3_B D2_B D1_B D0_B VDACG VDACC dac
+VDACP C CD 0
+XDAC VDD VSS CD VDUMP D7 D6 D5 D4 D3 D2 D1 D0 D7_B D6_B D5_B D4_B D3_B D2_B D1_B D0_B VDACG VDACC dac
 XCMP VDD VSS C RSTC RSTC_B OUT VREST PB PD_A PD_B comparator
 
 * wire estimates

@@ -1,0 +1,99 @@
+* hakion loops: conveyor loop and auto-zero loop at the lowest pixel current
+
+.include top/row.spice
+
+* reference gate 45 mV above the 0.3 V reset level, the -0.9 uA end of full scale
+.param vrst=0.345
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+IREF VDD IREF 0.9u
+RIREF VDD IREF 100meg
+
+* static controls of conversion cycle 1: reference selected, loop closed, hold
+* transparent, C held by the comparator's reset, DAC at 128
+VPD PD 0 0
+VPDB PD_B 0 {vdd}
+VAZ AZ 0 {vdd}
+VAZB AZ_B 0 0
+VTR TRACK 0 {vdd}
+VTRB TRACK_B 0 0
+VRS RSTC 0 {vdd}
+VRSB RSTC_B 0 0
+VHI HI 0 {vdd}
+VLO LO 0 0
+VRST VRST 0 {vrst}
+
+XROW VDD VSS BUS VRST VSS VDD VDD VSS VRST VSS row
+XBIAS VDD VSS IREF PD PD_B VDB VDUMP NB PB NC PC VDACG VDACC bias
+XCORE VDD VSS BUS VD M CS VREST AZ AZ_B NB PB NC PD PD_B core
+XMIR VDD VSS M H NB NC mirror
+XHOLD VDD VSS H C TRACK TRACK_B PC PD_B hold
+XDAC VDD VSS C VDUMP HI LO LO LO LO LO LO LO LO HI HI HI HI HI HI HI VDACG VDACC dac
+XCMP VDD VSS C RSTC RSTC_B OUT VREST PB PD PD_B comparator
+CWC C VSS 15f
+CWM M VSS 20f
+
+* conveyor loop: AC in series with VD, which enters the amplifier against BUS with unity
+* feedback, so the loop gain is H/(1-H) with H = BUS/VD
+VVDAC VD VDB DC 0 AC 0
+
+* auto-zero loop: broken at the transconductor's input, closed for DC through a large inductor
+LBREAK C CS 1e6
+CINJECT CAC CS 1
+VAZAC CAC 0 DC 0 AC 0
+
+* polarity check: an error current into C
+IERR VSS C DC 0
+
+.control
+set num_threads=1
+
+op
+let bus_error_mv = 1000 * (v(bus) - v(vd))
+echo "bus_error_mv = $&bus_error_mv"
+
+* the loop must pull C back: C moves little and the storage gate rises with the error
+dc IERR 0 200n 200n
+let gate_step_mv = 1000 * (v(xcore.xmemory.gate)[1] - v(xcore.xmemory.gate)[0])
+let c_step_mv = 1000 * (v(c)[1] - v(c)[0])
+let az_polarity = gate_step_mv gt 0
+echo "az_gate_step_mv = $&gate_step_mv"
+echo "az_c_step_mv = $&c_step_mv"
+echo "az_polarity_ok = $&az_polarity"
+
+alter @vvdac[acmag] = 1
+ac dec 40 1e3 1e9
+let h = v(bus) / v(vd)
+let conveyor = h / (1 - h)
+let conveyor_db = db(conveyor)
+let conveyor_deg = 180 * cph(conveyor) / pi
+meas ac conveyor_ugb when conveyor_db=0
+meas ac conveyor_phase find conveyor_deg at=conveyor_ugb
+let conveyor_ugb_mhz = conveyor_ugb / 1e6
+let conveyor_pm_deg = 180 + conveyor_phase
+echo "conveyor_ugb_mhz = $&conveyor_ugb_mhz"
+echo "conveyor_pm_deg = $&conveyor_pm_deg"
+set conveyor_margin = $&conveyor_pm_deg
+
+alter @vvdac[acmag] = 0
+alter @vazac[acmag] = 1
+ac dec 40 1e3 1e9
+let autozero = -v(c) / v(cs)
+let autozero_db = db(autozero)
+let autozero_deg = 180 * cph(autozero) / pi
+meas ac autozero_ugb when autozero_db=0
+meas ac autozero_phase find autozero_deg at=autozero_ugb
+let autozero_ugb_mhz = autozero_ugb / 1e6
+let autozero_pm_deg = 180 + autozero_phase
+echo "autozero_ugb_mhz = $&autozero_ugb_mhz"
+echo "autozero_pm_deg = $&autozero_pm_deg"
+
+let min_phase_margin_deg = autozero_pm_deg
+let conveyor_margin = $conveyor_margin
+if conveyor_margin lt autozero_pm_deg
+  let min_phase_margin_deg = conveyor_margin
+end
+echo "min_phase_margin_deg = $&min_phase_margin_deg"
+.endc
+.end

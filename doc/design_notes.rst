@@ -1,0 +1,102 @@
+Design notes
+============
+
+Each design failure met on the way, with its cause and fix. Figures name the
+bench and corner that gave them; all come from schematic simulation.
+
+Front end
+---------
+
+Idle pixels lost their multiplier
+  The 126 idle pixels, one instance with m=126, loaded the bus with 80 fF
+  instead of about 1 pF. ngspice applies a subcircuit's m only to nested kit
+  devices that carry their own m. Every device in the pixel now has m=1.
+
+Reset pedestal from an uncompensated switch
+  An nfet reset switch with an equal-width pfet dummy left -5.2 mV on the
+  floating gate. The pfet never conducts near VRST and only cancels the
+  nfet's overlap charge, so it was widened to 1.68 um, giving about
+  -0.25 mV at cell level and -0.21 mV in the row at tt (300 ns edge).
+
+Select switch against bus capacitance
+  At L=0.18 the 3 mV select drop and the 1.1 pF bus could not both be met
+  with VRST = 0.25 V, and a single 20 um finger gave 1.46 pF. The select is
+  now two fingers of 9 um sharing the bus-side drain, and VRST is 0.3 V,
+  which keeps the pixel at 5 to 10 uA over the corners.
+
+Select leakage at ff, 70 C
+  An L=0.15 select leaks 4.8 nA per off switch at ff and 70 C (about 600 nA
+  into the bus from 127 pixels), and an lvt one 460 nA. L=0.18 leaks about
+  50 pA.
+
+Conveyor headroom
+  A pfet_01v8 diode load put the input pair's drains below their sources.
+  The first-stage load and the second stage are pfet_01v8_lvt.
+
+Auto-zero dummy oversized
+  A dummy of half the switch's charge over-compensated (-4.6 LSB), because
+  nearly all of the switch's charge lands on the storage gate at sub-ns
+  edges. The switch is 0.84 um with a 0.42 um dummy.
+
+Memory transconductor in power-down
+  Pulling the transconductor's output low drew 96 uA through the park switch
+  at ff. Power-down now lifts the load diode to VDD (0.6 nA).
+
+Auto-zero loop with 10 degrees of margin
+  With the real mirror, hold, DAC and comparator the auto-zero loop crossed
+  at 22 MHz with 9.7 degrees of margin at tt (loops bench). The comparator's
+  reset clamps C with about 60 uS, which makes the loop gain large. The
+  storage device became 1/2 um (lower gm) and the storage capacitance
+  28 x 28 um (about 1.6 pF), which puts the crossing near 4 MHz with 75 to
+  79 degrees at tt, ss and ff, and also lowers the memory's kT/C noise at
+  the pixel.
+
+Back end
+--------
+
+Comparator kicked the PB line
+  The rail-to-rail stage drains coupled into PB, which took 56 ns to
+  recover and moved the trip point by 13 mV, so -14 nA read as high. The
+  comparator now makes its own local bias lines from a 2 uA copy, which
+  recover in about 7 ns.
+
+Mirror curvature at ss
+  The mirror's main devices entered triode at the top currents, giving
+  0.11% of span. Widening the cascodes from 1 to 2 um gave 0.037%.
+
+Hold switch order
+  The hold met its charge-error budget only when TRACK falls before TRACK_B
+  rises; with the dummy closing first the error at ss was 0.20% and the
+  pedestal 149 nA. The channel drives every switch from a buffer and its
+  dummy from an inverter after it, so the switch opens first.
+
+Hold pedestal at reltol 1e-3
+  The hold pedestal came out about five times low at ngspice's default
+  reltol. Benches run at reltol 1e-4, and 1e-5 agrees within about 10%.
+
+Bias and DAC
+------------
+
+Zero-current state in the bias
+  VDACC came from PB, PB from NB, and NB from a copy cascoded by VDACC, so
+  nothing started. VDACC now comes from the divider.
+
+Narrow-width error in the bias copy
+  One 17.78 um copy device gave 25% more current than nine 2 um units.
+  The copy is nine real units.
+
+Wake-up overshoot of the DAC gate line
+  The IREF node starts at VDD after power-down, so the follower drove the
+  DAC gate line to 1.2 V, and the load resistor took about 1 us to pull it
+  back.
+
+Benches and tools
+-----------------
+
+ngspice's noise output
+  ngspice-45 rejects ``noise i(Vprobe)``. The noise bench converts the probe
+  current with a current-controlled source and reads a voltage.
+
+Vectors across analyses
+  ngspice vectors do not survive a new analysis plot, so benches carry
+  values across analyses in ``set`` variables.
