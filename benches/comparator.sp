@@ -1,5 +1,8 @@
 comparator: +-14 nA after a -3.6 uA trial, threshold and rest level
 
+* currents of a few nA against microamps: tighter than the default tolerance
+.option reltol=1e-4
+
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param inet=14n
 .param iclamp=0

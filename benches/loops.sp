@@ -1,5 +1,8 @@
 * hakion loops: conveyor loop and auto-zero loop at the lowest pixel current
 
+* currents of a few nA against microamps: tighter than the default tolerance
+.option reltol=1e-4
+
 .include top/row.spice
 
 * reference gate 45 mV above the 0.3 V reset level, the -0.9 uA end of full scale

@@ -1,5 +1,8 @@
 noise: gate-referred noise of the front end in the sampling window
 
+* currents of a few nA against microamps: tighter than the default tolerance
+.option reltol=1e-4
+
 .include top/row.spice
 .param vrst=0.3
 .param vgate=0.75

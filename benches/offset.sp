@@ -1,5 +1,8 @@
 * hakion offset: the reference pixel read in both cycles of the first conversion after PD release
 
+* currents of a few nA against microamps: tighter than the default tolerance
+.option reltol=1e-4
+
 .include top/row.spice
 .include top/channel.spice
 .param vrst=0.3

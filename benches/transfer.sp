@@ -1,5 +1,8 @@
 * hakion transfer: reset from a trapped-charge offset, then nine pH inputs from 2 to 12
 
+* currents of a few nA against microamps: tighter than the default tolerance
+.option reltol=1e-4
+
 .include top/row.spice
 .include top/channel.spice
 .param vrst=0.3

@@ -30,11 +30,11 @@ VSS VSS 0 0
 IREF VDD IREF 0.9u
 RIREF VDD IREF 100meg
 
-* clock runs throughout; PD released at 1 us; PD current over 0.5 to 1 us, power over one
-* whole conversion from 4.1 to 5.1 us
+* clock runs throughout; PD released at 0.5 us; PD current over three clock cycles before
+* release, power over twelve cycles (one conversion) from 3.5 to 4.5 us
 VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 RCLK CLKS CLK 100
-VPD PDS 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
+VPD PDS 0 PWL(0 {vdd} 0.5u {vdd} 0.501u 0)
 RPD PDS PD 100
 
 * pixel: gate left 20 mV below the reset level, reset off, solution still
@@ -48,10 +48,10 @@ VSOL SOL 0 0
 .control
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) vdd#branch
-tran 1n 6.2u
-meas tran idle_current avg vdd#branch from=0.5u to=1.0u
-meas tran supply_current avg vdd#branch from=4.1u to=5.1u
-meas tran supply_level avg v(vdd) from=4.1u to=5.1u
+tran 1n 4.75u
+meas tran idle_current avg vdd#branch from=0.25u to=0.5u
+meas tran supply_current avg vdd#branch from=3.5u to=4.5u
+meas tran supply_level avg v(vdd) from=3.5u to=4.5u
 let pd_na = abs(idle_current) * 1e9
 let power = abs(supply_current) * supply_level * 1e3
 echo "pd_current_na = $&pd_na"

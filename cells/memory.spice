@@ -16,10 +16,13 @@ XSWITCH GATE AZ OUT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XDUMMY GATE AZ_B GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 * transconductor, C on the diode side so that C up drives GATE up
-* gm/ID 21, about 20 uS at 1 uA each
-XSENSEC LEFT C TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1
-XSENSEREF OUT VREST TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1
-XTAIL TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+* Split tails of 2 uA with about 36 kOhm between the sources set the loop near
+* 4 MHz, with 4 uA to slew the storage gate after PD release.
+XSENSEC LEFT C SOURCEC VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1
+XSENSEREF OUT VREST SOURCEREF VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1
+XTAILC SOURCEC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+XTAILREF SOURCEREF NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+XDEGEN SOURCEC SOURCEREF VSS sky130_fd_pr__res_high_po w=0.35 l=40 m=1
 XLOADLEFT LEFT LEFT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
 XLOADOUT OUT LEFT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
 

@@ -89,6 +89,9 @@ def transfer(columns, skip, inputs):
     found = found[skip:skip + len(inputs)]
     codes = [code_at(columns, index, threshold) for _, index in found]
     holds = [columns["ihold"][index] for _, index in found]
+    unclipped = [code for code in codes if code not in (0, 255)]
+    if len(set(unclipped)) < 3:
+        raise BenchDataError(f"codes {codes} hold fewer than 3 distinct unclipped values, so no transfer was measured")
     figures = {
         "fit_error_lsb": fit.worst_error(inputs, codes),
         "hold_fit_error_pct": fit.share_of_span(inputs, holds),
@@ -106,10 +109,13 @@ def wake_figures(columns, release):
     threshold = 0.5 * max(columns["vdd"])
     found = [(t, code_at(columns, i, threshold)) for t, i in strobes(columns, threshold)]
     found = [(t, c) for t, c in found if t > release]
+    settled = wake.settled_code([c for _, c in found], 2)
+    if settled <= 0.5 or settled >= 254.5:
+        raise BenchDataError(f"the settled code {settled:g} is clipped, so no wake-up was measured")
     return {
         "wake_us": wake.wake_time(release, found, count=2) * 1e6,
         "codes_after_release": len(found),
-        "settled_code": wake.settled_code([c for _, c in found], 2),
+        "settled_code": settled,
     }
 
 

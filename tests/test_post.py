@@ -109,3 +109,16 @@ def test_wake_slow_settling(tmp_path):
 def test_wake_without_release_fails(tmp_path):
     table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 129, 130, 130]), WAKE_NAMES)
     assert post.main(["wake", "--dir", str(tmp_path)]) == 1
+
+
+def test_all_clipped_codes_fail(tmp_path):
+    codes = [255] * 10
+    table(tmp_path / "transfer.txt", transfer_rows(codes, [1e-6 * k for k in range(10)]), NAMES)
+    with pytest.raises(post.BenchDataError):
+        post.transfer(post.read_table(tmp_path / "transfer.txt"), 1, post.PH_VALUES)
+
+
+def test_wake_clipped_code_fails(tmp_path):
+    table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 255, 255, 255]), WAKE_NAMES)
+    with pytest.raises(post.BenchDataError):
+        post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
