@@ -80,7 +80,7 @@ save i(vprobe) v(fg) v(kelvin) v(xcore.xmemory.gate) v(xhold.g)
 
 * storage gate level for 3.6 uA out of the hold, bisection over 16 operating points
 set low = 0.4
-set high = 1.1
+set high = 1.6
 set step = 0
 while $step < 16
   let middle = ($low + $high)/2

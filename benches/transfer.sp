@@ -13,7 +13,7 @@
 * one threshold, so that no edge passes through an unknown state, which Icarus counts as an edge
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-ABIN [CLKI PD COMP] [dclk dpd dcomp] to_logic
+ABIN [CLKI PDL COMP] [dclk dpd dcomp] to_logic
 ALOGIC [dclk dpd dcomp] [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0
 + dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] control
 ABOUT [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0]
@@ -31,15 +31,18 @@ VSS VSS 0 0
 IREF VDD IREF 0.9u
 RIREF VDD IREF 100meg
 
-* clock through its input buffer; PD asserted at 1 ns so that the logic sees a reset edge,
-* released at 100 ns
+* The analog blocks start from their operating point with PD low, since wake-up is the wake
+* bench's task; the logic alone gets a PD pulse, which it needs as its reset.
 VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 RCLK CLKS CLKP 100
 XCLK CLKP VSS VSS VDD VDD CLKI sky130_fd_sc_hd__buf_1
-VPD PDS 0 PWL(0 0 1n {vdd} 100n {vdd} 101n 0)
-RPD PDS PD 100
+VPD PD 0 0
+VPDL PDLS 0 PWL(0 0 1n {vdd} 100n {vdd} 101n 0)
+RPDL PDLS PDL 100
 
-* pixel reset: released with a slow edge in the SAR cycles of the first conversion
+* pixel reset: released with a slow edge in the SAR cycles of the first conversion; the
+* pedestal is read at 2.0 us, while the signal pixel is still selected, since a deselected
+* pixel's drain rises to VDD and lifts the floating gate until it is selected again
 VVRST VRSTS 0 {vrst}
 RVRST VRSTS VRST 1k
 VRST RSTS 0 PWL(0 {vdd} 1.55u {vdd} 1.85u 0)
@@ -61,8 +64,8 @@ set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(vdd) v.xchan.vhold#branch v(fgsig) v(vrst)
 tran 1n 11.25u
-meas tran gate_after_reset find v(fgsig) at=2.15u
-meas tran reset_level find v(vrst) at=2.15u
+meas tran gate_after_reset find v(fgsig) at=2.0u
+meas tran reset_level find v(vrst) at=2.0u
 let pedestal = (gate_after_reset - reset_level) * 1000
 echo "reset_pedestal_mv = $&pedestal"
 let ihold = v.xchan.vhold#branch

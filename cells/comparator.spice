@@ -23,6 +23,16 @@ XRP C RSTC_B X1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.243
 XRND C RSTC_B C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XRPD C RSTC C VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
+* swing limit on C, complementary followers driven by X1 with their sources on C
+* In reset X1 sits at C, so both are off and the clamp and the stored offset are untouched.
+* Once the net current has moved X1 by about a threshold, one of them takes it and holds C
+* within about 0.3 V of its rest level, so the DAC's and the hold's cascodes stay saturated.
+* gm/ID 17 at 7 uA, the full-scale step; L=0.5 has a lower threshold and less leakage than L=0.15
+XFN VDD X1 C VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* gm/ID 9 at 7 uA, lvt because the standard pfet would need X1 below VSS at ss
+* Its well stays on VDD, and the body effect keeps its leakage at rest under 1 nA at ff 70 C.
+XFP VSS X1 C VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
 * second stage, same current density as the first, so the same trip point
 XP2 X2 PL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=4
 XN2 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.72 l=2 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 nf=1
@@ -42,10 +52,11 @@ XON2 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd
 XPR VREST PL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=10
 XNR VREST VREST VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1
 
-* power-down, local bias off, X2 and VREST to VSS
+* power-down, local bias off, X1, X2 and VREST to VSS
 XPDN NL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPDP PL PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPDX X2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XPDX1 X1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPDR VREST PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 .ends

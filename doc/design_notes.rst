@@ -85,10 +85,37 @@ Narrow-width error in the bias copy
   One 17.78 um copy device gave 25% more current than nine 2 um units.
   The copy is nine real units.
 
-Wake-up overshoot of the DAC gate line
-  The IREF node starts at VDD after power-down, so the follower drove the
-  DAC gate line to 1.2 V, and the load resistor took about 1 us to pull it
-  back.
+Wake-up: bias settling after PD release (wake_up, three attempts)
+  The wake_up row needs a settled code within 3 us of PD release, so the
+  bias must settle within about 1 us. Every attempt so far missed it. The
+  DAC gate line carries about 46 pF of L=16 unit gates, and a unit at
+  28.1 nA has an fT near 0.6 MHz, so any loop through the reference units
+  crosses near 1 MHz; in addition the reference loop's compensation node and
+  the NC, PC and VDACC lines start from a rail after power-down.
+
+  1. First cut (block bench, tt): the reference follower drove the DAC gate
+     line to 1.2 V after release, because the IREF node starts at VDD, and
+     the lines settled to 0.1% in 2.0 to 2.9 us (VDACG 2.5 us).
+  2. Smaller seed mirror for NB and PB, decaps on NC, PC and VDACC, longer
+     power-down switches (block bench): NB from 2.55 to 1.86 us at tt, but
+     PB 2.06, NC 2.61, PC 2.76 us and the DAC's code-128 current 2.42 us at
+     tt; at ff the DAC current took 5.45 us, since VDACG overshoots and drags
+     the IREF node near 0 V. Power-down leakage of bias and DAC fell from
+     0.53 uA to 0.47 nA at ff and 70 C, which was kept.
+  3. A boosted follower at equal current density, switched by a BOOST
+     signal for the first cycles, and a stronger divider (block bench, not
+     kept): no variant was better at every corner; the worst line at tt
+     stayed near 2.4 us, and at ff nothing settled within 3 us. The limits
+     found: a zero near 3 MHz in the reference units, the compensation
+     capacitor's starting error, and VDACC's 100 ns rise, which leaves the
+     reference cascode off while VDACG overshoots.
+
+  The next attempt should drive VDACC and the reference cascode from a
+  low-impedance source during a counted start phase, let VDACG approach
+  from below, and cascode the seed copy. The DAC's absolute unit current
+  need not be exact, since the auto-zero loop removes the error at code 128
+  and the transfer rows fit a line, so a faster replica at a higher current
+  density is another way out.
 
 Benches and tools
 -----------------
