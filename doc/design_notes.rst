@@ -60,6 +60,20 @@ Comparator kicked the PB line
   comparator now makes its own local bias lines from a 2 uA copy, which
   recover in about 7 ns.
 
+Node C swung rail to rail and kicked the DAC
+  A large net current drove C to a rail in each decision. Near VSS the DAC's
+  switches, cascodes and L=16 units left saturation and kicked the DAC gate
+  line by about 2.5 mV, which the reference loop restores only at about
+  1 MHz; the DAC current was off by up to 20.7 LSB 30 ns after a code change
+  (block bench at tt), and the held current moved when C rose. Clamping the
+  steering nodes or PMOS steering switches did not help. The comparator now
+  has Traff's complementary followers on C, driven by its first stage's
+  output: they are off at rest and take a large current once the first
+  stage has moved a threshold, so C stays within 0.62 to 1.09 V at every
+  corner and the DAC error 30 ns after a step is 0.17 to 0.40 LSB
+  (comparator bench). The p follower is lvt, because a standard pfet cannot
+  sink 7 uA from C at ss.
+
 Mirror curvature at ss
   The mirror's main devices entered triode at the top currents, giving
   0.11% of span. Widening the cascodes from 1 to 2 um gave 0.037%.
@@ -117,8 +131,56 @@ Wake-up: bias settling after PD release (wake_up, three attempts)
   and the transfer rows fit a line, so a faster replica at a higher current
   density is another way out.
 
+Offset with mismatch (offset_sigma, first attempt)
+  The offset bench gives 30.5 LSB sigma over 16 samples at tt against
+  1 LSB. In cycle 1 the auto-zero loop holds C at VREST, the trip point of a
+  replica of the comparator's first stage, while C is clamped by that
+  stage's own reset at about 60 uS. Any difference between VREST and the
+  stage's own trip point, and the transconductor's input offset, becomes
+  about 2.2 LSB a millivolt of error current that the memory stores; the
+  replica alone differs by 10 mV sigma (comparator bench, 16 samples). The
+  comparator's own threshold is 0.08 LSB sigma, since its first stage is
+  reset across itself. The fix planned for the next attempt clamps C in
+  cycle 1 weakly (about 10 uS or less) to VREST itself instead of resetting
+  the first stage, so that only the transconductor's offset, times the weak
+  conductance, is stored.
+
+Auto-zero storage gate slewed too slowly
+  With 1 uA a side the transconductor slewed the 1.6 pF storage gate by
+  0.1 V in one 83 ns window, so after a start from 0 V the hold carried
+  30 uA and every code read 255 for several conversions (transfer bench at
+  tt). Split tails of 2 uA with a 36 kOhm resistor between the sources keep
+  the loop near 4 MHz and slew 2.5 V/us.
+
 Benches and tools
 -----------------
+
+Unknown states counted as clock edges
+  The first d_cosim runs gave conversions of 9 to 11 cycles. The logic's
+  input bridge had two thresholds, and a clock edge that landed a time step
+  between them passed through an unknown state, which Icarus counts as a
+  further rising edge. The bridge now has one threshold.
+
+Logic without a reset edge
+  With PD high from t = 0 the logic's registers never saw a reset edge in
+  Icarus and started unknown. The benches raise PD (or the logic's own PD in
+  the transfer and offset benches) at 1 ns.
+
+A transfer with every code clipped looked perfect
+  With the memory not yet settled every code read 255, and the best-fit
+  error was 0 LSB. The post now refuses a set of codes with fewer than three
+  distinct unclipped values, and the wake post refuses a clipped settled
+  code.
+
+Reset pedestal read while the pixel was deselected
+  The pedestal read 59 mV because it was read in cycle 12, when the signal
+  pixel is deselected and its drain rises to VDD, lifting the floating gate
+  through the triode channel's capacitance until the pixel is selected
+  again. It is now read while the pixel is selected.
+
+Trapezoidal ringing in probe currents
+  The comparator bench's DAC probe current alternated by about 0.5 LSB from
+  step to step with trapezoidal integration; that bench uses gear.
 
 ngspice's noise output
   ngspice-45 rejects ``noise i(Vprobe)``. The noise bench converts the probe

@@ -109,9 +109,14 @@ signed-off rows had it gone into the design.
      - risks offset_sigma
      - The comparator is an inverter chain whose first stage is reset
        across itself, so C rests at that stage's own trip point and its
-       offset is stored. The comparator bench prints its threshold current.
-     - comparator bench with mismatch samples (threshold_na); offset bench
-       prints code_offset_lsb beside offset_lsb
+       offset is stored (threshold 0.08 LSB sigma, comparator bench with 16
+       samples). The offset bench prints code_offset_lsb, the final code
+       less 128, beside offset_lsb. Still open: the auto-zero loop stores
+       the difference between the replica VREST and the first stage's trip
+       point, at about 2.2 LSB a millivolt, which gives 30 LSB sigma; a weak
+       clamp of C to VREST itself in cycle 1 is the planned fix.
+     - comparator bench (threshold_na, with samples); offset bench
+       (offset_sigma, listed in signoff/pending)
    * - N2
      - A pixel reset released while the signal pixel is deselected (cycles
        12 and 1) lets the drain's return to the bus couple onto the floating

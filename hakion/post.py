@@ -105,18 +105,30 @@ def transfer(columns, skip, inputs):
 
 
 def wake_figures(columns, release):
+    """Wake-up time, or its lower bound when the codes have not settled by the end of the run.
+
+    A run that ends before the codes settle cannot give the wake-up time, only that it is
+    longer than the run; wake_settled = 0 says so, and the bound fails any limit shorter
+    than the run.
+    """
     need(columns, ["time", "valid", "vdd"] + CODE_BITS)
     threshold = 0.5 * max(columns["vdd"])
     found = [(t, code_at(columns, i, threshold)) for t, i in strobes(columns, threshold)]
     found = [(t, c) for t, c in found if t > release]
-    settled = wake.settled_code([c for _, c in found], 2)
+    if len(found) < 2:
+        raise BenchDataError(f"{len(found)} codes after release, at least 2 are needed")
+    codes = [c for _, c in found]
+    figures = {"codes_after_release": len(found), "last_code": codes[-1]}
+    try:
+        settled = wake.settled_code(codes, 2)
+    except ValueError:
+        figures.update({"wake_us": (columns["time"][-1] - release) * 1e6, "wake_settled": 0})
+        return figures
     if settled <= 0.5 or settled >= 254.5:
         raise BenchDataError(f"the settled code {settled:g} is clipped, so no wake-up was measured")
-    return {
-        "wake_us": wake.wake_time(release, found, count=2) * 1e6,
-        "codes_after_release": len(found),
-        "settled_code": settled,
-    }
+    figures.update({"wake_us": wake.wake_time(release, found, count=2) * 1e6,
+                    "wake_settled": 1, "settled_code": settled})
+    return figures
 
 
 def main(argv=None):

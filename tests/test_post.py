@@ -122,3 +122,12 @@ def test_wake_clipped_code_fails(tmp_path):
     table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 255, 255, 255]), WAKE_NAMES)
     with pytest.raises(post.BenchDataError):
         post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
+
+
+def test_wake_unsettled_gives_the_run_as_a_bound(tmp_path):
+    table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 100, 140]), WAKE_NAMES)
+    columns = post.read_table(tmp_path / "wake.txt")
+    figures = post.wake_figures(columns, 1e-6)
+    assert figures["wake_settled"] == 0
+    assert figures["wake_us"] == pytest.approx((columns["time"][-1] - 1e-6) * 1e6)
+    assert figures["wake_us"] > 3.0
