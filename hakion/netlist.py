@@ -16,6 +16,10 @@ KIT_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "s
 SUPPLIES = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
 # output pins that a cell may leave unused, such as the idle side of a tie cell
 OUTPUTS = {"X", "Y", "Q", "Q_N", "HI", "LO"}
+# Synthesis builds no clock tree, so a net with this many loads gets a strong buffer
+# (the gated clock and the reset each reach every register).
+FANOUT_LIMIT = 8
+FANOUT_BUFFER = ("sky130_fd_sc_hd__clkbuf_16", "A", "X")
 
 
 class NetlistError(RuntimeError):
@@ -56,27 +60,57 @@ def convert(design, top, ports_of_cells):
                 clean = re.sub(r"[^A-Za-z0-9_]", "_", net.strip("\\"))
                 names[bit] = f"n{bit}_{clean}"[:40]
 
-    lines = [f".subckt {top} VDD VSS " + " ".join(order)]
+    instances = []
     for number, (_, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in ports_of_cells:
             raise NetlistError(f"cell {kind} has no subcircuit in the kit")
-        nodes = []
+        pins = []
         for pin in ports_of_cells[kind]:
             if pin in SUPPLIES:
-                nodes.append(SUPPLIES[pin])
+                pins.append((pin, SUPPLIES[pin]))
             elif pin in cell["connections"]:
                 bits = cell["connections"][pin]
                 if len(bits) != 1:
                     raise NetlistError(f"pin {pin} of {kind} is {len(bits)} bits wide")
                 if bits[0] not in names:
                     raise NetlistError(f"net {bits[0]} on {kind}/{pin} has no name")
-                nodes.append(names[bits[0]])
+                pins.append((pin, names[bits[0]]))
             elif pin in OUTPUTS:
-                nodes.append(f"unused{number}_{pin}")
+                pins.append((pin, f"unused{number}_{pin}"))
             else:
                 raise NetlistError(f"input {pin} of {kind} is not connected")
+        instances.append((kind, pins))
+
+    # loads of each net on cell inputs
+    loads = {}
+    for kind, pins in instances:
+        for pin, net in pins:
+            if pin not in SUPPLIES and pin not in OUTPUTS:
+                loads[net] = loads.get(net, 0) + 1
+    buffered = {net for net, count in loads.items() if count >= FANOUT_LIMIT}
+
+    lines = [f".subckt {top} VDD VSS " + " ".join(order)]
+    for number, (kind, pins) in enumerate(instances):
+        nodes = []
+        for pin, net in pins:
+            if net in buffered and pin not in SUPPLIES and pin not in OUTPUTS:
+                net = f"{net}_buffered"
+            nodes.append(net)
         lines.append(f"X{number} " + " ".join(nodes) + f" {kind}")
+    buffer, input_pin, output_pin = FANOUT_BUFFER
+    for index, net in enumerate(sorted(buffered)):
+        nodes = []
+        for pin in ports_of_cells[buffer]:
+            if pin in SUPPLIES:
+                nodes.append(SUPPLIES[pin])
+            elif pin == input_pin:
+                nodes.append(net)
+            elif pin == output_pin:
+                nodes.append(f"{net}_buffered")
+            else:
+                raise NetlistError(f"buffer {buffer} has an unknown pin {pin}")
+        lines.append(f"XFANOUT{index} " + " ".join(nodes) + f" {buffer}")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n", order
 

@@ -107,9 +107,9 @@ def transfer(columns, skip, inputs):
 def wake_figures(columns, release):
     """Wake-up time, or its lower bound when the codes have not settled by the end of the run.
 
-    A run that ends before the codes settle cannot give the wake-up time, only that it is
-    longer than the run; wake_settled = 0 says so, and the bound fails any limit shorter
-    than the run.
+    A run that ends before the codes settle, or whose codes sit at a clipped end of the range,
+    cannot give the wake-up time, only that it is longer than the run; wake_settled = 0 says
+    so, and the bound fails any limit shorter than the run.
     """
     need(columns, ["time", "valid", "vdd"] + CODE_BITS)
     threshold = 0.5 * max(columns["vdd"])
@@ -122,10 +122,11 @@ def wake_figures(columns, release):
     try:
         settled = wake.settled_code(codes, 2)
     except ValueError:
+        settled = None
+    if settled is None or settled <= 0.5 or settled >= 254.5:
+        # unsettled, or clipped, which cannot show settling
         figures.update({"wake_us": (columns["time"][-1] - release) * 1e6, "wake_settled": 0})
         return figures
-    if settled <= 0.5 or settled >= 254.5:
-        raise BenchDataError(f"the settled code {settled:g} is clipped, so no wake-up was measured")
     figures.update({"wake_us": wake.wake_time(release, found, count=2) * 1e6,
                     "wake_settled": 1, "settled_code": settled})
     return figures

@@ -118,8 +118,15 @@ def test_all_clipped_codes_fail(tmp_path):
         post.transfer(post.read_table(tmp_path / "transfer.txt"), 1, post.PH_VALUES)
 
 
-def test_wake_clipped_code_fails(tmp_path):
+def test_wake_clipped_code_is_not_settled(tmp_path):
     table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 255, 255, 255]), WAKE_NAMES)
+    figures = post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
+    assert figures["wake_settled"] == 0
+    assert figures["wake_us"] > 4.0
+
+
+def test_wake_needs_two_codes(tmp_path):
+    table(tmp_path / "wake.txt", wake_rows(1e-6, [130]), WAKE_NAMES)
     with pytest.raises(post.BenchDataError):
         post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
 
