@@ -39,6 +39,7 @@ wake: logic
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT)
 
 test:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic
