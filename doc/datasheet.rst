@@ -104,7 +104,7 @@ logic reads the comparator at the next rising edge.
 After PD falls, the logic waits two clock edges in its synchronizer and then
 holds the cycle-1 state (reference selected, loop closed) for 13 cycles, so
 that the bias and the auto-zero loop settle before the first conversion. The
-first VALID comes about 1.98 us after PD falls at 12 MHz, and a new code
+first VALID comes about 2.0 us after PD falls at 12 MHz, and a new code
 every 1 us after that. With PD high the bias is off, both selects are open,
 CODE and VALID are low and the clock is gated off at the logic's input.
 
@@ -116,4 +116,120 @@ return to the bus couple onto the floating gate.
 Run log
 -------
 
-RUN_LOG
+Figures of the CI run of commit d1270c3 (``.ci/run``), all on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - ss
+     - ff
+   * - transfer: fit_error_lsb
+     - 1.24
+     - 1.80
+     - 0.84
+   * - transfer: hold_fit_error_pct
+     - 0.67
+     - 0.76
+     - 0.55
+   * - transfer: code slope (codes a pH)
+     - 20.1
+     - 21.0
+     - 18.1
+   * - transfer: reset pedestal (mV)
+     - -0.26
+     - -0.07
+     - -0.44
+   * - loops: conveyor UGB (MHz) and margin (degrees)
+     - 8.6, 78.8
+     - 7.9, 76.9
+     - 8.7, 76.1
+   * - loops: auto-zero UGB (MHz) and margin (degrees)
+     - 3.8, 76.8
+     - 2.9, 80.0
+     - 3.7, 76.3
+   * - loops: bus error (mV)
+     - 0.20
+     - 0.18
+     - 0.29
+   * - comparator: threshold (nA), rest level (V)
+     - 6.3, 0.879
+     - 6.3, 0.898
+     - 0.8, 0.861
+   * - comparator: C range (V)
+     - 0.66 to 1.06
+     - 0.62 to 1.09
+     - 0.65 to 1.00
+   * - comparator: DAC error 30 ns after a step (LSB)
+     - 0.40
+     - 0.17
+     - 0.28
+   * - comparator: supply (uA)
+     - 29.6
+     - 27.8
+     - 32.3
+   * - noise: gate-referred (mV rms, estimate)
+     - 0.30
+     - 0.27
+     - 0.45
+   * - wake: power (mW)
+     - 0.339
+     - 0.273
+     - 0.272
+   * - wake: power-down current (nA)
+     - 75
+     - 388
+     - 146
+
+The offset bench gives 26.8 LSB sigma over 16 samples at tt. The wake bench's
+codes had not settled 4.25 us after PD release at any corner (see
+signoff/pending). The noise figure is an estimate from .noise of the front end
+in its sampling state plus the kT/C of the storage and hold capacitances,
+since ngspice has no periodic noise analysis.
+
+Each ngspice run is one thread. Time of each run in the same CI run (8 cores,
+runs in parallel, so each is close to its CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Seconds in all
+   * - transfer
+     - 3 corners
+     - 880 to 965
+     - 2757
+   * - offset
+     - 16 samples at tt
+     - about 155
+     - 2485
+   * - wake
+     - 3 corners
+     - 912 to 958
+     - 2787
+   * - comparator
+     - 3 corners
+     - 227 to 313
+     - 824
+   * - loops
+     - 3 corners
+     - 18 to 27
+     - 68
+   * - noise
+     - 3 corners
+     - 17 to 27
+     - 65
+   * - planted fault (loops again)
+     - 3 corners
+     - about 20
+     - about 60
+
+The whole CI run took 25 minutes of wall time and 151 CPU-minutes, within the
+180 CPU-minutes that the plan allows.
+
+Plots: doc/transfer_tt.png (codes and held current against pH at tt, made by
+hakion.plots from the transfer bench's table) and doc/tables_gmid.png (gm/ID
+and fT at tt, made by hakion.tables).

@@ -166,6 +166,15 @@ Logic without a reset edge
   Icarus and started unknown. The benches raise PD (or the logic's own PD in
   the transfer and offset benches) at 1 ns.
 
+Logic netlist without a clock tree
+  In the wake bench at ss the logic gave one VALID in 4.25 us and then
+  none, and at tt the first came four cycles late. Synthesis builds no clock
+  tree, so one gate drove the clock pins of all 32 registers with slow edges.
+  The netlister now gives every net with eight or more loads a
+  sky130_fd_sc_hd__clkbuf_16; the netlist alone then gives VALID 2.0 us after
+  release and every 1 us at ss, as in Icarus. Until the stock flow builds
+  the logic, this stands in for its clock tree.
+
 A transfer with every code clipped looked perfect
   With the memory not yet settled every code read 255, and the best-fit
   error was 0 LSB. The post now refuses a set of codes with fewer than three

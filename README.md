@@ -24,14 +24,38 @@ from outside.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the CI run of commit d1270c3 (`.ci/run`, which runs
+`signoff run signoff/hakion.toml` whole), simulated on the schematic.
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| transfer_typical | at most 1.5 LSB | 1.24 LSB | tt | schematic | met |
+| transfer_corners | at most 2 LSB | 1.24 / 1.80 / 0.84 LSB | tt / ss / ff | schematic | met |
+| frontend_linearity | at most 0.5% of span, extracted core | 0.67 / 0.76 / 0.55% | tt / ss / ff | schematic (core not drawn) | not met, pending |
+| offset_sigma | at most 1 LSB sigma | 26.8 LSB (16 samples) | tt | schematic | not met, pending |
+| wake_up | at most 3 us | over 4.25 us (not settled within the run) | tt, ss, ff | schematic | not met, pending |
+| power | at most 0.75 mW | 0.339 mW | tt | schematic, logic as kit cells | met |
+| powerdown_current | at most 1000 nA | 146 nA | ff | schematic, logic as kit cells | met |
+| loop_stability | at least 45 degrees | 76.8 / 76.9 / 76.1 degrees | tt / ss / ff | schematic | met |
+| model_agreement | at most 1 LSB | no model yet | | | pending |
+| logic rows (bench, reset, slack, route) | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet | | | pending |
+| model_dnl (stretch) | at most 0.7 LSB | no model yet | | | printed |
+| gate_noise (stretch) | at most 0.3 mV | 0.30 / 0.27 / 0.45 mV | tt / ss / ff | schematic, .noise plus kT/C | printed, missed at tt and ff |
+
+The project adds its own rows for the review's cases: the comparator reads
++14 nA and -14 nA correctly in the half cycle after a -3.6 uA and after a
++3.6 uA trial, and an error current into node C raises the storage gate (the
+auto-zero loop's polarity). All five hold at tt, ss and ff. The planted fault
+(the conveyor's compensation left open) is caught by loop_stability at every
+corner (-89.7 degrees at tt).
+
+![transfer at tt](doc/transfer_tt.png)
 
 Every figure comes from the schematic (transistor-level netlists of cells/ with
 the kit's models, junction areas and estimated wire loads); no block is drawn
-yet, so nothing here is extracted. The run that made each figure is named in
-the last column; `signoff run` is the whole sign-off of one commit, as CI runs
-it. Rows not met, and parts not built yet, are listed in signoff/pending with
-their figures and reasons.
+yet, so nothing here is extracted. Rows not met, and parts not built yet, are
+listed in signoff/pending with their figures and reasons; doc/datasheet.rst
+holds the per-bench figures and CPU times of the same run.
 
 ## Sign-off
 
@@ -56,23 +80,11 @@ plots under doc/), `make wake` (power-down and wake-up bench), `make logic`
 whole sign-off). `make layout` and `make model` are not built yet and fail
 with that message. CI runs `.ci/run`.
 
-## Ports
+## Ports and timing
 
-| Port | Dir | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V, also the pixel supply |
-| BUS | analog | row bus to the array |
-| VRST | analog in | pixel reset level, 0.3 V, from outside |
-| IREF | analog in | 0.9 uA reference current, sunk by the macro |
-| CLK | in | 12 MHz, 50 +- 5% duty, gated by PD inside the macro |
-| PD | in | power-down, high active, also the logic reset |
-| SELREF_B, SELSIG_B | out | reference and signal select, low active |
-| CODE[7:0], VALID | out | result and its one-cycle strobe |
-
-The pixel's reset switch is driven by the chip, not by the macro. Its reset
-must be released (RST falling) while SELSIG_B is low, at least one cycle from
-either edge of that window; a release while the signal pixel is deselected
-couples the drain's step onto the floating gate.
+Ports, operating conditions, the conversion sequence and the rule for the
+pixel's reset are in doc/datasheet.rst. The pixel's reset switch is driven by
+the chip, and RST must fall while SELSIG_B is low.
 
 ## Repository
 
