@@ -30,11 +30,12 @@ VSS VSS 0 0
 IREF VDD IREF 0.9u
 RIREF VDD IREF 100meg
 
-* clock runs throughout; PD released at 0.5 us; PD current over three clock cycles before
-* release, power over twelve cycles (one conversion) from 3.5 to 4.5 us
+* Clock runs throughout. PD falls at 0.56 us, in a low phase of the clock, since a release at a
+* clock edge races the synchronizer. PD current over three clock cycles before release, power
+* over twelve cycles (one conversion) from 3.5 to 4.5 us.
 VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 RCLK CLKS CLK 100
-VPD PDS 0 PWL(0 {vdd} 0.5u {vdd} 0.501u 0)
+VPD PDS 0 PWL(0 {vdd} 0.56u {vdd} 0.561u 0)
 RPD PDS PD 100
 
 * pixel: gate left 20 mV below the reset level, reset off, solution still
