@@ -116,7 +116,7 @@ return to the bus couple onto the floating gate.
 Run log
 -------
 
-Figures of the CI run of commit d1270c3 (``.ci/run``), all on the schematic.
+Figures of the CI run of commit 921327e (``.ci/run``), all on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -174,16 +174,16 @@ Figures of the CI run of commit d1270c3 (``.ci/run``), all on the schematic.
      - 0.27
      - 0.45
    * - wake: power (mW)
-     - 0.339
-     - 0.273
-     - 0.272
+     - 0.340
+     - 0.274
+     - 0.276
    * - wake: power-down current (nA)
      - 75
      - 388
      - 146
 
 The offset bench gives 26.8 LSB sigma over 16 samples at tt. The wake bench's
-codes had not settled 4.25 us after PD release at any corner (see
+codes had not settled 4.19 us after PD release at any corner (see
 signoff/pending). The noise figure is an estimate from .noise of the front end
 in its sampling state plus the kT/C of the storage and hold capacitances,
 since ngspice has no periodic noise analysis.
@@ -200,34 +200,34 @@ runs in parallel, so each is close to its CPU time):
      - Seconds in all
    * - transfer
      - 3 corners
-     - 880 to 965
-     - 2757
+     - 786 to 843
+     - 2435
    * - offset
      - 16 samples at tt
-     - about 155
-     - 2485
+     - 126 to 157
+     - 2201
    * - wake
      - 3 corners
-     - 912 to 958
-     - 2787
+     - 915 to 960
+     - 2820
    * - comparator
      - 3 corners
-     - 227 to 313
-     - 824
+     - 225 to 290
+     - 772
    * - loops
      - 3 corners
-     - 18 to 27
-     - 68
+     - 19 to 26
+     - 64
    * - noise
      - 3 corners
-     - 17 to 27
-     - 65
+     - 20 to 33
+     - 73
    * - planted fault (loops again)
      - 3 corners
      - about 20
      - about 60
 
-The whole CI run took 25 minutes of wall time and 151 CPU-minutes, within the
+The whole CI run took 24 minutes of wall time and 140 CPU-minutes, within the
 180 CPU-minutes that the plan allows.
 
 Plots: doc/transfer_tt.png (codes and held current against pH at tt, made by

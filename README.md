@@ -24,7 +24,7 @@ from outside.
 
 ## Results
 
-All figures below come from the CI run of commit d1270c3 (`.ci/run`, which runs
+All figures below come from the CI run of commit 921327e (`.ci/run`, which runs
 `signoff run signoff/hakion.toml` whole), simulated on the schematic.
 
 | Row | Limit | Figure | Corner | Source | Status |
@@ -33,8 +33,8 @@ All figures below come from the CI run of commit d1270c3 (`.ci/run`, which runs
 | transfer_corners | at most 2 LSB | 1.24 / 1.80 / 0.84 LSB | tt / ss / ff | schematic | met |
 | frontend_linearity | at most 0.5% of span, extracted core | 0.67 / 0.76 / 0.55% | tt / ss / ff | schematic (core not drawn) | not met, pending |
 | offset_sigma | at most 1 LSB sigma | 26.8 LSB (16 samples) | tt | schematic | not met, pending |
-| wake_up | at most 3 us | over 4.25 us (not settled within the run) | tt, ss, ff | schematic | not met, pending |
-| power | at most 0.75 mW | 0.339 mW | tt | schematic, logic as kit cells | met |
+| wake_up | at most 3 us | over 4.19 us (not settled within the run) | tt, ss, ff | schematic | not met, pending |
+| power | at most 0.75 mW | 0.340 mW | tt | schematic, logic as kit cells | met |
 | powerdown_current | at most 1000 nA | 146 nA | ff | schematic, logic as kit cells | met |
 | loop_stability | at least 45 degrees | 76.8 / 76.9 / 76.1 degrees | tt / ss / ff | schematic | met |
 | model_agreement | at most 1 LSB | no model yet | | | pending |
