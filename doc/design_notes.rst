@@ -145,6 +145,15 @@ Offset with mismatch (offset_sigma, first attempt)
   the first stage, so that only the transconductor's offset, times the weak
   conductance, is stored.
 
+Front-end linearity (frontend_linearity, no attempt yet)
+  The held current over the nine inputs lies 0.67%, 0.76% and 0.55% of
+  span from its best-fit line at tt, ss and ff (transfer bench, CI run of
+  921327e), against 0.5%. The pixel alone gives 0.16% at tt in a DC sweep,
+  and the channel gives 0.17% at tt without the pH 2 point, whose held
+  current (0.9 uA, the mirror at 0.22 uA) is about 38 nA below the line. The
+  low end of the mirror and hold is where the next attempt starts. The row
+  is held on the extracted core, which is not drawn yet.
+
 Auto-zero storage gate slewed too slowly
   With 1 uA a side the transconductor slewed the 1.6 pF storage gate by
   0.1 V in one 83 ns window, so after a start from 0 V the hold carried
