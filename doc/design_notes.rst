@@ -196,6 +196,23 @@ Reset pedestal read while the pixel was deselected
   through the triode channel's capacitance until the pixel is selected
   again. It is now read while the pixel is selected.
 
+Noise bench lost its operating point
+  After the storage device became 1/2 um the noise bench printed a held
+  current of 15 uA instead of 3.6 uA and 0.49 mV of noise at tt, since its
+  bisection of the storage gate level stopped at 1.1 V. The range is now
+  0.4 to 1.6 V (3.6 uA found, 0.30 mV at tt).
+
+Offset bench read the wrong cycle
+  The offset bench read the held current at 2.19 to 2.24 us, which after the
+  logic's timing was settled is cycle 1 of the next conversion (DAC codes up
+  to 255, VALID low at the strobe). It now reads cycle 12, 2.10 to 2.16 us.
+
+One reset inverter a register
+  The first synthesis gave 40 inverters on PD, one for each register's
+  active-low reset, which made the transistor-level logic larger and slower.
+  The registers now share one active-low reset net, and synthesis merges the
+  inverters; 120 cells in all.
+
 Trapezoidal ringing in probe currents
   The comparator bench's DAC probe current alternated by about 0.5 LSB from
   step to step with trapezoidal integration; that bench uses gear.

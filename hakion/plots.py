@@ -26,7 +26,7 @@ def transfer_plot(table, output, label):
     axes[0].set_ylabel("code")
     axes[1].plot(post.PH_VALUES, residual, "o-", label="code (LSB)")
     hold_residual = fit.residuals(post.PH_VALUES, holds)
-    axes[1].plot(post.PH_VALUES, [r / (0.9 / 32) for r in hold_residual], "s--", label="held current (LSB)")
+    axes[1].plot(post.PH_VALUES, [r * 1e-6 / post.LSB_AT_HOLD for r in hold_residual], "s--", label="held current (LSB)")
     axes[1].set_xlabel("pH")
     axes[1].set_ylabel("error from best-fit line")
     axes[1].legend(fontsize=7)

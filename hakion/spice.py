@@ -30,25 +30,3 @@ def run(deck_text, folder, name):
         raise SpiceError(f"ngspice failed on {deck}: see {folder / (name + '.log')}")
     return log
 
-
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file into a list of rows of the named columns.
-
-    wrdata writes a scale column before every vector, so a file of n vectors
-    has 2n numbers a line.
-    """
-    path = Path(path)
-    if not path.exists():
-        raise SpiceError(f"no data file {path}")
-    rows = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * len(columns):
-            raise SpiceError(f"{path}: expected {2 * len(columns)} numbers, got {len(fields)}")
-        values = [float(x) for x in fields]
-        rows.append({"scale": values[0], **{c: values[2 * i + 1] for i, c in enumerate(columns)}})
-    if not rows:
-        raise SpiceError(f"{path} holds no data")
-    return rows

@@ -29,7 +29,7 @@ SWEEP_STEP = 0.02
 INVERTER_LOADS = 4
 
 
-def device_deck(device, polarity, lengths, corner, vdd, temp, vds, width, gate_length_list=None):
+def device_deck(device, polarity, lengths, corner, vdd, temp, vds, width):
     lines = [f"* {device} sweep at {corner}", f".lib {spice.MODELS} {corner}", f".temp {temp}"]
     saves = []
     for index, length in enumerate(lengths):
