@@ -3,7 +3,6 @@ comparator: decisions after full-scale trials, rest level, swing of C and DAC se
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param inet=14n
 .param itrial=3.6u
 .param iclamp=0
@@ -23,7 +22,7 @@ VDDC VDDC 0 {vdd}
 IREF VDD IREF 0.9u
 RIREF VDD IREF 1g
 CIREF IREF VSS 0.1p
-XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC bias
+XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC C bias
 
 * RSTC, 12 MHz clock shape through a buffer, RSTC_B from an inverter after it
 * The first cycle stays in reset, and RSTC stays high in power-down as the logic holds it.
@@ -44,8 +43,8 @@ XDUT VDDC VSS C RSTC RSTC_B OUT VREST PB PD PD_B comparator
 * load on OUT, the channel's buffer to the logic
 XLOAD OUT VSS VSS VDD VDD OUTB sky130_fd_sc_hd__buf_1
 
-* hold, transparent at 3.6 uA
-IH H VSS 3.6u
+* hold, transparent at 7.2 uA: DAC 128 and the standing sink
+IH H VSS 7.2u
 VTR TRACK 0 {vdd}
 VTRB TRACK_B 0 0
 XHOLD VDD VSS H HC TRACK TRACK_B PC PD_B hold

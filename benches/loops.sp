@@ -28,7 +28,7 @@ VLO LO 0 0
 VRST VRST 0 {vrst}
 
 XROW VDD VSS BUS VRST VSS VDD VDD VSS VRST VSS row
-XBIAS VDD VSS IREF PD PD_B VDB VDUMP NB PB NC PC VDACG VDACC bias
+XBIAS VDD VSS IREF PD PD_B VDB VDUMP NB PB NC PC VDACG VDACC C bias
 XCORE VDD VSS BUS VD M CS VREST AZ AZ_B NB PB NC PD PD_B core
 XMIR VDD VSS M H NB NC mirror
 XHOLD VDD VSS H C TRACK TRACK_B PC PD_B hold

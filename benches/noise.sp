@@ -19,7 +19,7 @@ VPDB PD_B 0 {vdd}
 * bias
 IREF VDD IREF 0.9u
 RIREF VDD IREF 100meg noisy=0
-XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC bias
+XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC C0 bias
 
 * row, signal pixel selected, its gate driven by the input source
 VRST VRST 0 {vrst}
@@ -78,7 +78,7 @@ BTEMP KELVIN 0 V = temper + 273.15
 set num_threads=1
 save i(vprobe) v(fg) v(kelvin) v(xcore.xmemory.gate) v(xhold.g)
 
-* storage gate level for 3.6 uA out of the hold, bisection over 16 operating points
+* storage gate level for 3.6 uA through the probe (hold less the standing sink), bisection over 16 operating points
 set low = 0.4
 set high = 1.6
 set step = 0

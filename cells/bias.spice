@@ -28,7 +28,7 @@ X1 drain gate vss bias_units4
 X2 drain gate vss bias_units4
 .ends bias_units8
 
-.subckt bias VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC
+.subckt bias VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC SINK
 
 * DAC gate line
 * IREF runs through 32 DAC units and their cascode, and a source follower
@@ -77,6 +77,13 @@ Xpbdecap VDD PB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMncfeed NC PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
 XMnc NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2
 Xncdecap NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* standing sink at C, 3.6 uA
+* It parks the mirror near 1.8 uA in the auto-zero window, so the mirror and the hold
+* never run below 0.9 uA over full scale. Its own error is stored with the reference.
+XMsink sinkcas NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 m=4
+* same density as the mirror's output cascodes, saturated down to C at 0.6 V
+XMsinkcas SINK NC sinkcas VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
 
 * PC, p unit VSG plus about 0.28 V, 2 uA
 * The decap holds PC against the hold's output cascode, whose drain swings rail to rail.

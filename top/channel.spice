@@ -47,7 +47,7 @@ XD0B D0_B VSS VSS VDD VDD D0 sky130_fd_sc_hd__inv_1
 XCO OUT VSS VSS VDD VDD COMP sky130_fd_sc_hd__buf_1
 
 * analog blocks
-XBIAS VDD VSS IREF PD_A PD_B VD VDUMP NB PB NC PC VDACG VDACC bias
+XBIAS VDD VSS IREF PD_A PD_B VD VDUMP NB PB NC PC VDACG VDACC C bias
 XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD_A PD_B core
 VMEM M N 0
 XMIR VDD VSS N H0 NB NC mirror
