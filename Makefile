@@ -45,7 +45,10 @@ test:
 signoff: logic
 	signoff run $(CONFIG)
 
-layout model:
+layout:
+	layout/check.sh
+
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

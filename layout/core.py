@@ -1,0 +1,635 @@
+#!/usr/bin/env python3
+"""Draw the hakion core (conveyor and memory) in SKY130 as a GDS with top cell core."""
+
+import argparse
+import pathlib
+from dataclasses import dataclass
+
+import gdstk
+
+# device table, sizes in um as in cells/conveyor.spice and cells/memory.spice
+# fingers: gates each copy is drawn as, each w/fingers wide; m: copies
+
+
+@dataclass
+class Mos:
+    kind: str
+    w: float
+    l: float
+    d: str
+    g: str
+    s: str
+    fingers: int = 1
+    m: int = 1
+
+
+@dataclass
+class Mim:
+    w: float
+    l: float
+    top: str
+    bottom: str
+
+
+@dataclass
+class Res:
+    w: float
+    l: float
+    a: str
+    b: str
+
+
+CONVEYOR = {
+    "XPAIRBUS": Mos("nfet", 8, 1, "MIRROR", "BUS", "TAIL", fingers=2),
+    "XPAIRVD": Mos("nfet", 8, 1, "FIRST", "VD", "TAIL", fingers=2),
+    "XTAIL": Mos("nfet", 2, 2, "TAIL", "NB", "VSS", m=4),
+    "XLOADDIODE": Mos("pfet_lvt", 4, 1, "MIRROR", "MIRROR", "VDD", fingers=2),
+    "XLOADOUT": Mos("pfet_lvt", 4, 1, "FIRST", "MIRROR", "VDD", fingers=2),
+    "XDRIVE": Mos("pfet_lvt", 4, 1, "GATE", "FIRST", "VDD", m=4),
+    "XSINK": Mos("nfet", 2, 2, "GATE", "NB", "VSS", m=8),
+    "XPASS": Mos("pfet", 20, 0.35, "M", "GATE", "BUS", fingers=4),
+    "XOFFGATE": Mos("pfet", 0.42, 0.15, "GATE", "PD_B", "VDD"),
+    "XOFFFIRST": Mos("pfet", 0.42, 0.15, "FIRST", "PD_B", "VDD"),
+    "XOFFBUS": Mos("pfet", 0.42, 0.15, "BUS", "PD_B", "VDD"),
+    "XCOMP": Mim(17, 17, "FIRST", "ZERO"),
+    "XNULL": Res(0.35, 20, "ZERO", "GATE"),
+}
+
+MEMORY = {
+    "XCASCODE": Mos("nfet", 8, 0.5, "M", "NC", "SOURCE", fingers=2),
+    "XSTORE": Mos("nfet", 1, 2, "SOURCE", "GATE", "VSS"),
+    "XSWITCH": Mos("nfet", 0.84, 0.15, "GATE", "AZ", "OUT", fingers=2),
+    "XDUMMY": Mos("nfet", 0.42, 0.15, "GATE", "AZ_B", "GATE"),
+    "XSENSEC": Mos("nfet", 8, 1, "LEFT", "C", "SOURCEC", fingers=2),
+    "XSENSEREF": Mos("nfet", 8, 1, "OUT", "VREST", "SOURCEREF", fingers=2),
+    "XTAILC": Mos("nfet", 2, 2, "SOURCEC", "NB", "VSS", m=2),
+    "XTAILREF": Mos("nfet", 2, 2, "SOURCEREF", "NB", "VSS", m=2),
+    "XLOADLEFT": Mos("pfet", 4, 1, "LEFT", "LEFT", "VDD", fingers=2),
+    "XLOADOUT": Mos("pfet", 4, 1, "OUT", "LEFT", "VDD", fingers=2),
+    "XPARK": Mos("nfet", 0.42, 0.15, "OUT", "AZ_B", "LEFT"),
+    "XOFFLEFT": Mos("pfet", 0.42, 0.15, "LEFT", "PD_B", "VDD"),
+    "XHOLD": Mim(28, 28, "GATE", "VSS"),
+    "XDEGEN": Res(0.35, 40, "SOURCEC", "SOURCEREF"),
+}
+
+PORTS = ["VDD", "VSS", "BUS", "VD", "M", "C", "VREST", "AZ", "AZ_B",
+         "NB", "PB", "NC", "PD", "PD_B"]
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44), "met1.label": (68, 5), "boundary": (235, 4),
+}
+
+# All geometry below is in integer nanometres, so every edge lands on the 5 nm grid.
+GRID = 5
+
+
+def nm(value_um):
+    value = round(value_um * 1000)
+    assert value % GRID == 0, f"{value_um} um is off the {GRID} nm grid"
+    return value
+
+
+# design rule values used by the drawing, nm
+CONTACT = 170          # licon and mcon
+LICON_PITCH = 340
+MCON_PITCH = 360
+REGION = 290           # source/drain region: 60 to the gate, licon, 60 to the next edge
+GATE_CONTACT = 500     # gate contact centre below the diffusion
+HEAD = 330             # poly head and li1 pad width at a gate contact
+ENDCAP = 130
+WIRE = 260             # met1 stubs and trunks, met2 tracks
+VIA = 150
+PITCH = 500            # routing grid
+STRIP_GAP = 600        # diffusion to diffusion inside a ring
+RING = 340             # guard ring tap width
+RING_MARGIN = 600      # ring inner edge to the devices
+GROUP_GAP = 2000       # ring to ring
+
+
+class Layout:
+    def __init__(self):
+        self.cell = gdstk.Cell("core")
+
+    def rect(self, layer, x0, y0, x1, y1):
+        for v in (x0, y0, x1, y1):
+            assert v % GRID == 0, (layer, x0, y0, x1, y1)
+        layer_number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer_number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def label(self, text, x, y):
+        layer_number, datatype = LAYERS["met1.label"]
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer_number,
+                                  texttype=datatype))
+
+    def via(self, x, y):
+        self.square("via", x, y, VIA)
+
+
+def contact_column(y0, y1, pitch):
+    """Centres of a column of 170 nm cuts filling y0..y1, centred."""
+    count = max(1, (y1 - y0 - CONTACT) // pitch + 1)
+    span = CONTACT + (count - 1) * pitch
+    first = y0 + (y1 - y0 - span) // 2 + CONTACT // 2
+    first -= first % GRID
+    return [first + index * pitch for index in range(count)]
+
+
+# strips
+
+@dataclass
+class Strip:
+    """One diffusion strip: len(gates) gates between len(gates) + 1 regions."""
+    kind: str
+    w: int
+    l: int
+    regions: list
+    gates: list
+
+    @property
+    def region(self):
+        """Source/drain width, wider where neighbouring gate heads would crowd."""
+        if len(self.gates) > 1:
+            return max(REGION, HEAD + 210 - self.l)
+        return REGION
+
+    @property
+    def width(self):
+        return len(self.regions) * self.region + len(self.gates) * self.l
+
+
+def chain(table, names):
+    """Devices of equal w and l in one strip, each sharing a region with the next."""
+    first = table[names[0]]
+    finger = nm(first.w / first.fingers)
+    regions = [first.s]
+    gates = []
+    for name in names:
+        device = table[name]
+        assert nm(device.w / device.fingers) == finger and device.l == first.l, name
+        if regions[-1] == device.s:
+            ends = [device.d, device.s]
+        elif regions[-1] == device.d:
+            ends = [device.s, device.d]
+        else:
+            raise ValueError(f"{name} shares no region with the strip")
+        for index in range(device.fingers * device.m):
+            gates.append(device.g)
+            regions.append(ends[index % 2])
+    return Strip(first.kind, finger, nm(first.l), regions, gates)
+
+
+def abba(table, a, b):
+    """Two devices of two fingers each as A B B A, sharing their source if they can."""
+    one, two = table[a], table[b]
+    assert one.fingers == two.fingers == 2 and one.m == two.m == 1
+    finger = nm(one.w / 2)
+    if one.s == two.s:
+        return [Strip(one.kind, finger, nm(one.l), [one.d, one.s, two.d, one.s, one.d],
+                      [one.g, two.g, two.g, one.g])]
+    return [Strip(one.kind, finger, nm(one.l), [one.s, one.d], [one.g]),
+            Strip(two.kind, finger, nm(two.l), [two.d, two.s], [two.g]),
+            Strip(two.kind, finger, nm(two.l), [two.s, two.d], [two.g]),
+            Strip(one.kind, finger, nm(one.l), [one.d, one.s], [one.g])]
+
+
+def dummy(kind, w, l):
+    rail = "VSS" if kind == "nfet" else "VDD"
+    return Strip(kind, w, l, [rail, rail], [rail])
+
+
+def single(table, name):
+    return chain(table, [name])
+
+
+def with_dummies(strips):
+    first, last = strips[0], strips[-1]
+    return ([dummy(first.kind, first.w, first.l)] + strips
+            + [dummy(last.kind, last.w, last.l)])
+
+
+# rows
+
+@dataclass
+class Group:
+    well: str            # "p" for nfets in the substrate, "n" for pfets in an nwell
+    strips: list
+
+
+class Row:
+    """Groups side by side, each in its own guard ring, diffusion bottoms at y = 0."""
+
+    def __init__(self, name, groups):
+        self.name = name
+        self.groups = groups
+        self.top_pins = []       # (x, net), met1 stubs that leave upwards
+        self.bottom_pins = []    # (x, net), met1 stubs that leave downwards
+        tallest = max(strip.w for group in groups for strip in group.strips)
+        self.inner_bottom = -(GATE_CONTACT + CONTACT // 2 + 80) - RING_MARGIN
+        self.inner_top = tallest + ENDCAP + RING_MARGIN
+        self.height = self.inner_top - self.inner_bottom + 2 * RING
+
+    def draw(self, layout, x, y):
+        """Draw with the ring's outer bottom left corner at (x, y); return the right edge."""
+        self.y = y - self.inner_bottom + RING
+        for group in self.groups:
+            x = self.draw_group(layout, group, x) + GROUP_GAP
+        self.bottom = y
+        self.top = y + self.height
+        return x - GROUP_GAP
+
+    def draw_group(self, layout, group, x0):
+        base = self.y
+        inner_x0 = x0 + RING
+        x = inner_x0 + RING_MARGIN
+        low_threshold = []
+        for strip in group.strips:
+            self.draw_strip(layout, strip, x, base)
+            if strip.kind == "pfet_lvt":
+                if low_threshold and low_threshold[-1][1] == x - STRIP_GAP:
+                    low_threshold[-1][1] = x + strip.width
+                else:
+                    low_threshold.append([x, x + strip.width])
+            x += strip.width + STRIP_GAP
+
+        # one lvtn over neighbouring lvt strips, since the gap between them is under lvtn spacing
+        for lx0, lx1 in low_threshold:
+            layout.rect("lvtn", lx0 - 180, base + self.inner_bottom + RING_MARGIN - 180,
+                        lx1 + 180, base + max(s.w for s in group.strips) + ENDCAP + 180)
+        inner_x1 = x - STRIP_GAP + RING_MARGIN
+        inner_y0 = base + self.inner_bottom
+        inner_y1 = base + self.inner_top
+        x1 = inner_x1 + RING
+        y0, y1 = inner_y0 - RING, inner_y1 + RING
+
+        # implants and well
+        ring_implant, body_implant = ("psdm", "nsdm") if group.well == "p" else ("nsdm", "psdm")
+        for (rx0, ry0, rx1, ry1) in [(x0, y0, x1, inner_y0), (x0, inner_y1, x1, y1),
+                                     (x0, inner_y0, inner_x0, inner_y1),
+                                     (inner_x1, inner_y0, x1, inner_y1)]:
+            layout.rect(ring_implant, rx0 - 125, ry0 - 125, rx1 + 125, ry1 + 125)
+        layout.rect(body_implant, inner_x0 + 125, inner_y0 + 125, inner_x1 - 125, inner_y1 - 125)
+        if group.well == "n":
+            layout.rect("nwell", x0 - 180, y0 - 180, x1 + 180, y1 + 180)
+
+        # ring: tap, licons and li1 on each side
+        for (rx0, ry0, rx1, ry1) in [(x0, y0, x1, inner_y0), (x0, inner_y1, x1, y1),
+                                     (x0, inner_y0, inner_x0, inner_y1),
+                                     (inner_x1, inner_y0, x1, inner_y1)]:
+            layout.rect("tap", rx0, ry0, rx1, ry1)
+            layout.rect("li", rx0, ry0, rx1, ry1)
+        centre = RING // 2
+        for cx in contact_column(x0 + RING + 120, x1 - RING - 120, LICON_PITCH):
+            layout.square("licon", cx, y0 + centre, CONTACT)
+            layout.square("licon", cx, y1 - centre, CONTACT)
+        for cy in contact_column(inner_y0 + 120, inner_y1 - 120, LICON_PITCH):
+            layout.square("licon", x0 + centre, cy, CONTACT)
+            layout.square("licon", x1 - centre, cy, CONTACT)
+
+        # ring tie: one mcon at the top left corner, stub upwards
+        tie_x = x0 + centre
+        layout.square("mcon", tie_x, y1 - centre, CONTACT)
+        self.top_pins.append((tie_x, "VSS" if group.well == "p" else "VDD", y1 - centre - 145))
+        return x1
+
+    def draw_strip(self, layout, strip, x0, y0):
+        w, l = strip.w, strip.l
+        x1 = x0 + strip.width
+        layout.rect("diff", x0, y0, x1, y0 + w)
+
+        # source and drain regions
+        licons = contact_column(y0 + 60, y0 + w - 60, LICON_PITCH)
+        li_y0 = licons[0] - CONTACT // 2 - 85
+        li_y1 = licons[-1] + CONTACT // 2 + 85
+        mcons = contact_column(li_y0, li_y1, MCON_PITCH)
+        x = x0
+        gate_centres = []
+        for index, net in enumerate(strip.regions):
+            cx = x + strip.region // 2
+            for cy in licons:
+                layout.square("licon", cx, cy, CONTACT)
+            layout.rect("li", cx - CONTACT // 2, li_y0, cx + CONTACT // 2, li_y1)
+            for cy in mcons:
+                layout.square("mcon", cx, cy, CONTACT)
+            self.top_pins.append((cx, net, mcons[0] - CONTACT // 2 - 60))
+            x += strip.region
+            if index < len(strip.gates):
+                gate_centres.append(x + l // 2)
+                x += l
+
+        # gates, each contacted below the diffusion
+        cy = y0 - GATE_CONTACT
+        head_half = max(l // 2, HEAD // 2)
+        for cx, net in zip(gate_centres, strip.gates):
+            layout.rect("poly", cx - l // 2, cy, cx + l // 2, y0 + w + ENDCAP)
+            layout.rect("poly", cx - head_half, cy - CONTACT // 2 - 80,
+                        cx + head_half, cy + CONTACT // 2 + 50)
+            layout.square("licon", cx, cy, CONTACT)
+            layout.rect("li", cx - HEAD // 2, cy - 100, cx + HEAD // 2, cy + 100)
+            layout.square("mcon", cx, cy, CONTACT)
+            self.bottom_pins.append((cx, net, cy + CONTACT // 2 + 60))
+        layout.rect("npc", gate_centres[0] - head_half - 100, cy - CONTACT // 2 - 100,
+                    gate_centres[-1] + head_half + 100, cy + CONTACT // 2 + 100)
+
+
+# halves
+
+def local(half, net):
+    return net if net in PORTS else f"{half}.{net}"
+
+
+def conveyor():
+    table = CONVEYOR
+    pair = with_dummies(abba(table, "XPAIRBUS", "XPAIRVD"))
+    bias = [chain(table, ["XTAIL", "XSINK"])]
+    load = with_dummies(abba(table, "XLOADDIODE", "XLOADOUT"))
+    drive = [single(table, "XDRIVE"), single(table, "XPASS"), single(table, "XOFFGATE"),
+             single(table, "XOFFFIRST"), single(table, "XOFFBUS")]
+    rows = [Row("conveyor.n", [Group("p", pair), Group("p", bias)]),
+            Row("conveyor.p", [Group("n", load), Group("n", drive)])]
+    return "conveyor", table, rows
+
+
+def memory():
+    table = MEMORY
+    sense = with_dummies(abba(table, "XSENSEC", "XSENSEREF"))
+    tails = [chain(table, ["XTAILC", "XTAILREF"])]
+    store = with_dummies([single(table, "XSTORE")])
+    switch = [Strip("nfet", 420, 150, ["OUT", "GATE", "GATE", "OUT"],
+                    ["AZ", "AZ_B", "AZ"])]
+    check_switch(table, switch[0])
+    storage = store + switch + [single(table, "XCASCODE"), single(table, "XPARK")]
+    load = with_dummies(abba(table, "XLOADLEFT", "XLOADOUT")) + [single(table, "XOFFLEFT")]
+    rows = [Row("memory.p", [Group("n", load)]),
+            Row("memory.n", [Group("p", sense), Group("p", tails), Group("p", storage)])]
+    return "memory", table, rows
+
+
+def check_switch(table, strip):
+    """The switch is drawn as two fingers around its dummy: check it against the table."""
+    switch, dummy_device = table["XSWITCH"], table["XDUMMY"]
+    assert nm(switch.w) == 2 * strip.w and nm(dummy_device.w) == strip.w
+    assert nm(switch.l) == strip.l == nm(dummy_device.l)
+    assert strip.gates == [switch.g, dummy_device.g, switch.g]
+    assert strip.regions[0] == switch.s and strip.regions[1] == switch.d
+
+
+# passives
+
+def passive_nets():
+    nets = []
+    for half, table in (("conveyor", CONVEYOR), ("memory", MEMORY)):
+        for device in table.values():
+            if isinstance(device, Mim):
+                nets += [local(half, device.top), local(half, device.bottom)]
+            elif isinstance(device, Res):
+                nets += [local(half, device.a), local(half, device.b)]
+    return unique(nets)
+
+
+class Bands:
+    """Free heights for passive links: inside the rows, where no met2 track runs."""
+
+    def __init__(self, bands):
+        self.free = [y for y0, y1 in bands for y in range(y0 - y0 % PITCH + PITCH, y1, PITCH)]
+
+    def claim(self, low, high, near):
+        candidates = [y for y in self.free if low <= y <= high]
+        if not candidates:
+            raise ValueError(f"no free link height between {low} and {high}")
+        y = min(candidates, key=lambda value: abs(value - near))
+        self.free = [value for value in self.free if abs(value - y) >= PITCH]
+        return y
+
+
+def link(layout, trunk_x, net, x, y, from_met1=True):
+    """met2 from (x, y) to the net's trunk, starting on a via from met1 unless told otherwise."""
+    if from_met1:
+        layout.via(x, y)
+        layout.rect("met1", x - WIRE // 2, y - 160, x + WIRE // 2, y + 160)
+    layout.via(trunk_x[net], y)
+    layout.rect("met2", x - 160, y - WIRE // 2, trunk_x[net] + 160, y + WIRE // 2)
+    return net, y
+
+
+def via2(layout, x, y):
+    layout.square("via2", x, y, 200)
+    layout.rect("met2", x - 185, y - 145, x + 185, y + 145)
+
+
+def resistor(layout, w, l, cx, y0):
+    """Vertical high-resistance poly segment, body from y0 up; returns its top and bottom ends."""
+    y1 = y0 + l
+    half_width = w // 2
+    layout.rect("poly", cx - half_width, y0 - 2080, cx + half_width, y1 + 2080)
+    layout.rect("polyres", cx - half_width, y0, cx + half_width, y1)
+    layout.rect("psdm", cx - half_width - 110, y0 - 2190, cx + half_width + 110, y1 + 2190)
+    layout.rect("npc", cx - half_width - 95, y0 - 2175, cx + half_width + 95, y1 + 2175)
+    layout.rect("rpm", cx - half_width - 460, y0 - 2280, cx + half_width + 460, y1 + 2280)
+    for end, sign in ((y1, 1), (y0, -1)):
+        far = end + sign * 2000
+        layout.rect("licon", cx - 95, min(end, far), cx + 95, max(end, far))
+        layout.rect("li", cx - half_width, min(end - sign * 80, far + sign * 80),
+                    cx + half_width, max(end - sign * 80, far + sign * 80))
+        for index in range(6):
+            layout.square("mcon", cx, end + sign * (95 + index * 360), CONTACT)
+        layout.rect("met1", cx - 125, min(end - sign * 55, end + sign * 2050),
+                    cx + 125, max(end - sign * 55, end + sign * 2050))
+    return y1 + 1900, y0 - 1900
+
+
+def run_up(layout, cx, y, bands, high=10 ** 9):
+    """met1 on from a resistor end up to the next free link height."""
+    target = bands.claim(y + 200, high, y + 200)
+    layout.rect("met1", cx - WIRE // 2, y - 100, cx + WIRE // 2, target)
+    return target
+
+
+def run_down(layout, cx, y, bands, low=-10 ** 9):
+    target = bands.claim(low, y - 200, y - 200)
+    layout.rect("met1", cx - WIRE // 2, target, cx + WIRE // 2, y + 100)
+    return target
+
+
+def capacitor(layout, device, half, x0, y0, trunk_x, bands):
+    """MIM capacitor, capm corner at (x0, y0); both plates leave on the right."""
+    width, length = nm(device.w), nm(device.l)
+    x1, y1 = x0 + width, y0 + length
+    layout.rect("capm", x0, y0, x1, y1)
+    layout.rect("met3", x0 - 200, y0 - 200, x1 + 800, y1 + 200)
+    layout.rect("met4", x0 + 195, y0 + 195, x1 - 195, y1 - 195)
+    for cx in range(x0 + 500, x1 - 400, 400):
+        for cy in range(y0 + 500, y1 - 400, 400):
+            layout.square("via3", cx, cy, 200)
+
+    # top plate: met4 out to its own met3, 1.34 um clear of the capm
+    y_top = bands.claim(y0 + 1000, y1 - 1000, (y0 + y1) // 2)
+    layout.rect("met4", x1 - 1000, y_top - 200, x1 + 1850, y_top + 200)
+    layout.rect("met3", x1 + 1400, y_top - 300, x1 + 2350, y_top + 300)
+    layout.square("via3", x1 + 1600, y_top, 200)
+    via2(layout, x1 + 2050, y_top)
+    top_link = link(layout, trunk_x, local(half, device.top), x1 + 2050, y_top, False)
+
+    # bottom plate: via2 on the met3 margin
+    y_bottom = bands.claim(y0 + 1000, y1 - 1000, y0 + 1000)
+    via2(layout, x1 + 500, y_bottom)
+    bottom_link = link(layout, trunk_x, local(half, device.bottom), x1 + 500, y_bottom, False)
+    return [top_link, bottom_link]
+
+
+def passives(layout, trunk_x, bands, top):
+    bands = Bands(bands)
+    links = []
+
+    # degeneration: two equal segments joined at the bottom, netgen merges them in series
+    degen = MEMORY["XDEGEN"]
+    width, length = nm(degen.w), nm(degen.l) // 2
+    ends = []
+    for cx in (-2500, -5500):
+        ends.append(resistor(layout, width, length, cx, 12000))
+    layout.rect("met1", -5500 - WIRE // 2, ends[0][1] - 150, -2500 + WIRE // 2, ends[0][1] + 150)
+    for cx, net, (upper, _) in zip((-2500, -5500), (degen.a, degen.b), ends):
+        links.append(link(layout, trunk_x, local("memory", net), cx, run_up(layout, cx, upper, bands)))
+
+    # nulling resistor
+    null = CONVEYOR["XNULL"]
+    upper, lower = resistor(layout, nm(null.w), nm(null.l), -8500, 10500)
+    links.append(link(layout, trunk_x, local("conveyor", null.a), -8500,
+                      run_up(layout, -8500, upper, bands)))
+    links.append(link(layout, trunk_x, local("conveyor", null.b), -8500,
+                      run_down(layout, -8500, lower, bands)))
+
+    # capacitors, stacked
+    hold, comp = MEMORY["XHOLD"], CONVEYOR["XCOMP"]
+    right = -11000
+    links += capacitor(layout, comp, "conveyor", right - nm(comp.w) - 2350, 1000, trunk_x, bands)
+    links += capacitor(layout, hold, "memory", right - nm(hold.w) - 2350, top - 1000 - nm(hold.l),
+                       trunk_x, bands)
+    return links
+
+# routing: met1 stubs and trunks run vertically, met2 tracks horizontally
+
+def row_nets(half, row):
+    top, bottom = [], []
+    for group in row.groups:
+        top.append("VSS" if group.well == "p" else "VDD")
+        for strip in group.strips:
+            top += [local(half, net) for net in strip.regions]
+            bottom += [local(half, net) for net in strip.gates]
+    return unique(top), unique(bottom)
+
+
+def unique(items):
+    return list(dict.fromkeys(items))
+
+
+class Channel:
+    """Tracks between two rows: the lower row's drains and sources, then the upper row's gates."""
+
+    def __init__(self, lower, upper):
+        self.nets = [("up", net) for net in lower] + [("down", net) for net in upper]
+        self.pins = {}
+        self.height = max(2000, PITCH * (len(self.nets) + 1))
+
+    def place(self, y):
+        self.y = y
+        self.track = {key: y + PITCH * (index + 1) for index, key in enumerate(self.nets)}
+
+
+def draw():
+    layout = Layout()
+    rows = []
+    for half, table, half_rows in (conveyor(), memory()):
+        rows += [(half, row) for row in half_rows]
+
+    nets = [row_nets(half, row) for half, row in rows]
+    channels = [Channel([], nets[0][1])]
+    channels += [Channel(nets[index][0], nets[index + 1][1]) for index in range(len(rows) - 1)]
+    channels.append(Channel(nets[-1][0], []))
+
+    # nets that leave their channel get a trunk
+    seen = {}
+    for index, channel in enumerate(channels):
+        for _, net in channel.nets:
+            seen.setdefault(net, set()).add(index)
+    passive = passive_nets()
+    trunked = unique(PORTS + [net for net, where in seen.items() if len(where) > 1] + passive)
+    trunk_x = {net: index * PITCH for index, net in enumerate(trunked)}
+    rows_x = len(trunked) * PITCH + 1500
+
+    # rows and channels, bottom up
+    y = 0
+    for index, (half, row) in enumerate(rows):
+        channels[index].place(y)
+        y += channels[index].height
+        row.draw(layout, rows_x, y)
+        y = row.top
+    channels[-1].place(y)
+    top = y + channels[-1].height
+
+    # stubs and tracks
+    reach = {net: [] for net in trunked}
+    for index, (half, row) in enumerate(rows):
+        above, below = channels[index + 1], channels[index]
+        for x, net, y0 in row.top_pins:
+            key = ("up", local(half, net))
+            track = above.track[key]
+            layout.rect("met1", x - WIRE // 2, y0, x + WIRE // 2, track + 160)
+            layout.via(x, track)
+            above.pins.setdefault(key, []).append(x)
+        for x, net, y0 in row.bottom_pins:
+            key = ("down", local(half, net))
+            track = below.track[key]
+            layout.rect("met1", x - WIRE // 2, track - 160, x + WIRE // 2, y0)
+            layout.via(x, track)
+            below.pins.setdefault(key, []).append(x)
+    for channel in channels:
+        for key, xs in channel.pins.items():
+            net = key[1]
+            track = channel.track[key]
+            if net in trunk_x:
+                xs = xs + [trunk_x[net]]
+                layout.via(trunk_x[net], track)
+                reach[net].append(track)
+            layout.rect("met2", min(xs) - 160, track - WIRE // 2, max(xs) + 160, track + WIRE // 2)
+
+    # passives on the left, linked to their trunks inside the row bands
+    bands = [(row.bottom + 500, row.top - 500) for _, row in rows]
+    for net, y in passives(layout, trunk_x, bands, top):
+        reach[net].append(y)
+
+    # trunks and port labels
+    for net, x in trunk_x.items():
+        ys = reach[net] or [top // 2]
+        y0, y1 = min(ys) - 160, max(max(ys) + 160, min(ys) + 2000)
+        layout.rect("met1", x - WIRE // 2, y0, x + WIRE // 2, y1)
+        if net in PORTS:
+            layout.label(net, x, y1 - 200)
+    return layout
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout/core.gds")
+    parser.add_argument("--png", help="also write a picture of the layout")
+    args = parser.parse_args()
+    layout = draw()
+    library = gdstk.Library("hakion", unit=1e-6, precision=1e-9)
+    library.add(layout.cell)
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    if args.png:
+        picture(layout.cell, args.png)
+
+
+if __name__ == "__main__":
+    main()
