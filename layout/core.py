@@ -109,6 +109,8 @@ STRIP_GAP = 600        # diffusion to diffusion inside a ring
 RING = 340             # guard ring tap width
 RING_MARGIN = 600      # ring inner edge to the devices
 GROUP_GAP = 2000       # ring to ring
+MAX_SEGMENT = 20000    # longest straight resistor segment
+RESISTOR_PITCH = 3000
 
 
 class Layout:
@@ -485,35 +487,55 @@ def capacitor(layout, device, half, x0, y0, trunk_x, bands):
     return [top_link, bottom_link]
 
 
+def resistor_chain(layout, device, half, x, top, trunk_x, bands):
+    """A resistor as equal vertical segments leftwards from x, joined alternately at the
+    bottom and the top; netgen merges them in series. Returns its links and left edge."""
+    count = -(-nm(device.l) // MAX_SEGMENT)
+    length = nm(device.l) // count
+    assert length * count == nm(device.l) and length % GRID == 0, device
+    y0 = (top - length) // 2
+    y0 -= y0 % GRID
+    columns = [x - index * RESISTOR_PITCH for index in range(count)]
+    ends = [resistor(layout, nm(device.w), length, cx, y0) for cx in columns]
+    for index in range(count - 1):
+        y = ends[index][1] if index % 2 == 0 else ends[index][0]
+        layout.rect("met1", columns[index + 1] - WIRE // 2, y - 150, columns[index] + WIRE // 2, y + 150)
+
+    first = link(layout, trunk_x, local(half, device.a), columns[0],
+                 run_up(layout, columns[0], ends[0][0], bands))
+    if count % 2:
+        y = run_down(layout, columns[-1], ends[-1][1], bands)
+    else:
+        y = run_up(layout, columns[-1], ends[-1][0], bands)
+    last = link(layout, trunk_x, local(half, device.b), columns[-1], y)
+    return [first, last], columns[-1] - RESISTOR_PITCH
+
+
 def passives(layout, trunk_x, bands, top):
+    """Resistors in columns left of the trunks, then the capacitors stacked further left."""
     bands = Bands(bands)
     links = []
+    devices = [(half, device) for half, table in (("conveyor", CONVEYOR), ("memory", MEMORY))
+               for device in table.values()]
 
-    # degeneration: two equal segments joined at the bottom, netgen merges them in series
-    degen = MEMORY["XDEGEN"]
-    width, length = nm(degen.w), nm(degen.l) // 2
-    ends = []
-    for cx in (-2500, -5500):
-        ends.append(resistor(layout, width, length, cx, 12000))
-    layout.rect("met1", -5500 - WIRE // 2, ends[0][1] - 150, -2500 + WIRE // 2, ends[0][1] + 150)
-    for cx, net, (upper, _) in zip((-2500, -5500), (degen.a, degen.b), ends):
-        links.append(link(layout, trunk_x, local("memory", net), cx, run_up(layout, cx, upper, bands)))
+    x = -2500
+    for half, device in devices:
+        if isinstance(device, Res):
+            new_links, x = resistor_chain(layout, device, half, x, top, trunk_x, bands)
+            links += new_links
 
-    # nulling resistor
-    null = CONVEYOR["XNULL"]
-    upper, lower = resistor(layout, nm(null.w), nm(null.l), -8500, 10500)
-    links.append(link(layout, trunk_x, local("conveyor", null.a), -8500,
-                      run_up(layout, -8500, upper, bands)))
-    links.append(link(layout, trunk_x, local("conveyor", null.b), -8500,
-                      run_down(layout, -8500, lower, bands)))
-
-    # capacitors, stacked
-    hold, comp = MEMORY["XHOLD"], CONVEYOR["XCOMP"]
-    right = -11000
-    links += capacitor(layout, comp, "conveyor", right - nm(comp.w) - 2350, 1000, trunk_x, bands)
-    links += capacitor(layout, hold, "memory", right - nm(hold.w) - 2350, top - 1000 - nm(hold.l),
-                       trunk_x, bands)
+    right, y, widest = x - 500, 1000, 0
+    for half, device in devices:
+        if isinstance(device, Mim):
+            width, length = nm(device.w), nm(device.l)
+            if y + length > top - 1000:
+                right -= widest + 2350 + 3000
+                y, widest = 1000, 0
+            links += capacitor(layout, device, half, right - width - 2350, y, trunk_x, bands)
+            y += length + 1800
+            widest = max(widest, width)
     return links
+
 
 # routing: met1 stubs and trunks run vertically, met2 tracks horizontally
 
