@@ -7,9 +7,6 @@ from dataclasses import dataclass
 
 import gdstk
 
-# device table, sizes in um as in cells/conveyor.spice and cells/memory.spice
-# fingers: gates each copy is drawn as, each w/fingers wide; m: copies
-
 
 @dataclass
 class Mos:
@@ -39,6 +36,9 @@ class Res:
     b: str
 
 
+# device tables, sizes in um as in cells/conveyor.spice and cells/memory.spice
+# A copy is drawn as `fingers` gates of w/fingers each, and there are m copies. Resistors
+# longer than MAX_SEGMENT are drawn as equal segments in series.
 CONVEYOR = {
     "XPAIRBUS": Mos("nfet", 8, 1, "MIRROR", "BUS", "TAIL", fingers=2),
     "XPAIRVD": Mos("nfet", 8, 1, "FIRST", "VD", "TAIL", fingers=2),
@@ -81,7 +81,7 @@ LAYERS = {
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "lvtn": (125, 44), "met1.label": (68, 5), "boundary": (235, 4),
+    "lvtn": (125, 44), "met1.label": (68, 5),
 }
 
 # All geometry below is in integer nanometres, so every edge lands on the 5 nm grid.
@@ -226,14 +226,19 @@ class Group:
     strips: list
 
 
-class Row:
-    """Groups side by side, each in its own guard ring, diffusion bottoms at y = 0."""
+def ring_sides(x0, y0, x1, y1, width):
+    """The four sides of a ring of the given width inside the box."""
+    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+            (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
 
-    def __init__(self, name, groups):
-        self.name = name
+
+class Row:
+    """Groups side by side, each in its own guard ring, with every diffusion bottom on one line."""
+
+    def __init__(self, groups):
         self.groups = groups
-        self.top_pins = []       # (x, net), met1 stubs that leave upwards
-        self.bottom_pins = []    # (x, net), met1 stubs that leave downwards
+        self.top_pins = []       # (x, net, y where the met1 stub starts upwards)
+        self.bottom_pins = []    # (x, net, y where the met1 stub starts downwards)
         tallest = max(strip.w for group in groups for strip in group.strips)
         self.inner_bottom = -(GATE_CONTACT + CONTACT // 2 + 80) - RING_MARGIN
         self.inner_top = tallest + ENDCAP + RING_MARGIN
@@ -241,7 +246,7 @@ class Row:
 
     def draw(self, layout, x, y):
         """Draw with the ring's outer bottom left corner at (x, y); return the right edge."""
-        self.y = y - self.inner_bottom + RING
+        self.base = y - self.inner_bottom + RING
         for group in self.groups:
             x = self.draw_group(layout, group, x) + GROUP_GAP
         self.bottom = y
@@ -249,7 +254,7 @@ class Row:
         return x - GROUP_GAP
 
     def draw_group(self, layout, group, x0):
-        base = self.y
+        base = self.base
         inner_x0 = x0 + RING
         x = inner_x0 + RING_MARGIN
         low_threshold = []
@@ -274,18 +279,14 @@ class Row:
 
         # implants and well
         ring_implant, body_implant = ("psdm", "nsdm") if group.well == "p" else ("nsdm", "psdm")
-        for (rx0, ry0, rx1, ry1) in [(x0, y0, x1, inner_y0), (x0, inner_y1, x1, y1),
-                                     (x0, inner_y0, inner_x0, inner_y1),
-                                     (inner_x1, inner_y0, x1, inner_y1)]:
-            layout.rect(ring_implant, rx0 - 125, ry0 - 125, rx1 + 125, ry1 + 125)
+        for rx0, ry0, rx1, ry1 in ring_sides(x0 - 125, y0 - 125, x1 + 125, y1 + 125, RING + 250):
+            layout.rect(ring_implant, rx0, ry0, rx1, ry1)
         layout.rect(body_implant, inner_x0 + 125, inner_y0 + 125, inner_x1 - 125, inner_y1 - 125)
         if group.well == "n":
             layout.rect("nwell", x0 - 180, y0 - 180, x1 + 180, y1 + 180)
 
         # ring: tap, licons and li1 on each side
-        for (rx0, ry0, rx1, ry1) in [(x0, y0, x1, inner_y0), (x0, inner_y1, x1, y1),
-                                     (x0, inner_y0, inner_x0, inner_y1),
-                                     (inner_x1, inner_y0, x1, inner_y1)]:
+        for rx0, ry0, rx1, ry1 in ring_sides(x0, y0, x1, y1, RING):
             layout.rect("tap", rx0, ry0, rx1, ry1)
             layout.rect("li", rx0, ry0, rx1, ry1)
         centre = RING // 2
@@ -355,8 +356,8 @@ def conveyor():
     load = with_dummies(abba(table, "XLOADDIODE", "XLOADOUT"))
     drive = [single(table, "XDRIVE"), single(table, "XPASS"), single(table, "XOFFGATE"),
              single(table, "XOFFFIRST"), single(table, "XOFFBUS")]
-    rows = [Row("conveyor.n", [Group("p", pair), Group("p", bias)]),
-            Row("conveyor.p", [Group("n", load), Group("n", drive)])]
+    rows = [Row([Group("p", pair), Group("p", bias)]),
+            Row([Group("n", load), Group("n", drive)])]
     return "conveyor", table, rows
 
 
@@ -365,23 +366,22 @@ def memory():
     sense = with_dummies(abba(table, "XSENSEC", "XSENSEREF"))
     tails = [chain(table, ["XTAILC", "XTAILREF"])]
     store = with_dummies([single(table, "XSTORE")])
-    switch = [Strip("nfet", 420, 150, ["OUT", "GATE", "GATE", "OUT"],
-                    ["AZ", "AZ_B", "AZ"])]
-    check_switch(table, switch[0])
+    switch = [switch_around_dummy(table, "XSWITCH", "XDUMMY")]
     storage = store + switch + [single(table, "XCASCODE"), single(table, "XPARK")]
     load = with_dummies(abba(table, "XLOADLEFT", "XLOADOUT")) + [single(table, "XOFFLEFT")]
-    rows = [Row("memory.p", [Group("n", load)]),
-            Row("memory.n", [Group("p", sense), Group("p", tails), Group("p", storage)])]
+    rows = [Row([Group("n", load)]),
+            Row([Group("p", sense), Group("p", tails), Group("p", storage)])]
     return "memory", table, rows
 
 
-def check_switch(table, strip):
-    """The switch is drawn as two fingers around its dummy: check it against the table."""
-    switch, dummy_device = table["XSWITCH"], table["XDUMMY"]
-    assert nm(switch.w) == 2 * strip.w and nm(dummy_device.w) == strip.w
-    assert nm(switch.l) == strip.l == nm(dummy_device.l)
-    assert strip.gates == [switch.g, dummy_device.g, switch.g]
-    assert strip.regions[0] == switch.s and strip.regions[1] == switch.d
+def switch_around_dummy(table, switch_name, dummy_name):
+    """The switch's two fingers on either side of its dummy, all sharing the held node."""
+    switch, compensation = table[switch_name], table[dummy_name]
+    finger = nm(compensation.w)
+    assert switch.fingers == 2 and switch.m == 1 and nm(switch.w) == 2 * finger
+    assert switch.l == compensation.l and compensation.s == compensation.d == switch.d
+    return Strip(switch.kind, finger, nm(switch.l), [switch.s, switch.d, switch.d, switch.s],
+                 [switch.g, compensation.g, switch.g])
 
 
 # passives
@@ -641,7 +641,6 @@ def draw():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout/core.gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
     args = parser.parse_args()
     layout = draw()
     library = gdstk.Library("hakion", unit=1e-6, precision=1e-9)
@@ -649,8 +648,6 @@ def main():
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
-    if args.png:
-        picture(layout.cell, args.png)
 
 
 if __name__ == "__main__":
