@@ -1,4 +1,4 @@
-"""Render build/layout/core.gds to a small PNG with the kit's KLayout layer colours."""
+"""Render build/layout/core.gds as a small PNG in the kit's KLayout colours (run with $PYTHON_EXE)."""
 
 import argparse
 import os

@@ -77,8 +77,11 @@ On a fresh machine with the tools above, two commands do all the set-up:
 Other targets: `make tables` (gm/ID, fT and delay tables under build/tables,
 plots under doc/), `make wake` (power-down and wake-up bench), `make logic`
 (the logic's vvp for d_cosim and its kit-cell netlist), `make signoff` (the
-whole sign-off). `make layout` and `make model` are not built yet and fail
-with that message. CI runs `.ci/run`.
+whole sign-off). `make layout` draws the core (build/layout/core.gds) and
+runs Magic DRC with the full rules, netgen LVS against cells/core.spice and
+Magic's capacitance extraction; `signoff run signoff/core.toml` checks the
+drawn core alone (doc/core_layout.png). `make model` is not built yet and
+fails with that message. CI runs `.ci/run`.
 
 ## Ports and timing
 
@@ -95,6 +98,7 @@ the chip, and RST must fall while SELSIG_B is low.
 | rtl/ | sar_ctrl.sv (PD synchronizer, sequencer, SAR and code registers) and its d_cosim wrapper |
 | benches/ | ngspice decks registered in signoff/hakion.toml |
 | hakion/ | Python: device tables, best-fit line, wake-up finder, bench post-processing, kit-cell netlister |
+| layout/ | the core's gdstk script, its Magic and netgen checks and the picture |
 | scripts/ | Yosys synthesis script of the logic |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; tests/faults holds the planted faults |
