@@ -2,7 +2,7 @@ core: conveyor bus error and loop margin on the drawn core alone
 
 * the bus as the row loads it: 1.1 pF, and the selected pixel as a current with
 * the triode sensing device's 20 uS of output conductance
-.param ipix=1.8u
+.param ipix=7u
 .option reltol=1e-4
 
 VDD VDD 0 {vdd}
@@ -38,8 +38,8 @@ XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD PD_B core
 .control
 set num_threads=1
 
-* bus error over the pixel's full scale
-dc IPIX 0.9u 2.7u 0.9u
+* bus error over the pixel currents of every corner, 5.3 to 10.4 uA at VRST
+dc IPIX 4u 11u 1u
 let error_mv = 1000 * abs(v(bus) - v(vd))
 let bus_error_mv = vecmax(error_mv)
 echo "bus_error_mv = $&bus_error_mv"
