@@ -3,6 +3,9 @@ comparator: decisions after full-scale trials, rest level, swing of C and DAC se
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
+* KLU, the sparse solver: half the CPU time of the default, with the same codes
+.option klu
+
 .param inet=14n
 .param itrial=3.6u
 .param iclamp=0

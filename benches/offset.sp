@@ -3,6 +3,9 @@
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
+* KLU, the sparse solver: half the CPU time of the default, with the same codes
+.option klu
+
 .include top/row.spice
 .include top/channel.spice
 .include benches/channel_cosim.inc

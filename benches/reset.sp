@@ -3,6 +3,9 @@
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
+* KLU, the sparse solver: half the CPU time of the default, with the same codes
+.option klu
+
 .include top/row.spice
 .param vrst=0.3
 .param tclk=83.3333n

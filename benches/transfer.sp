@@ -3,6 +3,9 @@
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
+* KLU, the sparse solver: half the CPU time of the default, with the same codes
+.option klu
+
 .include top/row.spice
 .include top/channel.spice
 .include benches/channel_cosim.inc
@@ -21,10 +24,14 @@ RRST RSTS RST 1k
 VRSTB RSTBS 0 PWL(0 0 1.55u 0 1.85u {vdd})
 RRSTB RSTBS RST_B 1k
 
-* solution: 16.7 mV/pH, pH 7 during reset, then pH 2 to 12 in steps of 1.25, one a conversion
-VSOL SOLS 0 PWL(0 0 2177n 0 2197n 0.0835 3177n 0.0835 3197n 0.062625 4177n 0.062625 4197n 0.04175
-+ 5177n 0.04175 5197n 0.020875 6177n 0.020875 6197n 0 7177n 0 7197n -0.020875 8177n -0.020875
-+ 8197n -0.04175 9177n -0.04175 9197n -0.062625 10177n -0.062625 10197n -0.0835)
+* solution: 16.7 mV/pH, pH 7 during reset, then the nine inputs, one a conversion
+.param ph1=2 ph2=3.25 ph3=4.5 ph4=5.75 ph5=7 ph6=8.25 ph7=9.5 ph8=10.75 ph9=12
+.param volts_per_ph=16.7m
+VSOL SOLS 0 PWL(0 0 2177n 0 2197n {(7-ph1)*volts_per_ph} 3177n {(7-ph1)*volts_per_ph} 3197n {(7-ph2)*volts_per_ph}
++ 4177n {(7-ph2)*volts_per_ph} 4197n {(7-ph3)*volts_per_ph} 5177n {(7-ph3)*volts_per_ph} 5197n {(7-ph4)*volts_per_ph}
++ 6177n {(7-ph4)*volts_per_ph} 6197n {(7-ph5)*volts_per_ph} 7177n {(7-ph5)*volts_per_ph} 7197n {(7-ph6)*volts_per_ph}
++ 8177n {(7-ph6)*volts_per_ph} 8197n {(7-ph7)*volts_per_ph} 9177n {(7-ph7)*volts_per_ph} 9197n {(7-ph8)*volts_per_ph}
++ 10177n {(7-ph8)*volts_per_ph} 10197n {(7-ph9)*volts_per_ph})
 RSOL SOLS SOL 100
 
 * trapped charge: the floating gate starts 1 V above the reset level
@@ -33,7 +40,7 @@ RSOL SOLS SOL 100
 .control
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(vdd) v.xchan.vhold#branch v(fgsig) v(vrst)
++ v(vdd) v.xchan.vhold#branch v(fgsig) v(vrst) v(sol)
 tran 1n 11.25u
 meas tran gate_after_reset find v(fgsig) at=2.0u
 meas tran reset_level find v(vrst) at=2.0u
@@ -50,9 +57,10 @@ let code3 = v(code3)
 let code2 = v(code2)
 let code1 = v(code1)
 let code0 = v(code0)
-linearize valid vdd ihold code7 code6 code5 code4 code3 code2 code1 code0
+let sol = v(sol)
+linearize valid vdd ihold sol code7 code6 code5 code4 code3 code2 code1 code0
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.txt valid vdd ihold code7 code6 code5 code4 code3 code2 code1 code0
+wrdata transfer.txt valid vdd ihold sol code7 code6 code5 code4 code3 code2 code1 code0
 .endc
 .end

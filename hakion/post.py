@@ -15,6 +15,8 @@ from . import fit, wake
 CODE_BITS = [f"code{k}" for k in range(7, -1, -1)]
 PH_VALUES = [2 + 1.25 * k for k in range(9)]
 LSB_AT_HOLD = 0.9e-6 / 32
+SOLUTION_V_PER_PH = 0.0167
+RESET_PH = 7.0
 
 
 class BenchDataError(RuntimeError):
@@ -80,13 +82,27 @@ def code_at(columns, index, threshold):
     return value
 
 
-def transfer(columns, skip, inputs):
+def solution_ph(columns, indices):
+    """pH of the solution at the given rows, from its level against the pH-7 reset."""
+    need(columns, ["sol"])
+    return [RESET_PH - columns["sol"][index] / SOLUTION_V_PER_PH for index in indices]
+
+
+def transfer(columns, skip, inputs=None, count=len(PH_VALUES)):
+    """Figures of the transfer; without inputs, the pH applied at each strobe is read from
+    the solution's level."""
     need(columns, ["time", "valid", "vdd", "ihold"] + CODE_BITS)
     threshold = 0.5 * max(columns["vdd"])
     found = strobes(columns, threshold)
-    if len(found) < skip + len(inputs):
-        raise BenchDataError(f"{len(found)} VALID strobes, expected {skip + len(inputs)}")
-    found = found[skip:skip + len(inputs)]
+    if inputs is not None:
+        count = len(inputs)
+    if len(found) < skip + count:
+        raise BenchDataError(f"{len(found)} VALID strobes, expected {skip + count}")
+    found = found[skip:skip + count]
+    if inputs is None:
+        inputs = solution_ph(columns, [index for _, index in found])
+        if len(set(round(value, 3) for value in inputs)) < count:
+            raise BenchDataError(f"applied pH {inputs} repeat, so the solution did not step once a conversion")
     codes = [code_at(columns, index, threshold) for _, index in found]
     holds = [columns["ihold"][index] for _, index in found]
     unclipped = [code for code in codes if code not in (0, 255)]
@@ -99,8 +115,9 @@ def transfer(columns, skip, inputs):
         "code_slope_per_ph": fit.best_fit(inputs, codes)[0],
         "hold_span_ua": fit.span(holds) * 1e6,
     }
-    for number, code in enumerate(codes, start=1):
+    for number, (code, ph) in enumerate(zip(codes, inputs), start=1):
         figures[f"code_{number}"] = code
+        figures[f"ph_{number}"] = ph
     return figures
 
 
@@ -142,7 +159,7 @@ def main(argv=None):
     try:
         columns = read_table(Path(args.dir) / f"{args.bench}.txt")
         if args.bench == "transfer":
-            figures = transfer(columns, args.skip, PH_VALUES)
+            figures = transfer(columns, args.skip)
         else:
             if args.release is None:
                 raise BenchDataError("wake needs --release")

@@ -11,18 +11,19 @@ def table(path, rows, names):
     path.write_text("\n".join(lines) + "\n")
 
 
-def transfer_rows(codes, holds):
+def transfer_rows(codes, holds, phs=None):
     # each conversion: VALID low for 3 samples, then high for 3, code bits steady
     rows, time = [], 0.0
-    for code, hold in zip(codes, holds):
+    phs = phs or [7.0] * len(codes)
+    for code, hold, ph in zip(codes, holds, phs):
         for valid in (0, 0, 0, 1, 1, 1):
             bits = [VDD if code >> k & 1 else 0.0 for k in range(7, -1, -1)]
-            rows.append([time, VDD * valid, VDD, hold] + bits)
+            rows.append([time, VDD * valid, VDD, hold] + bits + [(7 - ph) * 0.0167])
             time += 1e-7
     return rows
 
 
-NAMES = ["time", "v(valid)", "v(vdd)", "ihold"] + [f"v(code{k})" for k in range(7, -1, -1)]
+NAMES = ["time", "v(valid)", "v(vdd)", "ihold"] + [f"v(code{k})" for k in range(7, -1, -1)] + ["v(sol)"]
 
 
 def test_transfer_figures(tmp_path):
@@ -36,6 +37,24 @@ def test_transfer_figures(tmp_path):
     assert figures["clipped_codes"] == 0
     assert figures["fit_error_lsb"] == pytest.approx(8 / 3)
     assert figures["hold_fit_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_inputs_from_the_solution(tmp_path):
+    phs = [7.0, 2.3, 3.1, 4.6, 5.2, 6.9, 8.4, 9.0, 10.7, 11.8]
+    codes = [128] + [round(128 - 15 * (ph - 7)) for ph in phs[1:]]
+    holds = [7.2e-6] + [7.2e-6 - 0.35e-6 * (ph - 7) for ph in phs[1:]]
+    table(tmp_path / "transfer.txt", transfer_rows(codes, holds, phs), NAMES)
+    figures = post.transfer(post.read_table(tmp_path / "transfer.txt"), 1)
+    assert [figures[f"ph_{k}"] for k in range(1, 10)] == pytest.approx(phs[1:])
+    assert figures["code_slope_per_ph"] == pytest.approx(-15, abs=0.2)
+    assert figures["hold_fit_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_solution_that_never_steps_fails(tmp_path):
+    codes = [99] + [20 + 22 * x for x in range(9)]
+    table(tmp_path / "transfer.txt", transfer_rows(codes, [1e-6] * 10), NAMES)
+    with pytest.raises(post.BenchDataError):
+        post.transfer(post.read_table(tmp_path / "transfer.txt"), 1)
 
 
 def test_clipped_codes_are_counted(tmp_path):
