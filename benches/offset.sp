@@ -3,8 +3,10 @@
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
-* KLU, the sparse solver: half the CPU time of the default, with the same codes
-.option klu
+* Gear integration, because trapezoidal steps ring by about 0.6 uA from step to step in
+* the DAC's and the hold's currents into C. KLU, the sparse solver, and a 5 ns print step,
+* which no longer caps the time step at 1 ns, halve the CPU time with the same codes.
+.option klu method=gear
 
 .include top/row.spice
 .include top/channel.spice
@@ -27,7 +29,7 @@ VSOL SOL 0 0
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v.xchan.vhold#branch v.xchan.vdacp#branch
-tran 1n 2.2u
+tran 5n 2.2u
 meas tran held avg v.xchan.vhold#branch from=2.10u to=2.16u
 meas tran dac avg v.xchan.vdacp#branch from=2.10u to=2.16u
 meas tran strobe find v(valid) at=2.13u

@@ -3,8 +3,10 @@
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
-* KLU, the sparse solver: half the CPU time of the default, with the same codes
-.option klu
+* Gear integration, because trapezoidal steps ring by about 0.6 uA from step to step in
+* the DAC's and the hold's currents into C. KLU, the sparse solver, and a 5 ns print step,
+* which no longer caps the time step at 1 ns, halve the CPU time with the same codes.
+.option klu method=gear
 
 .include top/row.spice
 .include top/channel.spice
@@ -41,7 +43,7 @@ RSOL SOLS SOL 100
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(vdd) v.xchan.vhold#branch v(fgsig) v(vrst) v(sol)
-tran 1n 11.25u
+tran 5n 11.25u
 meas tran gate_after_reset find v(fgsig) at=2.0u
 meas tran reset_level find v(vrst) at=2.0u
 let pedestal = (gate_after_reset - reset_level) * 1000

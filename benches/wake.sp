@@ -6,8 +6,10 @@
 .param vrst=0.3
 .param tclk=83.3333n
 
-* KLU, the sparse solver: half the CPU time of the default, with the same codes
-.option klu
+* Gear integration, because trapezoidal steps ring by about 0.6 uA from step to step in
+* the DAC's and the hold's currents into C. KLU, the sparse solver, and a 5 ns print step,
+* which no longer caps the time step at 1 ns, halve the CPU time with the same codes.
+.option klu method=gear
 
 * macro: channel and its logic
 XLOGIC VDD VSS CLK PD COMP SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0
@@ -52,7 +54,7 @@ VSOL SOL 0 0
 .control
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) vdd#branch
-tran 1n 4.75u
+tran 5n 4.75u
 meas tran idle_current avg vdd#branch from=0.25u to=0.5u
 meas tran supply_current avg vdd#branch from=3.5u to=4.5u
 meas tran supply_level avg v(vdd) from=3.5u to=4.5u
