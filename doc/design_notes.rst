@@ -164,6 +164,36 @@ Auto-zero storage gate slewed too slowly
 Benches and tools
 -----------------
 
+Bias rang without its DAC
+  The first reset bench carried the bias but not the DAC. NB swung between
+  0.55 and 0.75 V with a period near 280 ns, and the conveyor followed it in
+  a relaxation of about 45 mV on the bus (reset bench at tt). The reference
+  loop is compensated for the 46 pF of DAC unit gates on its line, and
+  without them it rings. Every bench that carries the bias now carries the
+  DAC as its load, at code 128 where the DAC is not under test.
+
+Trapezoidal ringing in the DAC and hold currents
+  In the channel transient at tt the DAC probe current at code 32 (0.90 uA)
+  alternated between 0.28 and 1.53 uA from one time step to the next, and
+  the hold probe by about 8 nA. With the time step held to 0.1 ns the
+  trapezoidal run still lay 0.2 to 0.35 uA under 0.90 uA for 25 ns after
+  each code edge, while Gear at 1 ns and at 0.1 ns agreed within 1 nA of
+  each other and showed no ringing (first 2.9 us of the transfer deck, four
+  runs). The ringing is numerical, on the high-impedance steering nodes, and
+  its mean over two steps was right, so the codes did not move. The channel
+  benches now integrate with Gear, as the comparator bench already did.
+
+CPU time of the channel transient
+  ngspice caps its time step at the print step when no maximum is given, so
+  ``tran 1n`` forced at least one point a nanosecond. The first 2.9 us of
+  the transfer deck at tt took 212 CPU-seconds with the default solver and
+  trapezoidal steps, 104 s with KLU, 137 s with KLU and Gear, and 115 s with
+  KLU, Gear and a 5 ns print step; the last agrees with Gear at a 0.1 ns
+  step within 1 nA on the hold current. The full transfer with the default
+  solver and with KLU (both trapezoidal, before the Gear change) gave the
+  same nine codes, 1.80 LSB both, and 0.766 and 0.764% of span at tt. The
+  transfer, offset and wake decks now run KLU, Gear and a 5 ns print step.
+
 Unknown states counted as clock edges
   The first d_cosim runs gave conversions of 9 to 11 cycles. The logic's
   input bridge had two thresholds, and a clock edge that landed a time step

@@ -6,6 +6,7 @@ the figures as "name = number".  A missing or garbled table is an error.
 """
 
 import argparse
+import bisect
 import os
 import sys
 from pathlib import Path
@@ -17,6 +18,9 @@ PH_VALUES = [2 + 1.25 * k for k in range(9)]
 LSB_AT_HOLD = 0.9e-6 / 32
 SOLUTION_V_PER_PH = 0.0167
 RESET_PH = 7.0
+# The hold tracks the reference again in the cycle of VALID, so the held current is read in
+# the first half of the last SAR cycle, while C is reset.
+HOLD_READ_BEFORE_VALID = 62.5e-9
 
 
 class BenchDataError(RuntimeError):
@@ -75,6 +79,14 @@ def strobes(columns, threshold):
     return found
 
 
+def row_at(columns, time):
+    """Last row at or before the given time."""
+    row = bisect.bisect_right(columns["time"], time) - 1
+    if row < 0:
+        raise BenchDataError(f"no row at or before {time:.4g} s")
+    return row
+
+
 def code_at(columns, index, threshold):
     value = 0
     for name in CODE_BITS:
@@ -104,7 +116,7 @@ def transfer(columns, skip, inputs=None, count=len(PH_VALUES)):
         if len(set(round(value, 3) for value in inputs)) < count:
             raise BenchDataError(f"applied pH {inputs} repeat, so the solution did not step once a conversion")
     codes = [code_at(columns, index, threshold) for _, index in found]
-    holds = [columns["ihold"][index] for _, index in found]
+    holds = [columns["ihold"][row_at(columns, time - HOLD_READ_BEFORE_VALID)] for time, _ in found]
     unclipped = [code for code in codes if code not in (0, 255)]
     if len(set(unclipped)) < 3:
         raise BenchDataError(f"codes {codes} hold fewer than 3 distinct unclipped values, so no transfer was measured")

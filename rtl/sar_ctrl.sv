@@ -87,7 +87,9 @@ module sar_ctrl #(
             sel_ref <= cycle_next == 0 || cycle_next == 4'(LAST_CYCLE);
             sel_sig <= cycle_next != 0 && cycle_next != 4'(LAST_CYCLE);
             az      <= cycle_next == 0;
-            track   <= cycle_next <= 4'd2;
+            // the hold follows the reference again in the last cycle, so that cycle 1
+            // starts settled whatever the conversion before it held
+            track   <= cycle_next <= 4'd2 || cycle_next == 4'(LAST_CYCLE);
             sar     <= cycle_next >= 4'(FIRST_SAR) && cycle_next <= 4'(LAST_SAR);
         end
     end

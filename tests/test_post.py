@@ -50,6 +50,20 @@ def test_inputs_from_the_solution(tmp_path):
     assert figures["hold_fit_error_pct"] == pytest.approx(0, abs=1e-6)
 
 
+def test_held_current_read_before_valid(tmp_path):
+    # the hold tracks a 7.2 uA reference while VALID is high; the held signal comes before
+    codes = [128] + [20 + 25 * x for x in range(9)]
+    holds = [7.2e-6] + [4.5e-6 + 0.7e-6 * x + (0.05e-6 if x == 4 else 0) for x in range(9)]
+    rows = transfer_rows(codes, holds)
+    for row in rows:
+        if row[1] > 0:
+            row[3] = 7.2e-6
+    table(tmp_path / "transfer.txt", rows, NAMES)
+    figures = post.transfer(post.read_table(tmp_path / "transfer.txt"), 1, post.PH_VALUES)
+    assert figures["hold_span_ua"] == pytest.approx(5.6)
+    assert figures["hold_fit_error_pct"] == pytest.approx(100 * 0.05 * 8 / 9 / 5.6, rel=1e-3)
+
+
 def test_solution_that_never_steps_fails(tmp_path):
     codes = [99] + [20 + 22 * x for x in range(9)]
     table(tmp_path / "transfer.txt", transfer_rows(codes, [1e-6] * 10), NAMES)
