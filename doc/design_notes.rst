@@ -145,14 +145,28 @@ Offset with mismatch (offset_sigma, first attempt)
   the first stage, so that only the transconductor's offset, times the weak
   conductance, is stored.
 
-Front-end linearity (frontend_linearity, no attempt yet)
-  The held current over the nine inputs lies 0.67%, 0.76% and 0.55% of
-  span from its best-fit line at tt, ss and ff (transfer bench, CI run of
-  921327e), against 0.5%. The pixel alone gives 0.16% at tt in a DC sweep,
-  and the channel gives 0.17% at tt without the pH 2 point, whose held
-  current (0.9 uA, the mirror at 0.22 uA) is about 38 nA below the line. The
-  low end of the mirror and hold is where the next attempt starts. The row
-  is held on the extracted core, which is not drawn yet.
+Front-end linearity (frontend_linearity)
+  The held current over the nine inputs lay 0.67%, 0.76% and 0.55% of span
+  from its best-fit line at tt, ss and ff (transfer bench, CI run of
+  921327e), against 0.5%, with the pH 2 point about 38 nA under the line.
+
+  1. A standing sink of 3.6 uA at C parks the mirror near 1.8 uA, so it
+     never runs under 0.9 uA. The transfer at tt still gave 1.80 LSB and
+     0.77% (schematic). The front-end bench, which feeds mirror and hold
+     from a current, gives 0.036% for the mirror and 0.043% for mirror and
+     hold over 0.9 to 2.7 uA at tt (0.061 and 0.075% at ss), so the low end
+     of the mirror was not the cause. The sink stays, for the mirror's
+     headroom.
+  2. The same inputs in reverse order gave 0.90 LSB and 0.19%, and with
+     pH 7 read first 1.56 LSB and 0.78%, so each code leaned toward the
+     input before it (pH 3.25 read 57 after pH 2 and 55 after pH 4.5). The
+     hold still held the previous input when cycle 1 began, and the
+     auto-zero loop integrated part of its settling toward the reference.
+     The hold now tracks in cycle 12 as well, where the reference is
+     already selected. The nine codes then lie within 0.49 LSB of their
+     line at tt (extracted core), against 1.49 LSB without it. Since the
+     hold follows the reference while VALID is high, the post reads the
+     held current in the first half of the last SAR cycle.
 
 Auto-zero storage gate slewed too slowly
   With 1 uA a side the transconductor slewed the 1.6 pF storage gate by
