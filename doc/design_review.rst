@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design against the specification, and a second
-reading of the plan added three cases. Each finding below is kept with the
-test or run that covers it. Severity is what the fault would have done to the
-signed-off rows had it gone into the design.
+reading of the plan added three cases (N1 to N3). The first transistor cut was
+then reviewed as netlists, benches and CI figures, which revised the plan (R12
+to R17), and the revised plan was reviewed again (R18 to R22). The cases that
+the review of the first cut raised beside those findings are N4 to N8. Each
+finding below is kept with the test or run that covers it. Severity is what
+the fault would have done to the signed-off rows had it gone into the design.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +136,121 @@ signed-off rows had it gone into the design.
        selected, loop closed) for 13 cycles, about 1.08 us, before the
        first conversion; the first VALID comes near 2.1 us.
      - wake bench, wake_up at every corner
+   * - R12
+     - In cycle 1 node C was clamped by the comparator's first-stage reset
+       (about 60 uS) while the transconductor compared C with the replica
+       level, so the replica's mismatch was stored at 2.2 LSB a millivolt:
+       26.8 LSB sigma over 16 samples at tt.
+     - blocks offset_sigma
+     - In cycle 1 the comparator's reset and followers are off and C sees
+       only a weak clamp to VREST, so only the transconductor's offset times
+       the clamp's conductance is stored.
+     - offset bench with 16 samples (offset_sigma); loops bench
+       (autozero_polarity, loop_stability)
+   * - R13
+     - The loop parked the mirror at 0.9 uA, so pH 2 ran it at 0.22 uA, and
+       the held current at pH 2 lay 38 nA under the line (0.67, 0.76, 0.55%
+       of span).
+     - blocks frontend_linearity
+     - A standing sink of 3.6 uA at C parks the mirror near 1.8 uA. The
+       sink alone did not remove the error, which came from N5.
+     - frontend bench (mirror_curvature, hold_headroom); transfer bench
+       (frontend_linearity)
+   * - R14
+     - Every amplifier bias was copied from the slow DAC gate line, so the
+       lines settled in 1.7 to 2.9 us at tt and over 3 us at ff.
+     - blocks wake_up
+     - A fast bias path of its own for the amplifiers and the sink, and the
+       reference loop started from precharged nodes in a counted start
+       phase.
+     - bias bench (project rows on each line's settling); wake bench
+       (wake_up)
+   * - R15
+     - The DAC reference loop had no bench that showed its margin.
+     - risks every row at ff
+     - The loops bench adds the reference loop to min_phase_margin_deg.
+     - loops bench (loop_stability)
+   * - R16
+     - Only a reset released mid-window was simulated; a release near either
+       end of cycles 2 to 11 was not.
+     - risks transfer rows in use
+     - A short bench releases the reset with its whole edge at each end of
+       the window.
+     - reset bench (reset_pedestal, every corner)
+   * - R17
+     - The channel transient cost about 72 CPU-seconds a simulated us, and
+       about 200 with the logic as transistors.
+     - risks the 30-minute CI
+     - KLU, Gear and a 5 ns print step (which no longer caps the time step
+       at 1 ns).
+     - CPU times in the datasheet's run log
+   * - R18
+     - With only a weak clamp, C's settling from the trip point to the
+       clamp level at the start of cycle 1 would be integrated as error.
+     - blocks offset_sigma
+     - C stays in reset through cycle 12 and a strong switch presets it to
+       the clamp level at the start of cycle 1.
+     - offset bench with 16 samples; transfer rows
+   * - R19
+     - With a short warm phase the code that counts comes after a window
+       that removes only part of what moved since the one before.
+     - blocks wake_up
+     - The warm phase holds the loop closed until the conversion whose code
+       lands just before 3 us.
+     - wake bench (wake_up); bias bench rows
+   * - R20
+     - After a long power-down the storage gate starts near 0 V and the
+       transconductor slews it too slowly.
+     - blocks wake_up
+     - The start phase diode-connects the storage device with the
+       reference selected.
+     - wake bench, started with the storage gate at 0 V
+   * - R21
+     - The storage switch could leak into a railed transconductor output, 5 pA
+       on 1.6 pF being about 18 LSB a conversion at ff and 70 C.
+     - risks transfer_corners at ff
+     - The output stays parked near the storage level while the switch is
+       open.
+     - memory bench (memory_droop at ff)
+   * - R22
+     - With the weak clamp, C's pole sits near the loop's crossing, and the
+       storage current spreads 1.6 times or more over the corners.
+     - blocks loop_stability
+     - A zero against C's pole in the storage path.
+     - loops bench at every corner; memory bench (removal per window)
+   * - N4
+     - The DAC and hold probe currents rang by about 0.5 uA from step to step
+       in the SAR cycles.
+     - risks every transfer figure
+     - Numerical: trapezoidal ringing on the steering nodes, absent with
+       Gear at 1 ns and 0.1 ns steps (design notes). The channel benches
+       run Gear.
+     - the four runs recorded in the design notes
+   * - N5
+     - Another spread of nine inputs gave 2.50 LSB at tt, so the fit error
+       depended on where the inputs fell.
+     - blocks transfer_typical
+     - Each code leaned toward the input before it, because the hold still
+       held the previous input when cycle 1 began. The hold now tracks in
+       cycle 12.
+     - transfer bench (transfer rows); a second, uneven choice of inputs
+       run at tt outside CI (design notes)
+   * - N6
+     - The pH-7 code after reset was 131 to 136, not 128, and pH 12 reached
+       240 at ss, close to the clipped end.
+     - risks transfer_corners
+     - The sources of the systematic offset are given in the design notes.
+     - transfer bench (transfer_unclipped, every corner)
+   * - N7
+     - The comparator bench included the kit's cell library by an absolute
+       path.
+     - risks a run on another machine
+     - The bench takes the kit's cells from signoff as the others do.
+     - comparator bench
+   * - N8
+     - The wake bench took the settled code from two unsettled codes, with an
+       input only 43 LSB from mid-scale.
+     - blocks wake_up
+     - Input near full scale, storage gate from 0 V, and the run goes on
+       until codes agree.
+     - wake bench (wake_up)
