@@ -1,13 +1,17 @@
 // Conversion controller of the hakion channel.
 // CLK is gated by PD at the input, and PD release passes a two-flop synchronizer
-// before the sequencer runs. After release the sequencer holds the cycle-1 state
-// (reference selected, auto-zero loop closed) for WARM_CYCLES so that the bias and
-// the loop settle, then runs 12-cycle conversions: auto-zero, two settling cycles,
-// eight SAR decisions MSB first, and a cycle that loads CODE and pulses VALID.
+// before the sequencer runs. START is high from release through START_CYCLES more
+// cycles while the bias precharges its reference loop and the storage gate; then the
+// sequencer holds the cycle-1 state (reference selected, auto-zero loop closed) for
+// WARM_CYCLES, and runs 12-cycle conversions: auto-zero, two settling cycles, eight
+// SAR decisions MSB first, and a cycle that loads CODE and pulses VALID.
 `timescale 1ns/1ps
 
 module sar_ctrl #(
-    parameter int WARM_CYCLES = 12
+    // 2 + 7 + 15 cycles before the first conversion, whose code is loaded 35 cycles
+    // after release at the latest clock phase (2.92 us, within the 3 us of wake-up)
+    parameter int START_CYCLES = 7,
+    parameter int WARM_CYCLES = 15
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -19,7 +23,8 @@ module sar_ctrl #(
     output logic       rstc,
     output logic [7:0] dac,
     output logic [7:0] code,
-    output logic       valid
+    output logic       valid,
+    output logic       start
 );
 
     localparam int LAST_CYCLE = 11;
@@ -30,9 +35,11 @@ module sar_ctrl #(
     logic       reset_n;
     logic [1:0] sync;
     logic       run;
-    logic [3:0] warm;
+    logic [3:0] starting;
+    logic [4:0] warm;
     logic [3:0] cycle;
-    logic [3:0] warm_next;
+    logic [3:0] starting_next;
+    logic [4:0] warm_next;
     logic [3:0] cycle_next;
     logic       sar;
     logic [7:0] result;
@@ -51,13 +58,17 @@ module sar_ctrl #(
 
     // sequencer
     always_comb begin
-        warm_next  = warm;
-        cycle_next = cycle;
+        starting_next = starting;
+        warm_next     = warm;
+        cycle_next    = cycle;
         if (!run) begin
-            warm_next  = 4'(WARM_CYCLES);
-            cycle_next = '0;
+            starting_next = 4'(START_CYCLES);
+            warm_next     = 5'(WARM_CYCLES);
+            cycle_next    = '0;
+        end else if (starting != 0) begin
+            starting_next = starting - 4'd1;
         end else if (warm != 0) begin
-            warm_next = warm - 4'd1;
+            warm_next = warm - 5'd1;
         end else if (cycle == 4'(LAST_CYCLE)) begin
             cycle_next = '0;
         end else begin
@@ -67,12 +78,21 @@ module sar_ctrl #(
 
     always_ff @(posedge gclk or negedge reset_n) begin
         if (!reset_n) begin
-            warm  <= 4'(WARM_CYCLES);
-            cycle <= '0;
+            starting <= 4'(START_CYCLES);
+            warm     <= 5'(WARM_CYCLES);
+            cycle    <= '0;
         end else begin
-            warm  <= warm_next;
-            cycle <= cycle_next;
+            starting <= starting_next;
+            warm     <= warm_next;
+            cycle    <= cycle_next;
         end
+    end
+
+    // START is set in power-down, so it is already high at release; the channel gates it
+    // with PD, which keeps the start switches open while the bias is off.
+    always_ff @(posedge gclk or negedge reset_n) begin
+        if (!reset_n) start <= 1'b1;
+        else          start <= starting_next != 0;
     end
 
     // registered controls, decoded from the next state so that they never glitch

@@ -4,10 +4,13 @@
 
 module sar_ctrl_cosim (
     input  logic [2:0]  ins,
-    output logic [22:1] outs
+    output logic [22:0] outs
 );
 
-    sar_ctrl control (
+    // The transfer and offset benches start the analog blocks from their operating point,
+    // so they keep the first cut's twelve cycles before the first conversion and their
+    // read windows.
+    sar_ctrl #(.START_CYCLES(2), .WARM_CYCLES(10)) control (
         .clk     (ins[2]),
         .pd      (ins[1]),
         .comp    (ins[0]),
@@ -18,7 +21,8 @@ module sar_ctrl_cosim (
         .rstc    (outs[18]),
         .dac     (outs[17:10]),
         .code    (outs[9:2]),
-        .valid   (outs[1])
+        .valid   (outs[1]),
+        .start   (outs[0])
     );
 
 endmodule
