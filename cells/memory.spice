@@ -1,6 +1,6 @@
 * auto-zero current memory: cascoded storage device, hold capacitor and loop transconductor
 
-.subckt memory VDD VSS M C VREST AZ AZ_B NB NC PD PD_B
+.subckt memory VDD VSS M C VREST AZ AZ_B NB NC PD PD_B START
 
 * storage: long and narrow for a low gm, which sets the loop gain, the kT/C noise at the
 * pixel and the current error of the switch's charge
@@ -32,5 +32,11 @@ XPARK OUT AZ_B LEFT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * Power-down lifts the load diode rather than pulling OUT low, which would
 * draw current through the park switch while AZ is low.
 XOFFLEFT LEFT PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+
+* start switch
+* After a long power-down GATE has leaked toward VSS. In the start phase the storage device
+* is a diode on M with the reference pixel selected, which brings GATE within a few tens of
+* mV of its level, and the warm phase trims the rest through the transconductor.
+XSTART GATE START M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 .ends
