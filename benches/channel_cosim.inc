@@ -9,13 +9,13 @@
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 ABIN [CLKI PDL COMP] [dclk dpd dcomp] to_logic
 ALOGIC [dclk dpd dcomp] [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0
-+ dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] control
++ dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid dstart] control
 ABOUT [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0]
 + [SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0] to_analog
 ACODE [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [code7 code6 code5 code4 code3 code2 code1 code0 valid] to_analog
 
 XCHAN VDD VSS BUS IREF PD SELREF_B SELSIG_B SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L
-+ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP channel
++ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP VSS channel
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -23,7 +23,9 @@ IREF VDD IREF 0.9u
 RIREF VDD IREF 100meg
 
 * The analog blocks start from their operating point with PD low, since wake-up is the wake
-* bench's task; the logic alone gets a PD pulse, which it needs as its reset.
+* bench's task; the logic alone gets a PD pulse, which it needs as its reset. For the same
+* reason dstart drives nothing and the channel's START_L is tied low: the start phase would
+* pull the settled reference loop and storage gate back to their start levels.
 VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 RCLK CLKS CLKP 100
 XCLK CLKP VSS VSS VDD VDD CLKI sky130_fd_sc_hd__buf_1

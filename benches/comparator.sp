@@ -22,7 +22,7 @@ VDDC VDDC 0 {vdd}
 IREF VDD IREF 0.9u
 RIREF VDD IREF 1g
 CIREF IREF VSS 0.1p
-XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC C bias
+XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC C VSS VDD bias
 
 * RSTC, 12 MHz clock shape through a buffer, RSTC_B from an inverter after it
 * The first cycle stays in reset, and RSTC stays high in power-down as the logic holds it.

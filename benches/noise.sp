@@ -19,7 +19,7 @@ VPDB PD_B 0 {vdd}
 * bias
 IREF VDD IREF 0.9u
 RIREF VDD IREF 100meg noisy=0
-XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC C0 bias
+XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC C0 VSS VDD bias
 
 * row, signal pixel selected, its gate driven by the input source
 VRST VRST 0 {vrst}
@@ -34,7 +34,7 @@ XROW VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FG SOL row
 * core with the storage gate holding
 VAZ AZ 0 0
 VAZB AZ_B 0 {vdd}
-XCORE VDD VSS BUS VD M CREST VRESTF AZ AZ_B NB PB NC PD PD_B core
+XCORE VDD VSS BUS VD M CREST VRESTF AZ AZ_B NB PB NC PD PD_B VSS core
 
 * The held gate has no DC path of its own. A noiseless 1e11 ohm tie from a
 * bench level sets it, and its corner near 3 Hz leaves the gate floating

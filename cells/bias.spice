@@ -1,4 +1,4 @@
-* hakion bias: bus lines, VD divider, DAC gate line
+* hakion bias: fast bias lines, standing sink, VD divider and the DAC reference loop
 
 * DAC reference units, the same device as the DAC's unit
 .subckt bias_unit drain gate vss
@@ -12,71 +12,137 @@ X3 drain gate vss bias_unit
 X4 drain gate vss bias_unit
 .ends bias_units4
 
-.subckt bias_units32 drain gate vss
-X1 drain gate vss bias_units4
-X2 drain gate vss bias_units4
-X3 drain gate vss bias_units4
-X4 drain gate vss bias_units4
-X5 drain gate vss bias_units4
-X6 drain gate vss bias_units4
-X7 drain gate vss bias_units4
-X8 drain gate vss bias_units4
-.ends bias_units32
-
 .subckt bias_units8 drain gate vss
 X1 drain gate vss bias_units4
 X2 drain gate vss bias_units4
 .ends bias_units8
 
-.subckt bias VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC SINK
+.subckt bias_units32 drain gate vss
+X1 drain gate vss bias_units8
+X2 drain gate vss bias_units8
+X3 drain gate vss bias_units8
+X4 drain gate vss bias_units8
+.ends bias_units32
 
-* DAC gate line
-* IREF runs through 32 DAC units and their cascode, and a source follower
-* closes the loop from IREF to VDACG, so each unit sinks exactly IREF/32 and
-* the follower's offset only moves the IREF pin.
+* DAC reference loop
+* IREF runs through 32 DAC units and their cascode into SENSE, and a source follower
+* closes the loop from GATE to VDACG, so each unit sinks exactly IREF/32 and the
+* follower's offset only moves the IREF pin. The bias cell ties GATE to SENSE; the
+* loops bench breaks the loop there.
+.subckt bias_reference VDD VSS IREF SENSE GATE VDACG VDACC PD PD_B START START_B SEED
+
 Xreference refcas VDACG VSS bias_units32
-XMrefcas IREF refgate refcas VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32
+* one cascode a unit, as in the DAC
+XMrefcas SENSE refgate refcas VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32
 * The reference cascode takes VDACC through its own low-pass, so the DAC's
 * switching kicks on VDACC do not reach the reference loop.
 Xrefgatefilter VDACC refgate VSS sky130_fd_pr__res_high_po w=1 l=60
 Xrefgatecap refgate VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XMfollow followdrain IREF VDACG VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-* long switches, the short ones leaked 0.4 uA in power-down at ff 70 C
+
+* follower, 25 uA into a resistor so that it needs no bias line of its own
+* wide for a low output resistance against the 46 pF of unit gates
+XMfollow followdrain GATE VDACG VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+* long switch, a short one leaked 0.4 uA in power-down at ff 70 C
 XMfollowon followdrain PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-* resistive follower load, 25 uA at tt, so the loop needs no other bias line to start
 Xfollowload VDACG VSS VSS sky130_fd_pr__res_high_po w=1 l=65.3
-* loop compensation
-* 1.2 MHz crossing, 71 degrees at tt. The VDACG pole (25 uA follower on about
-* 46 pF of unit gates) sits near 1.6 MHz and the units' own drain charge adds lag.
-* Part of the capacitor returns to PD, so the falling PD edge pulls the
-* reference node from VDD down near its working level and the follower does
-* not slam VDACG far past its final value at wake-up.
-Xrefzero IREF refcomp VSS sky130_fd_pr__res_high_po w=1 l=150
-Xrefkick refcomp PD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xrefcomp refcomp VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
-* copy of nine units for the bus mirrors, 0.253 uA nominal
-* No cascode here, so the copy runs about 4% high from drain bias.
-Xcopy8 seed VDACG VSS bias_units8
-Xcopy1 seed VDACG VSS bias_unit
-* small seed mirror, so the 0.25 uA copy pulls it down from VDD quickly after power-down
-XMseed seed seed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* compensation, zero against the VDACG pole
+Xrefzero SENSE refcomp VSS sky130_fd_pr__res_high_po w=1 l=120
+Xrefcomp refcomp VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* NB, four n units at 4 uA
-* feed width 0.99 scales the nine-unit copy to 4 uA
-XMnbfeed NB seed VDD VDD sky130_fd_pr__pfet_01v8 w=0.99 l=1 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 nf=1 m=16
-XMnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4
+* IREF pin switch
+* In power-down the pin sits at VDD, so IREF draws nothing, while SENSE and the follower
+* rest at VSS. After release the loop starts from below and the follower never lifts
+* the gate line past its level.
+XMrefin IREF PD SENSE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* start replica of SENSE
+* A copy of the follower over a short n diode, fed from the fast path. It settles in
+* tens of ns, where a copy of the L=16 units at their own density would take 0.3 us,
+* and sits below the working level at every corner, so that the gate line approaches
+* its level from below.
+XMcopyfeed copytop SEED VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* about the follower's current density
+XMcopyfollow copytop copytop copygate VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* 3 to 40 mV under the working SENSE level at tt, ss and ff (bias bench)
+XMcopyunit copygate copygate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=4
+
+* start buffer, unity gain, on only while START is high
+* Its tail hangs on a diode of its own, so the tail switch does not kick NB when START falls.
+XMbufbiasfeed bufbias SEED VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=4
+XMbufbias bufbias bufbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4
+* 16 uA, to bring SENSE and the 2.2 pF compensation node up within about 0.2 us
+XMbuftail buftail bufbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=16
+XMbufon bufsource START buftail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMbufplus bufleft copytop bufsource VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMbufminus precharge precharge bufsource VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* lvt loads, since a pfet_01v8 diode left the pair without drain headroom at ss
+XMbufload bufleft bufleft VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMbufout precharge bufleft VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* start switches, complementary since SENSE sits near 1.2 V
+XMstartn SENSE START precharge VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMstartp SENSE START_B precharge VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMcompn refcomp START precharge VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMcompp refcomp START_B precharge VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* power-down clamps
+XMrefoff IREF PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMsenseoff SENSE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMgateoff VDACG PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMcopyoff copytop PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMbufbiasoff bufbias PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMprechargeoff precharge PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends bias_reference
+
+.subckt bias VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC SINK START START_B
+
+Xreference VDD VSS IREF sense sense VDACG VDACC PD PD_B START START_B seed bias_reference
+
+* fast path, beta multiplier
+* The amplifiers need a steady gm, not IREF's exact current, so their lines come from
+* a self-biased core of about 1 uA a branch that settles in tens of ns, and none of
+* them hangs on the 46 pF DAC gate line.
+XMcoreload seed seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+XMcoremirror core seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+XMcorediode core core VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+* eight times the diode, so the resistor carries n UT ln 8
+XMcorewide seed core degen VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=16
+Xcoreres degen VSS VSS sky130_fd_pr__res_high_po w=1 l=190
+
+* start-up
+* In power-down KICK is held low. After release the weak pull-up lifts it and the kick
+* device draws current from the p diode into the n diode; once the core runs, the
+* sense copy (2 uA against under 1 uA) pulls KICK low and the kick device is off.
+* two long devices in series, about 0.3 uA
+XMkickload kickload PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMkickload2 kick PD kickload VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMkicksense kick core VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+XMkick seed kick core VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMkickoff kick PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* NB, eight n units at 8 uA
+* Every line is fed straight from the core, so none waits for another. The feeds are
+* sized to slew their 1.8 pF decap to level within about 0.2 us.
+XMnbfeed NB seed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8
+XMnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8
 Xnbdecap NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* PB, four p units at 4 uA
-XMpbfeed PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4
-XMpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4
+* PB, twelve p units at 12 uA
+XMpbfeed PB core VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=12
+XMpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=12
 Xpbdecap VDD PB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* NC, n unit VGS plus about 0.32 V, 2 uA
-XMncfeed NC PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
-XMnc NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2
+* NC, n unit VGS plus about 0.32 V, 8 uA
+XMncfeed NC seed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8
+XMnc NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8
 Xncdecap NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* PC, p unit VSG plus about 0.28 V, 16 uA
+* The decap holds PC against the hold's output cascode, whose drain follows C.
+XMpcfeed PC core VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=16
+XMpc PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16
+Xpcdecap VDD PC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * standing sink at C, 3.6 uA
 * It parks the mirror near 1.8 uA in the auto-zero window, so the mirror and the hold
@@ -85,15 +151,8 @@ XMsink sinkcas NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd
 * same density as the mirror's output cascodes, saturated down to C at 0.6 V
 XMsinkcas SINK NC sinkcas VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
 
-* PC, p unit VSG plus about 0.28 V, 2 uA
-* The decap holds PC against the hold's output cascode, whose drain swings rail to rail.
-XMpcfeed PC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
-XMpc PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2
-Xpcdecap VDD PC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
 * VD divider, twelve equal segments of 15 kOhm
-* VDACC is the 5/12 tap. It must be up before the reference loop can act, so it
-* is taken from the divider rather than from the mirrors that follow VDACG.
+* VDACC is the 5/12 tap, so the DAC cascodes are up before the reference loop acts.
 XMdividon divtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 Xdiv12 divtop tap11 VSS sky130_fd_pr__res_high_po w=1 l=45
 Xdiv11 tap11 VD VSS sky130_fd_pr__res_high_po w=1 l=45
@@ -123,9 +182,8 @@ Xdumpgatecap dumpgate VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xdumpdecap VDUMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * power-down clamps
-XMrefoff IREF PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMgateoff VDACG PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMseedoff seed PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMcoreoff core PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMnboff NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMpboff PB PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMncoff NC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

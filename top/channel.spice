@@ -4,12 +4,18 @@
 * d_cosim or as its netlist of kit cells (top/logic.spice). Zero-volt probes sit at the
 * block ports whose currents the benches read.
 .subckt channel VDD VSS BUS IREF PD SELREF_B SELSIG_B
-+ SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP
++ SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP START_L
 
 * power-down drivers
 XPD1 PD VSS VSS VDD VDD PD_N sky130_fd_sc_hd__inv_2
 XPD2 PD_N VSS VSS VDD VDD PD_A sky130_fd_sc_hd__inv_2
 XPD3 PD_A VSS VSS VDD VDD PD_B sky130_fd_sc_hd__inv_2
+
+* start phase driver
+* The logic holds START_L high through power-down; it reaches the bias and the memory
+* only once PD is low.
+XST1 START_L PD_N VSS VSS VDD VDD START sky130_fd_sc_hd__and2_1
+XST2 START VSS VSS VDD VDD START_B sky130_fd_sc_hd__inv_1
 
 * select drivers: each select is made only after a delay and broken at once
 XSR1 SEL_REF VSS VSS VDD VDD SEL_REF_D sky130_fd_sc_hd__dlygate4sd3_1
@@ -47,8 +53,8 @@ XD0B D0_B VSS VSS VDD VDD D0 sky130_fd_sc_hd__inv_1
 XCO OUT VSS VSS VDD VDD COMP sky130_fd_sc_hd__buf_1
 
 * analog blocks
-XBIAS VDD VSS IREF PD_A PD_B VD VDUMP NB PB NC PC VDACG VDACC C bias
-XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD_A PD_B core
+XBIAS VDD VSS IREF PD_A PD_B VD VDUMP NB PB NC PC VDACG VDACC C START START_B bias
+XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD_A PD_B START core
 VMEM M N 0
 XMIR VDD VSS N H0 NB NC mirror
 VMIR H0 H 0
