@@ -1,4 +1,4 @@
-* hakion loops: conveyor loop and auto-zero loop at the lowest pixel current
+* hakion loops: conveyor, auto-zero and DAC reference loops, the first two at the lowest pixel current
 
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
@@ -28,8 +28,8 @@ VLO LO 0 0
 VRST VRST 0 {vrst}
 
 XROW VDD VSS BUS VRST VSS VDD VDD VSS VRST VSS row
-XBIAS VDD VSS IREF PD PD_B VDB VDUMP NB PB NC PC VDACG VDACC C bias
-XCORE VDD VSS BUS VD M CS VREST AZ AZ_B NB PB NC PD PD_B core
+XBIAS VDD VSS IREF PD PD_B VDB VDUMP NB PB NC PC VDACG VDACC C LO HI bias
+XCORE VDD VSS BUS VD M CS VREST AZ AZ_B NB PB NC PD PD_B LO core
 XMIR VDD VSS M H NB NC mirror
 XHOLD VDD VSS H C TRACK TRACK_B PC PD_B hold
 XDAC VDD VSS C VDUMP HI LO LO LO LO LO LO LO LO HI HI HI HI HI HI HI VDACG VDACC dac
@@ -45,6 +45,17 @@ VVDAC VD VDB DC 0 AC 0
 LBREAK C CS 1e6
 CINJECT CAC CS 1
 VAZAC CAC 0 DC 0 AC 0
+
+* DAC reference loop: a second copy with its own gate line of 255 units, broken between
+* SENSE and the follower's gate and closed for DC through a large inductor
+IREFB VDD IREFB 0.9u
+RIREFB VDD IREFB 100meg
+XREFERENCE VDD VSS IREFB SENSEB GATEB VDACGB VDACC PD PD_B LO HI xbias.seed bias_reference
+XDACB VDD VSS CB VDUMP HI LO LO LO LO LO LO LO LO HI HI HI HI HI HI HI VDACGB VDACC dac
+VCB CB 0 0.9
+LREF SENSEB GATEB 1e6
+CREFINJECT CREFAC GATEB 1
+VREFAC CREFAC 0 DC 0 AC 0
 
 * polarity check: an error current into C
 IERR VSS C DC 0
@@ -92,10 +103,29 @@ let autozero_pm_deg = 180 + autozero_phase
 echo "autozero_ugb_mhz = $&autozero_ugb_mhz"
 echo "autozero_pm_deg = $&autozero_pm_deg"
 
-let min_phase_margin_deg = autozero_pm_deg
+set autozero_margin = $&autozero_pm_deg
+
+alter @vazac[acmag] = 0
+alter @vrefac[acmag] = 1
+ac dec 40 1e3 1e9
+let reference = -v(senseb) / v(gateb)
+let reference_db = db(reference)
+let reference_deg = 180 * cph(reference) / pi
+meas ac reference_ugb when reference_db=0
+meas ac reference_phase find reference_deg at=reference_ugb
+let reference_ugb_mhz = reference_ugb / 1e6
+let reference_pm_deg = 180 + reference_phase
+echo "reference_ugb_mhz = $&reference_ugb_mhz"
+echo "reference_pm_deg = $&reference_pm_deg"
+
+let min_phase_margin_deg = reference_pm_deg
 let conveyor_margin = $conveyor_margin
-if conveyor_margin lt autozero_pm_deg
+let autozero_margin = $autozero_margin
+if conveyor_margin lt min_phase_margin_deg
   let min_phase_margin_deg = conveyor_margin
+end
+if autozero_margin lt min_phase_margin_deg
+  let min_phase_margin_deg = autozero_margin
 end
 echo "min_phase_margin_deg = $&min_phase_margin_deg"
 .endc

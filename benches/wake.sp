@@ -8,9 +8,9 @@
 
 * macro: channel and its logic
 XLOGIC VDD VSS CLK PD COMP SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0
-+ code7 code6 code5 code4 code3 code2 code1 code0 valid sar_ctrl
++ code7 code6 code5 code4 code3 code2 code1 code0 valid START_L sar_ctrl
 XCHAN VDD VSS BUS IREF PD SELREF_B SELSIG_B SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L
-+ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP channel
++ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP START_L channel
 XROW VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL row
 
 * output loads
@@ -32,27 +32,29 @@ RIREF VDD IREF 100meg
 
 * Clock runs throughout. PD falls at 0.56 us, in a low phase of the clock, since a release at a
 * clock edge races the synchronizer. PD current over three clock cycles before release, power
-* over twelve cycles (one conversion) from 3.5 to 4.5 us.
+* over twelve cycles (one conversion) from 5.42 to 6.42 us. The first code comes at about
+* 3.42 us, and three more follow so that the settled code is known.
 VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 RCLK CLKS CLK 100
 VPD PDS 0 PWL(0 {vdd} 0.56u {vdd} 0.561u 0)
 RPD PDS PD 100
 
-* pixel: gate left 20 mV below the reset level, reset off, solution still
+* pixel: gate 35 mV below the reset level, near full scale, reset off, solution still
+* The storage gate starts at VSS, as after a long power-down.
 VVRST VRSTS 0 {vrst}
 RVRST VRSTS VRST 1k
 VRST RST 0 0
 VRSTB RST_B 0 {vdd}
 VSOL SOL 0 0
-.ic v(FGSIG)={vrst-0.02}
+.ic v(FGSIG)={vrst-0.035} v(xchan.xcore.xmemory.gate)=0
 
 .control
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) vdd#branch
-tran 1n 4.75u
+tran 1n 6.6u
 meas tran idle_current avg vdd#branch from=0.25u to=0.5u
-meas tran supply_current avg vdd#branch from=3.5u to=4.5u
-meas tran supply_level avg v(vdd) from=3.5u to=4.5u
+meas tran supply_current avg vdd#branch from=5.42u to=6.42u
+meas tran supply_level avg v(vdd) from=5.42u to=6.42u
 let pd_na = abs(idle_current) * 1e9
 let power = abs(supply_current) * supply_level * 1e3
 echo "pd_current_na = $&pd_na"

@@ -104,32 +104,31 @@ def transfer(columns, skip, inputs):
     return figures
 
 
-def wake_figures(columns, release):
-    """Wake-up time, or its lower bound when the codes have not settled by the end of the run.
+SETTLED_CODES = 3
 
-    A run that ends before the codes settle, or whose codes sit at a clipped end of the range,
-    cannot give the wake-up time, only that it is longer than the run; wake_settled = 0 says
-    so, and the bound fails any limit shorter than the run.
+
+def wake_figures(columns, release):
+    """Wake-up time from the codes strobed after release.
+
+    The settled code is the mean of the last three codes, which must agree within one code and
+    lie inside the range. A run that ends before that, or whose codes sit at a clipped end, cannot
+    give the wake-up time and is refused.
     """
     need(columns, ["time", "valid", "vdd"] + CODE_BITS)
     threshold = 0.5 * max(columns["vdd"])
     found = [(t, code_at(columns, i, threshold)) for t, i in strobes(columns, threshold)]
     found = [(t, c) for t, c in found if t > release]
-    if len(found) < 2:
-        raise BenchDataError(f"{len(found)} codes after release, at least 2 are needed")
+    if len(found) < SETTLED_CODES:
+        raise BenchDataError(f"{len(found)} codes after release, at least {SETTLED_CODES} are needed")
     codes = [c for _, c in found]
-    figures = {"codes_after_release": len(found), "last_code": codes[-1]}
     try:
-        settled = wake.settled_code(codes, 2)
-    except ValueError:
-        settled = None
-    if settled is None or settled <= 0.5 or settled >= 254.5:
-        # unsettled, or clipped, which cannot show settling
-        figures.update({"wake_us": (columns["time"][-1] - release) * 1e6, "wake_settled": 0})
-        return figures
-    figures.update({"wake_us": wake.wake_time(release, found, count=2) * 1e6,
-                    "wake_settled": 1, "settled_code": settled})
-    return figures
+        settled = wake.settled_code(codes, SETTLED_CODES)
+    except ValueError as error:
+        raise BenchDataError(f"codes {codes} after release: {error}; the run must go on longer") from None
+    if settled <= 0.5 or settled >= 254.5:
+        raise BenchDataError(f"codes {codes} settle at a clipped end, which cannot show settling")
+    return {"codes_after_release": len(found), "settled_code": settled, "last_code": codes[-1],
+            "wake_us": wake.wake_time(release, found, count=SETTLED_CODES) * 1e6}
 
 
 def main(argv=None):

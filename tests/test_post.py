@@ -97,13 +97,21 @@ def test_wake_figures(tmp_path):
     table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 129, 130, 130]), WAKE_NAMES)
     figures = post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
     assert figures["wake_us"] == pytest.approx(2.0, abs=0.011)
+    assert figures["settled_code"] == pytest.approx(389 / 3)
     assert figures["codes_after_release"] == 4
 
 
 def test_wake_slow_settling(tmp_path):
-    table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 100, 127, 130, 130]), WAKE_NAMES)
+    table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 100, 127, 130, 130, 130]), WAKE_NAMES)
     figures = post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
     assert figures["wake_us"] == pytest.approx(4.0, abs=0.011)
+
+
+def test_wake_first_code_high_or_low(tmp_path):
+    for first in (40, 220):
+        table(tmp_path / "wake.txt", wake_rows(1e-6, [first, 130, 131, 130]), WAKE_NAMES)
+        figures = post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
+        assert figures["wake_us"] == pytest.approx(2.0, abs=0.011)
 
 
 def test_wake_without_release_fails(tmp_path):
@@ -118,23 +126,30 @@ def test_all_clipped_codes_fail(tmp_path):
         post.transfer(post.read_table(tmp_path / "transfer.txt"), 1, post.PH_VALUES)
 
 
-def test_wake_clipped_code_is_not_settled(tmp_path):
+def test_wake_clipped_codes_are_refused(tmp_path):
     table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 255, 255, 255]), WAKE_NAMES)
-    figures = post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
-    assert figures["wake_settled"] == 0
-    assert figures["wake_us"] > 4.0
-
-
-def test_wake_needs_two_codes(tmp_path):
-    table(tmp_path / "wake.txt", wake_rows(1e-6, [130]), WAKE_NAMES)
     with pytest.raises(post.BenchDataError):
         post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
 
 
-def test_wake_unsettled_gives_the_run_as_a_bound(tmp_path):
-    table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 100, 140]), WAKE_NAMES)
-    columns = post.read_table(tmp_path / "wake.txt")
-    figures = post.wake_figures(columns, 1e-6)
-    assert figures["wake_settled"] == 0
-    assert figures["wake_us"] == pytest.approx((columns["time"][-1] - 1e-6) * 1e6)
-    assert figures["wake_us"] > 3.0
+def test_wake_needs_three_codes(tmp_path):
+    table(tmp_path / "wake.txt", wake_rows(1e-6, [130, 130]), WAKE_NAMES)
+    with pytest.raises(post.BenchDataError):
+        post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
+
+
+def test_wake_unsettled_run_is_refused(tmp_path):
+    table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 100, 129, 131]), WAKE_NAMES)
+    assert post.main(["wake", "--dir", str(tmp_path), "--release", "1e-6"]) == 1
+
+
+def test_wake_missing_code_bit_fails(tmp_path):
+    names = WAKE_NAMES[:-1]
+    rows = [row[:-1] for row in wake_rows(1e-6, [60, 130, 130, 130])]
+    table(tmp_path / "wake.txt", rows, names)
+    assert post.main(["wake", "--dir", str(tmp_path), "--release", "1e-6"]) == 1
+
+
+def test_wake_garbled_table_fails(tmp_path):
+    (tmp_path / "wake.txt").write_text("time valid vdd\n0 0 1.8\n1e-9 x 1.8\n")
+    assert post.main(["wake", "--dir", str(tmp_path), "--release", "1e-6"]) == 1
