@@ -47,6 +47,7 @@ XMfollowon followdrain PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1
 Xfollowload VDACG VSS VSS sky130_fd_pr__res_high_po w=1 l=65.3
 
 * compensation, zero against the VDACG pole
+* 0.95 MHz crossing with 60 degrees at ss (loops bench)
 Xrefzero SENSE refcomp VSS sky130_fd_pr__res_high_po w=1 l=120
 Xrefcomp refcomp VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
@@ -64,7 +65,7 @@ XMrefin IREF PD SENSE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMcopyfeed copytop SEED VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * about the follower's current density
 XMcopyfollow copytop copytop copygate VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* 3 to 40 mV under the working SENSE level at tt, ss and ff (bias bench)
+* 3, 19 and about 40 mV under the working SENSE level at tt, ss and ff
 XMcopyunit copygate copygate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=4
 
 * start buffer, unity gain, on only while START is high
@@ -101,19 +102,19 @@ Xreference VDD VSS IREF sense sense VDACG VDACC PD PD_B START START_B seed bias_
 
 * fast path, beta multiplier
 * The amplifiers need a steady gm, not IREF's exact current, so their lines come from
-* a self-biased core of about 1 uA a branch that settles in tens of ns, and none of
-* them hangs on the 46 pF DAC gate line.
+* a self-biased core of 2 uA a branch that runs about 60 ns after release, and none of
+* them hangs on the 46 pF DAC gate line. Every figure below is at tt.
 XMcoreload seed seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
 XMcoremirror core seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
 XMcorediode core core VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
-* eight times the diode, so the resistor carries n UT ln 8
+* eight times the diode, so the resistor carries about n UT ln 8
 XMcorewide seed core degen VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=16
 Xcoreres degen VSS VSS sky130_fd_pr__res_high_po w=1 l=190
 
 * start-up
 * In power-down KICK is held low. After release the weak pull-up lifts it and the kick
 * device draws current from the p diode into the n diode; once the core runs, the
-* sense copy (2 uA against under 1 uA) pulls KICK low and the kick device is off.
+* sense copy (2 uA against about 0.3 uA) pulls KICK low and the kick device is off.
 * two long devices in series, about 0.3 uA
 XMkickload kickload PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMkickload2 kick PD kickload VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -123,7 +124,8 @@ XMkickoff kick PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * NB, eight n units at 8 uA
 * Every line is fed straight from the core, so none waits for another. The feeds are
-* sized to slew their 1.8 pF decap to level within about 0.2 us.
+* small, to keep the core's gates light, and strong enough to slew each 1.8 pF decap
+* within about 0.2 us.
 XMnbfeed NB seed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8
 XMnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8
 Xnbdecap NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

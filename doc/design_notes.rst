@@ -99,7 +99,7 @@ Narrow-width error in the bias copy
   One 17.78 um copy device gave 25% more current than nine 2 um units.
   The copy is nine real units.
 
-Wake-up: bias settling after PD release (wake_up, three attempts)
+Wake-up: bias settling after PD release (wake_up)
   The wake_up row needs a settled code within 3 us of PD release, so the
   bias must settle within about 1 us. Every attempt so far missed it. The
   DAC gate line carries about 46 pF of L=16 unit gates, and a unit at
@@ -124,12 +124,86 @@ Wake-up: bias settling after PD release (wake_up, three attempts)
      capacitor's starting error, and VDACC's 100 ns rise, which leaves the
      reference cascode off while VDACG overshoots.
 
-  The next attempt should drive VDACC and the reference cascode from a
-  low-impedance source during a counted start phase, let VDACG approach
-  from below, and cascode the seed copy. The DAC's absolute unit current
-  need not be exact, since the auto-zero loop removes the error at code 128
-  and the transfer rows fit a line, so a faster replica at a higher current
-  density is another way out.
+  4. Fast path and precharged reference loop (this design, described
+     below). The amplifier lines and the sink come from a beta multiplier,
+     only the DAC hangs on the gate line, the loop starts from below through
+     a start buffer, the logic counts a start phase of 9 cycles from release
+     and holds cycle 1 for 15 more, and the storage device is diode-connected
+     during the start phase. Bias bench, schematic, release at the latest
+     clock phase: the DAC unit current lies within 0.10%, 1.23% and 0.05% of
+     its settled value from 1.9 us on at tt, ss and ff, and moves 0.10%,
+     1.22% and 0.05% over the conversion that counts. The wake bench result
+     of this attempt is recorded in the table below.
+
+How the bias wakes up
+  PD holds every line at its rail, SENSE (the reference loop's summing node)
+  and the DAC gate line at VSS, and the IREF pin at VDD, where it draws
+  nothing. The logic sets START in power-down, and the channel gates it
+  with PD, so START is high from the moment PD falls until the ninth clock
+  edge after release (0.67 to 0.75 us, depending on the clock phase).
+
+  The fast path is a beta multiplier (two n diodes at 1 to 16, 2 uA a
+  branch, res_high_po) with a start-up device that is held off in
+  power-down and pulled up by a weak load afterwards. Every line is fed
+  straight from the multiplier, so none waits for another. In the bias
+  bench the multiplier runs about 60 ns after release at every corner, and
+  NB, NC and the sink settle by 0.28 to 0.50 us. PB and PC must swing about
+  1.1 to 1.3 V from VDD onto 1.8 pF, and take 0.58, 0.95 and 0.36 us at tt,
+  ss and ff.
+
+  During START a unity-gain buffer holds SENSE and the compensation node at
+  the level of a replica (a copy of the follower over a short n diode), and
+  the follower lifts the gate line from VSS. The replica sits 3 mV, 19 mV and
+  about 40 mV under the working SENSE level at tt, ss and ff, so the gate
+  line arrives from below with the units at roughly 90%, 60% and 30% of
+  IREF/32, and the loop closes the rest once START falls.
+
+  The fast path does not follow IREF, so the sink is 3.93, 3.14 and 5.17 uA
+  at tt, ss and ff (bias bench). The mirror then parks near 1.88, 1.69 and
+  2.19 uA, and at ff the top of full scale runs it at about 3.1 uA, above
+  the 2.7 uA to which the mirror's curvature budget was checked.
+
+Reference loop margin
+  With the loop broken between SENSE and the follower's gate the loops
+  bench gave 44.9, 32.7 and 50.7 degrees at tt, ss and ff, not the 71
+  degrees that the first cut's comments claimed. Removing the capacitor to
+  PD, which had added about 1 pF to the compensation node, had also raised
+  the crossing. The compensation capacitor is now 40 x 40 um and its zero
+  resistor 120 um long, which gives 60.1 degrees at 0.95 MHz at ss.
+
+Reference units replicated at their own density
+  A replica of 16 L=16 units at about 0.3 uA was still rising 0.8 us after
+  release (bias bench, tt), because a unit at 28 nA slews its own gate at
+  about 1 V/us whatever their number. The replica is now one short n diode,
+  which settles in tens of ns and is placed below the working level.
+
+Follower lifted the gate line past its level
+  With SENSE starting from VDD, the follower drove the gate line to 0.70 V
+  against 0.54 V in the first 100 ns after release, before the start buffer
+  was biased, and the loop took until 3 us to recover (bias bench, tt). A
+  switch now opens the IREF pin in power-down, SENSE rests at VSS, and
+  START is already high at release.
+
+Start buffer out of headroom at ss
+  The buffer's pfet_01v8 loads left its input pair with under 0.2 V of
+  drain headroom at ss, so SENSE stopped at 1.25 V against 1.32 V. The loads
+  are pfet_01v8_lvt.
+
+Start buffer kicked NB
+  The buffer's 16 uA tail hung on NB, and switching it off at the end of
+  START moved NB by more than 1 mV at every corner (bias bench, NB settled
+  at 0.71 us). The tail now has a diode of its own.
+
+Fast path held back by its feeds
+  With a 1 uA multiplier and 2/2 um feed devices, the multiplier's gates
+  carried about 0.6 pF and NB reached its level only 0.5 us after release
+  (bias bench, tt). The multiplier now runs at 2 uA a branch and the feeds
+  are 1/1 um.
+
+Long pfet at ss
+  A pfet_01v8 of 0.42/20 um stopped a plain ngspice run of the bias deck at
+  ss with a negative Pclm in the kit's model bin. The start-up pull-up is
+  two 0.42/8 um devices in series.
 
 Offset with mismatch (offset_sigma, first attempt)
   The offset bench gives 30.5 LSB sigma over 16 samples at tt against
