@@ -32,8 +32,8 @@ RIREF VDD IREF 100meg
 
 * Clock runs throughout. PD falls at 0.56 us, in a low phase of the clock, since a release at a
 * clock edge races the synchronizer. PD current over three clock cycles before release, power
-* over twelve cycles (one conversion) from 5.42 to 6.42 us. The first code comes at about
-* 3.42 us, and three more follow so that the settled code is known.
+* over twelve cycles (one conversion) from 4.42 to 5.42 us. The first code comes at about
+* 3.42 us, and two more follow so that the settled code is known.
 VCLK CLKS 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 RCLK CLKS CLK 100
 VPD PDS 0 PWL(0 {vdd} 0.56u {vdd} 0.561u 0)
@@ -51,10 +51,10 @@ VSOL SOL 0 0
 .control
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) vdd#branch
-tran 1n 6.6u
+tran 1n 5.6u
 meas tran idle_current avg vdd#branch from=0.25u to=0.5u
-meas tran supply_current avg vdd#branch from=5.42u to=6.42u
-meas tran supply_level avg v(vdd) from=5.42u to=6.42u
+meas tran supply_current avg vdd#branch from=4.42u to=5.42u
+meas tran supply_level avg v(vdd) from=4.42u to=5.42u
 let pd_na = abs(idle_current) * 1e9
 let power = abs(supply_current) * supply_level * 1e3
 echo "pd_current_na = $&pd_na"
