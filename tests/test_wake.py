@@ -37,3 +37,17 @@ def test_no_strobes_fails():
 def test_strobe_before_release_fails():
     with pytest.raises(ValueError):
         wake.wake_time(2e-6, [(1e-6, 130), (3e-6, 130), (4e-6, 130), (5e-6, 130)])
+
+
+def test_three_agreeing_codes_settle():
+    assert wake.settled_code([90, 130, 131, 130], 3) == pytest.approx(391 / 3)
+
+
+def test_two_agreeing_codes_are_not_enough_for_three():
+    with pytest.raises(ValueError):
+        wake.settled_code([90, 126, 130, 130], 3)
+
+
+def test_garbled_code_fails():
+    with pytest.raises(ValueError):
+        wake.wake_time(0.0, [(1e-6, "x"), (2e-6, 130), (3e-6, 130), (4e-6, 130)])
