@@ -47,7 +47,7 @@ XMfollowon followdrain PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1
 Xfollowload VDACG VSS VSS sky130_fd_pr__res_high_po w=1 l=65.3
 
 * compensation, zero against the VDACG pole
-* 0.95 MHz crossing with 60 degrees at ss (loops bench)
+* about 0.9 to 1 MHz, 60 to 71 degrees over the corners (loops bench)
 Xrefzero SENSE refcomp VSS sky130_fd_pr__res_high_po w=1 l=120
 Xrefcomp refcomp VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 

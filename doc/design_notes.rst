@@ -132,8 +132,15 @@ Wake-up: bias settling after PD release (wake_up)
      during the start phase. Bias bench, schematic, release at the latest
      clock phase: the DAC unit current lies within 0.10%, 1.23% and 0.05% of
      its settled value from 1.9 us on at tt, ss and ff, and moves 0.10%,
-     1.22% and 0.05% over the conversion that counts. The wake bench result
-     of this attempt is recorded in the table below.
+     1.22% and 0.05% over the conversion that counts. In the wake bench
+     (schematic, pixel gate 35 mV below its reset level, storage gate from
+     0 V) the first code is strobed 2.86 us after release as planned, but
+     every code reads 255 at tt, ss and ff, so the post refuses the run and
+     no wake-up time exists. The bench saves only the codes, so the cause
+     is not yet known. An input of 35 mV is about 100 codes from mid-scale
+     at these slopes, so a stored error of about 25 codes, or a storage gate
+     left short of its level, would clip it. The next run saves the storage
+     gate, the held current and the DAC current.
 
 How the bias wakes up
   PD holds every line at its rail, SENSE (the reference loop's summing node)
@@ -165,11 +172,11 @@ How the bias wakes up
 
 Reference loop margin
   With the loop broken between SENSE and the follower's gate the loops
-  bench gave 44.9, 32.7 and 50.7 degrees at tt, ss and ff, not the 71
-  degrees that the first cut's comments claimed. Removing the capacitor to
-  PD, which had added about 1 pF to the compensation node, had also raised
-  the crossing. The compensation capacitor is now 40 x 40 um and its zero
-  resistor 120 um long, which gives 60.1 degrees at 0.95 MHz at ss.
+  bench gave 44.9, 32.7 and 50.7 degrees at tt, ss and ff. Removing the
+  capacitor to PD, which had added about 1 pF to the compensation node, had
+  also raised the crossing. The compensation capacitor is now 40 x 40 um
+  and its zero resistor 120 um long, which gives 71.2, 60.4 and 69.2
+  degrees at 0.99, 0.96 and 0.89 MHz at tt, ss and ff.
 
 Reference units replicated at their own density
   A replica of 16 L=16 units at about 0.3 uA was still rising 0.8 us after
