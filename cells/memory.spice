@@ -35,8 +35,8 @@ XOFFLEFT LEFT PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * start switch
 * After a long power-down GATE has leaked toward VSS. In the start phase the storage device
-* is a diode on M with the reference pixel selected, which brings GATE within a few tens of
-* mV of its level, and the warm phase trims the rest through the transconductor.
+* is a diode on M with the reference pixel selected, which brings GATE near its level,
+* and the warm phase trims the rest through the transconductor.
 XSTART GATE START M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 .ends
