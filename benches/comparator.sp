@@ -25,7 +25,7 @@ VDDC VDDC 0 {vdd}
 IREF VDD IREF 0.9u
 RIREF VDD IREF 1g
 CIREF IREF VSS 0.1p
-XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC CS bias
+XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC CS VSS VDD bias
 VSINK C CS 0
 
 * RSTC, 12 MHz clock shape through a buffer, RSTC_B from an inverter after it

@@ -33,7 +33,7 @@ IPIX VDD BUS {ipix}
 RPIX BUS PIXREF 50k
 CBUS BUS VSS 1.1p
 
-XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD PD_B core
+XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD PD_B VSS core
 
 .control
 set num_threads=1

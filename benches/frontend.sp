@@ -12,7 +12,7 @@ VPDB PD_B 0 {vdd}
 * bias with the DAC at code 128 as its load, since the reference loop needs its units
 IREF VDD IREF 0.9u
 RIREF VDD IREF 100meg
-XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC CSINK bias
+XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC CSINK VSS VDD bias
 VHI HI 0 {vdd}
 VLO LO 0 0
 XDAC VDD VSS CDAC VDUMP HI LO LO LO LO LO LO LO LO HI HI HI HI HI HI HI VDACG VDACC dac

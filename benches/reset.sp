@@ -40,10 +40,10 @@ XSS2 SEL_SIG SEL_SIG_D VSS VSS VDD VDD SELSIG_B sky130_fd_sc_hd__nand2_2
 * The held storage gate has no DC path of its own. A 1e11 ohm tie from a bench level
 * sets it, searched below so that the mirror takes 1.8 uA as after an auto-zero.
 XROW VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL row
-XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC SINK bias
+XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC SINK VSS VDD bias
 VAZ AZ 0 0
 VAZB AZ_B 0 {vdd}
-XCORE VDD VSS BUS VD M C C AZ AZ_B NB PB NC PD PD_B core
+XCORE VDD VSS BUS VD M C C AZ AZ_B NB PB NC PD PD_B VSS core
 VGSET GSET 0 {vgate}
 RGSET GSET xcore.xmemory.gate 1e11
 VMEM M N 0
