@@ -9,13 +9,13 @@
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 ABIN [CLKI PDL COMP] [dclk dpd dcomp] to_logic
 ALOGIC [dclk dpd dcomp] [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0
-+ dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] control
-ABOUT [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0]
-+ [SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0] to_analog
++ dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid dpreset] control
+ABOUT [dsref dssig daz dtrack drstc da7 da6 da5 da4 da3 da2 da1 da0 dpreset]
++ [SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 PRESET_L] to_analog
 ACODE [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [code7 code6 code5 code4 code3 code2 code1 code0 valid] to_analog
 
 XCHAN VDD VSS BUS IREF PD SELREF_B SELSIG_B SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L
-+ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP channel
++ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP PRESET_L channel
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -30,3 +30,8 @@ XCLK CLKP VSS VSS VDD VDD CLKI sky130_fd_sc_hd__buf_1
 VPD PD 0 0
 VPDL PDLS 0 PWL(0 0 1n {vdd} 100n {vdd} 101n 0)
 RPDL PDLS PDL 100
+
+* The storage gate starts near its working level, as the start phase leaves it by
+* diode-connecting the storage device. The transconductor's small tail slews the storage
+* capacitor at about 0.14 V/us, so a start from 0 V would not settle in the warm phase.
+.ic v(xchan.xcore.xmemory.gate)=0.88 v(xchan.xcore.xmemory.store)=0.88

@@ -13,27 +13,30 @@ VSS VSS 0 0
 IREF VDD IREF 0.9u
 RIREF VDD IREF 100meg
 
-* static controls of conversion cycle 1: reference selected, loop closed, hold
-* transparent, C held by the comparator's reset, DAC at 128
+* static controls of the second half of conversion cycle 1: reference selected, loop
+* closed, hold transparent, comparator reset open and its first stage parked, C on the weak clamp
+* alone, DAC at 128
 VPD PD 0 0
 VPDB PD_B 0 {vdd}
 VAZ AZ 0 {vdd}
 VAZB AZ_B 0 0
 VTR TRACK 0 {vdd}
 VTRB TRACK_B 0 0
-VRS RSTC 0 {vdd}
-VRSB RSTC_B 0 0
+VRS RSTC 0 0
+VRSB RSTC_B 0 {vdd}
+VPR PRESET 0 0
+VPRB PRESET_B 0 {vdd}
 VHI HI 0 {vdd}
 VLO LO 0 0
 VRST VRST 0 {vrst}
 
 XROW VDD VSS BUS VRST VSS VDD VDD VSS VRST VSS row
 XBIAS VDD VSS IREF PD PD_B VDB VDUMP NB PB NC PC VDACG VDACC C bias
-XCORE VDD VSS BUS VD M CS VREST AZ AZ_B NB PB NC PD PD_B core
-XMIR VDD VSS M H NB NC mirror
+XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD PD_B core
+XMIR VDD VSS N H NB NC mirror
 XHOLD VDD VSS H C TRACK TRACK_B PC PD_B hold
 XDAC VDD VSS C VDUMP HI LO LO LO LO LO LO LO LO HI HI HI HI HI HI HI VDACG VDACC dac
-XCMP VDD VSS C RSTC RSTC_B OUT VREST PB PD PD_B comparator
+XCMP VDD VSS C RSTC RSTC_B OUT VREST PB PD PD_B PRESET PRESET_B AZ AZ_B comparator
 CWC C VSS 15f
 CWM M VSS 20f
 
@@ -41,10 +44,11 @@ CWM M VSS 20f
 * feedback, so the loop gain is H/(1-H) with H = BUS/VD
 VVDAC VD VDB DC 0 AC 0
 
-* auto-zero loop: broken at the transconductor's input, closed for DC through a large inductor
-LBREAK C CS 1e6
-CINJECT CAC CS 1
-VAZAC CAC 0 DC 0 AC 0
+* auto-zero loop: voltage and current injected between the memory's output and the mirror's
+* input, which every path of the loop passes (C and VREST both reach the transconductor),
+* and the loop gain taken from both runs (Middlebrook)
+VAZAC N M DC 0 AC 0
+IAZAC 0 N DC 0 AC 0
 
 * polarity check: an error current into C
 IERR VSS C DC 0
@@ -82,7 +86,14 @@ set conveyor_margin = $&conveyor_pm_deg
 alter @vvdac[acmag] = 0
 alter @vazac[acmag] = 1
 ac dec 40 1e3 1e9
-let autozero = -v(c) / v(cs)
+let voltage_ratio = -v(m) / v(n)
+set voltage_plot = $curplot
+alter @vazac[acmag] = 0
+alter @iazac[acmag] = 1
+ac dec 40 1e3 1e9
+let current_ratio = i(vazac) / (1 - i(vazac))
+let voltage_ratio = {$voltage_plot}.voltage_ratio
+let autozero = (current_ratio * voltage_ratio - 1) / (current_ratio + voltage_ratio + 2)
 let autozero_db = db(autozero)
 let autozero_deg = 180 * cph(autozero) / pi
 meas ac autozero_ugb when autozero_db=0

@@ -19,17 +19,19 @@ VRST RST 0 {vdd}
 VRSTB RST_B 0 0
 VSOL SOL 0 0
 
-* held current against DAC 128 in cycle 12 (VALID from 2.085 to 2.168 us), with C clamped
+* net current into C in cycle 12 (VALID from 2.085 to 2.168 us), with C in reset: held
+* current less DAC 128 and the standing sink
 .control
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v.xchan.vhold#branch v.xchan.vdacp#branch
++ v.xchan.vhold#branch v.xchan.vdacp#branch v.xchan.vsink#branch
 tran 1n 2.2u
 meas tran held avg v.xchan.vhold#branch from=2.10u to=2.16u
 meas tran dac avg v.xchan.vdacp#branch from=2.10u to=2.16u
+meas tran sink avg v.xchan.vsink#branch from=2.10u to=2.16u
 meas tran strobe find v(valid) at=2.13u
 let lsb = 0.9e-6 / 32
-let offset = (held - dac) / lsb
+let offset = (held - dac - sink) / lsb
 echo "offset_lsb = $&offset"
 echo "valid_at_strobe_v = $&strobe"
 let code = 0

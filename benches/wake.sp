@@ -8,9 +8,9 @@
 
 * macro: channel and its logic
 XLOGIC VDD VSS CLK PD COMP SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0
-+ code7 code6 code5 code4 code3 code2 code1 code0 valid sar_ctrl
++ code7 code6 code5 code4 code3 code2 code1 code0 valid PRESET_L sar_ctrl
 XCHAN VDD VSS BUS IREF PD SELREF_B SELSIG_B SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L
-+ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP channel
++ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP PRESET_L channel
 XROW VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL row
 
 * output loads

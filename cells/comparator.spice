@@ -1,6 +1,6 @@
 * inverter-based current comparator on node C
 
-.subckt comparator VDD VSS C RSTC RSTC_B OUT VREST PB PD PD_B
+.subckt comparator VDD VSS C RSTC RSTC_B OUT VREST PB PD PD_B PRESET PRESET_B AZ AZ_B
 
 * local bias, 2 uA from PB into a local NMOS diode, mirrored into a local PMOS diode
 * the stages swing rail to rail and would kick PB through their source devices, whose slow recovery moves the trip point and disturbs every other PB load
@@ -33,6 +33,13 @@ XFN VDD X1 C VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 * Its well stays on VDD, and the body effect keeps its leakage at rest under 1 nA at ff 70 C.
 XFP VSS X1 C VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
+* cycle 1: X1 parked on VREST, so both followers stay off and the open first stage adds no
+* Miller capacitance to C. The stage's unbalance current then flows into VREST, which moves
+* against C and doubles the clamp's and the transconductor's view of C; neither the clamp
+* nor the transconductor sees VREST's own level.
+XPARKN X1 AZ VREST VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XPARKP X1 AZ_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+
 * second stage, same current density as the first, so the same trip point
 XP2 X2 PL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=4
 XN2 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.72 l=2 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 nf=1
@@ -51,6 +58,20 @@ XON2 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd
 * replica first stage, always in reset
 XPR VREST PL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=10
 XNR VREST VREST VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1
+
+* weak clamp of C to VREST while AZ is high (cycle 1)
+* The stored offset is this conductance times the memory transconductor's input offset.
+* The switch sits at the VREST end, so its charge goes into the low-impedance VREST node.
+XCLAMP C CLAMPEND VSS sky130_fd_pr__res_high_po w=0.35 l=130
+XCLAMPN CLAMPEND AZ VREST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XCLAMPP CLAMPEND AZ_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* strong preset of C to VREST at the start of cycle 1, with half-size dummies on C
+* the lvt half carries the preset at ss, where the nfet is nearly off at 0.9 V
+XPRESETN C PRESET VREST VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XPRESETP C PRESET_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XPRESETND C PRESET_B C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XPRESETPD C PRESET C VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * power-down, local bias off, X1, X2 and VREST to VSS
 XPDN NL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

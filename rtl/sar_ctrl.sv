@@ -4,6 +4,8 @@
 // (reference selected, auto-zero loop closed) for WARM_CYCLES so that the bias and
 // the loop settle, then runs 12-cycle conversions: auto-zero, two settling cycles,
 // eight SAR decisions MSB first, and a cycle that loads CODE and pulses VALID.
+// Node C is in reset except in cycle 1, where PRESET drives it to the clamp level in the
+// first half and the weak clamp alone holds it in the second.
 `timescale 1ns/1ps
 
 module sar_ctrl #(
@@ -19,7 +21,8 @@ module sar_ctrl #(
     output logic       rstc,
     output logic [7:0] dac,
     output logic [7:0] code,
-    output logic       valid
+    output logic       valid,
+    output logic       preset
 );
 
     localparam int LAST_CYCLE = 11;
@@ -37,6 +40,7 @@ module sar_ctrl #(
     logic       sar;
     logic [7:0] result;
     logic [7:0] trial;
+    logic       az_late;
 
     // clock gate and the active-low reset that every register shares
     assign gclk = clk & ~pd;
@@ -92,8 +96,16 @@ module sar_ctrl #(
         end
     end
 
-    // node C is released only in the second half of a SAR cycle
-    assign rstc = ~(sar & ~clk);
+    // node C is released in the second half of a SAR cycle and for the whole of cycle 1
+    assign rstc = ~(sar & ~clk) & ~az;
+
+    // PRESET covers the first half of cycle 1, or of the warm phase. az_late rises at the
+    // falling edge after az, so the AND never glitches at either end of cycle 1.
+    always_ff @(negedge gclk or negedge reset_n) begin
+        if (!reset_n) az_late <= 1'b0;
+        else          az_late <= az;
+    end
+    assign preset = az & ~az_late;
 
     // SAR register: the decision of the cycle that ends is read at its last edge
     assign trial = 8'h80 >> (cycle - 4'(FIRST_SAR));

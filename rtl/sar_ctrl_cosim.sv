@@ -4,7 +4,7 @@
 
 module sar_ctrl_cosim (
     input  logic [2:0]  ins,
-    output logic [22:1] outs
+    output logic [22:0] outs
 );
 
     sar_ctrl control (
@@ -18,7 +18,8 @@ module sar_ctrl_cosim (
         .rstc    (outs[18]),
         .dac     (outs[17:10]),
         .code    (outs[9:2]),
-        .valid   (outs[1])
+        .valid   (outs[1]),
+        .preset  (outs[0])
     );
 
 endmodule

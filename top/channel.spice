@@ -4,7 +4,7 @@
 * d_cosim or as its netlist of kit cells (top/logic.spice). Zero-volt probes sit at the
 * block ports whose currents the benches read.
 .subckt channel VDD VSS BUS IREF PD SELREF_B SELSIG_B
-+ SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP
++ SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP PRESET_L
 
 * power-down drivers
 XPD1 PD VSS VSS VDD VDD PD_N sky130_fd_sc_hd__inv_2
@@ -22,8 +22,28 @@ XAZ1 AZ_L VSS VSS VDD VDD AZ sky130_fd_sc_hd__buf_1
 XAZ2 AZ VSS VSS VDD VDD AZ_B sky130_fd_sc_hd__inv_1
 XTR1 TRACK_L VSS VSS VDD VDD TRACK sky130_fd_sc_hd__buf_1
 XTR2 TRACK VSS VSS VDD VDD TRACK_B sky130_fd_sc_hd__inv_1
-XRS1 RSTC_L VSS VSS VDD VDD RSTC sky130_fd_sc_hd__buf_1
 XRS2 RSTC VSS VSS VDD VDD RSTC_B sky130_fd_sc_hd__inv_1
+XPR2 PRESET VSS VSS VDD VDD PRESET_B sky130_fd_sc_hd__inv_1
+
+* end of cycle 1: C's reset closes only after a delay, so the auto-zero switch has opened
+* before C moves to the trip point
+XRS0 RSTC_L VSS VSS VDD VDD RSTC_D sky130_fd_sc_hd__dlygate4sd3_1
+XRS1 RSTC_L RSTC_D VSS VSS VDD VDD RSTC sky130_fd_sc_hd__and2_1
+
+* PRESET lasts about 4 ns from the rise of PRESET_L, long enough to settle C and the hold.
+* While it is on, the transconductor integrates its own offset, so the pulse is kept short.
+XPC1 PRESET_L VSS VSS VDD VDD PRESET_D1 sky130_fd_sc_hd__dlygate4sd3_1
+XPC2 PRESET_D1 VSS VSS VDD VDD PRESET_D2 sky130_fd_sc_hd__dlygate4sd3_1
+XPC3 PRESET_D2 VSS VSS VDD VDD PRESET_D3 sky130_fd_sc_hd__dlygate4sd3_1
+XPC4 PRESET_D3 VSS VSS VDD VDD PRESET_D4 sky130_fd_sc_hd__dlygate4sd3_1
+XPC5 PRESET_D4 VSS VSS VDD VDD PRESET_D5 sky130_fd_sc_hd__dlygate4sd3_1
+XPC6 PRESET_D5 VSS VSS VDD VDD PRESET_D6 sky130_fd_sc_hd__dlygate4sd3_1
+XPC7 PRESET_D6 VSS VSS VDD VDD PRESET_D7 sky130_fd_sc_hd__dlygate4sd3_1
+XPC8 PRESET_D7 VSS VSS VDD VDD PRESET_D8 sky130_fd_sc_hd__dlygate4sd3_1
+XPC9 PRESET_D8 VSS VSS VDD VDD PRESET_D9 sky130_fd_sc_hd__dlygate4sd3_1
+XPC10 PRESET_D9 VSS VSS VDD VDD PRESET_D10 sky130_fd_sc_hd__dlygate4sd3_1
+XPC11 PRESET_D10 VSS VSS VDD VDD PRESET_END sky130_fd_sc_hd__inv_1
+XPR1 PRESET_L PRESET_END VSS VSS VDD VDD PRESET sky130_fd_sc_hd__and2_1
 
 * DAC bit drivers
 XD7A DAC7 VSS VSS VDD VDD D7_B sky130_fd_sc_hd__inv_1
@@ -47,7 +67,8 @@ XD0B D0_B VSS VSS VDD VDD D0 sky130_fd_sc_hd__inv_1
 XCO OUT VSS VSS VDD VDD COMP sky130_fd_sc_hd__buf_1
 
 * analog blocks
-XBIAS VDD VSS IREF PD_A PD_B VD VDUMP NB PB NC PC VDACG VDACC C bias
+XBIAS VDD VSS IREF PD_A PD_B VD VDUMP NB PB NC PC VDACG VDACC SINK0 bias
+VSINK C SINK0 0
 XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD_A PD_B core
 VMEM M N 0
 XMIR VDD VSS N H0 NB NC mirror
@@ -56,7 +77,7 @@ XHOLD VDD VSS H C0 TRACK TRACK_B PC PD_B hold
 VHOLD C0 C 0
 VDACP C CD 0
 XDAC VDD VSS CD VDUMP D7 D6 D5 D4 D3 D2 D1 D0 D7_B D6_B D5_B D4_B D3_B D2_B D1_B D0_B VDACG VDACC dac
-XCMP VDD VSS C RSTC RSTC_B OUT VREST PB PD_A PD_B comparator
+XCMP VDD VSS C RSTC RSTC_B OUT VREST PB PD_A PD_B PRESET PRESET_B AZ AZ_B comparator
 
 * wire estimates
 CWM M VSS 20f
