@@ -22,7 +22,8 @@ VDDC VDDC 0 {vdd}
 IREF VDD IREF 0.9u
 RIREF VDD IREF 1g
 CIREF IREF VSS 0.1p
-XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC C bias
+XBIAS VDD VSS IREF PD PD_B VD VDUMP NB PB NC PC VDACG VDACC SINK bias
+VSINK C SINK 0
 
 * RSTC, 12 MHz clock shape through a buffer, RSTC_B from an inverter after it
 * The first cycle stays in reset, and RSTC stays high in power-down as the logic holds it.
@@ -38,7 +39,8 @@ XRS2 RSTC VSS VSS VDD VDD RSTC_B sky130_fd_sc_hd__inv_1
 VPD PD 0 {pd*vdd}
 VPDB PD_B 0 {(1-pd)*vdd}
 
-XDUT VDDC VSS C RSTC RSTC_B OUT VREST PB PD PD_B comparator
+* preset, park and clamp off: the SAR cycles
+XDUT VDDC VSS C RSTC RSTC_B OUT VREST PB PD PD_B VSS VDD VSS VDD comparator
 
 * load on OUT, the channel's buffer to the logic
 XLOAD OUT VSS VSS VDD VDD OUTB sky130_fd_sc_hd__buf_1
@@ -99,14 +101,14 @@ ICL C VSS {iclamp}
 
 .control
 set num_threads=1
-save v(out) v(c) v(vdd) i(vddc) v(vrest) i(vhold) i(vdac)
+save v(out) v(c) v(vdd) i(vddc) v(vrest) i(vhold) i(vdac) i(vsink)
 + @m.xdut.xfn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfp.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * rest level, clamp conductance and replica offset, in reset
-* The hold and the DAC differ by their own errors, so the
+* The hold, the DAC and the standing sink differ by their own errors, so the
 * net current into C is taken from their probes.
 op
-let net_rest = i(vhold) - i(vdac)
+let net_rest = i(vhold) - i(vdac) - i(vsink)
 let clamp_leak_na = (@m.xdut.xfn.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xfp.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
 print clamp_leak_na
 let c_rest = v(c)

@@ -64,7 +64,7 @@ CWH H VSS 10f
 * C held at the comparator's rest level, noise-free, through the probe
 VRSTC RSTC 0 {vdd}
 VRSTCB RSTC_B 0 0
-XCMP VDD VSS CCMP RSTC RSTC_B OUT VREST PB PD PD_B comparator
+XCMP VDD VSS CCMP RSTC RSTC_B OUT VREST PB PD PD_B AZ AZ_B AZ AZ_B comparator
 RREST VREST VRESTF 1e9 noisy=0
 CREST VRESTF 0 1u
 EREST CREST 0 VRESTF 0 1

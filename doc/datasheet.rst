@@ -70,7 +70,11 @@ Every conversion has the same twelve cycles. The rising clock edge starts a
 cycle. In the SAR cycles the DAC moves at the rising edge while node C is
 held by the comparator's reset for the first half; C integrates the
 difference between the held current and the DAC in the second half, and the
-logic reads the comparator at the next rising edge.
+logic reads the comparator at the next rising edge. In cycle 1 the
+comparator's reset is open and its first stage is parked, and C sees only a
+130 kOhm clamp to the replica level VREST, against which the memory's
+transconductor also compares C. The auto-zero loop then stores the clamp's
+conductance times the transconductor's input offset.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +88,7 @@ logic reads the comparator at the next rising edge.
      - reference
      - loop closed
      - transparent
-     - 128, C held
+     - 128, C preset to VREST for about 4 ns, then on the weak clamp alone
    * - 2, 3
      - signal
      - holds, subtracts

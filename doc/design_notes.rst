@@ -161,6 +161,66 @@ Auto-zero storage gate slewed too slowly
   tt). Split tails of 2 uA with a 36 kOhm resistor between the sources keep
   the loop near 4 MHz and slew 2.5 V/us.
 
+Auto-zero loop with the weak clamp
+----------------------------------
+
+In cycle 1 node C now sees only a 130 kOhm res_high_po clamp to VREST
+(about 7.7 uS at tt), after a PRESET pulse of about 4 ns that drives C to
+VREST through a transmission gate. The comparator's reset is open and its
+first stage is parked on VREST. The memory's transconductor compares C with
+the same VREST, so the loop stores the clamp's conductance times the
+transconductor's input offset, and VREST's own level drops out. The figures
+below come from the schematic.
+
+Open first stage loaded C with its Miller capacitance
+  With the reset open in cycle 1, the first stage sat in its linear region
+  whenever C was near its trip point, and the followers' gate capacitance
+  to X1 was multiplied by the stage's gain of about 90. C read 1.7 pF at ss
+  instead of 0.1 pF (loop deck with the loop broken at C), and the loop
+  had no margin there. Parking X1 removes the gain.
+
+Parking X1 at VSS dragged C and VREST
+  The first fix held X1 at VSS and cut the followers' supplies. The lvt
+  follower then turned on with a floating drain and took its channel
+  charge from C, which pulled C and VREST down by 55 and 30 mV at the start
+  of every cycle 1. VREST took about 25 ns to recover, the transconductor
+  integrated the wrong sign meanwhile, and one window removed only 36% of
+  an error (memory bench, tt). X1 is now parked on VREST itself. Both
+  followers stay off with their supplies untouched, and the stage's
+  unbalance current moves VREST against C, which doubles the loop's view of
+  C and pushes C's pole up.
+
+Clamp switch off at ss
+  A single nfet clamp switch at the VREST end (0.9 V) was nearly off at ss,
+  1.71 V and 0 C, so the clamp read 0.3 uS there (loop deck). The clamp
+  switch is a transmission gate with an lvt pfet, as the preset and reset
+  are.
+
+Transconductor offset from unequal drain voltages
+  With lvt loads LEFT sat at 1.37 V against OUT at 0.88 V, and channel-length
+  modulation gave 8.6 mV of systematic input offset at tt (loop deck). The
+  loads are standard pfets, which put LEFT within about 40 to 130 mV of OUT
+  over the corners.
+
+Zero resistor large enough to lose the stored correction
+  With 14 kOhm in series with 3.2 pF most of the window's correction sat
+  on the resistor as the transconductor's current times R, and went away
+  when the switch opened. The loop crossed at 7 MHz but kept only about a
+  third of an error (memory bench, tt). The capacitor is now 2 pF with
+  6 kOhm, a zero near 13 MHz that still offsets C's pole at ff.
+
+Storage gate slewing from 0 V
+  The low-offset transconductor has a 0.28 uA tail and slews the storage
+  capacitor at about 0.14 V/us. The offset bench starts the analog blocks
+  from an operating point with the loop open, where the gate sits at 0 V,
+  and after the 12-cycle warm phase the hold still carried 30 uA (offset
+  bench, tt, no mismatch). The start phase that diode-connects the storage
+  device is meant to bring the gate near its level. Until it is in the
+  netlist, the shared d_cosim include starts the storage gate at 0.88 V.
+
+Offset with mismatch (offset_sigma, second attempt)
+  OFFSET_SECOND_ATTEMPT
+
 Benches and tools
 -----------------
 
@@ -220,6 +280,24 @@ Trapezoidal ringing in probe currents
 ngspice's noise output
   ngspice-45 rejects ``noise i(Vprobe)``. The noise bench converts the probe
   current with a current-controlled source and reads a voltage.
+
+The offset figure read the standing sink
+  Since the sink joined C, held current less DAC 128 included the sink's
+  3.6 uA, so offset_lsb read about 140 LSB (offset bench, tt, 16 samples).
+  The channel has a probe on the sink, and the offset bench subtracts it.
+
+Comparator bench missed the sink too
+  The comparator bench took the net current at C as hold less DAC, and the
+  sink's 3.6 uA moved every trial current by that much, so the rows after a
+  falling and a rising trial read the wrong sign at tt. It now subtracts
+  its own sink probe.
+
+Auto-zero loop gain with the clamp at C
+  Breaking the loop at C with voltage injection left out the
+  transconductor's gate load, which is not small against the 130 kOhm
+  clamp, and the VREST path. The loops bench now injects both a voltage and
+  a current between the memory's output and the mirror's input, which every
+  path of the loop passes, and combines them (Middlebrook).
 
 Vectors across analyses
   ngspice vectors do not survive a new analysis plot, so benches carry
