@@ -36,7 +36,7 @@ XFP VSS X1 C VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 * cycle 1: X1 parked on VREST, so both followers stay off and the open first stage adds no
 * Miller capacitance to C. The stage's unbalance current then flows into VREST, which moves
 * against C and doubles the clamp's and the transconductor's view of C; neither the clamp
-* nor the transconductor sees VREST's own level.
+* nor the transconductor sees VREST's own level. Sized as the reset switch.
 XPARKN X1 AZ VREST VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XPARKP X1 AZ_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
@@ -62,11 +62,14 @@ XNR VREST VREST VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4
 * weak clamp of C to VREST while AZ is high (cycle 1)
 * The stored offset is this conductance times the memory transconductor's input offset.
 * The switch sits at the VREST end, so its charge goes into the low-impedance VREST node.
+* 130 kOhm (7.7 uS at tt) keeps C's pole near 16 MHz, since the parked first stage doubles
+* the clamp's view of C. Minimum switches, their resistance is a few percent of the clamp's.
 XCLAMP C CLAMPEND VSS sky130_fd_pr__res_high_po w=0.35 l=130
 XCLAMPN CLAMPEND AZ VREST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XCLAMPP CLAMPEND AZ_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * strong preset of C to VREST at the start of cycle 1, with half-size dummies on C
+* sized as the reset switch, which settles C within the 4 ns pulse
 * the lvt half carries the preset at ss, where the nfet is nearly off at 0.9 V
 XPRESETN C PRESET VREST VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XPRESETP C PRESET_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1

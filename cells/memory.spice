@@ -3,8 +3,8 @@
 .subckt memory VDD VSS M C VREST AZ AZ_B NB NC PD PD_B
 
 * storage
-* saturated at every corner, so its gm rises with the storage current (ff) while the
-* transconductor's falls with temperature, and the loop gain spreads less than either
+* Its gm follows the storage current up from ss to ff while the transconductor's gm falls
+* with temperature, so the loop gain spreads less than either.
 XCASCODE M NC SOURCE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1
 XSTORE SOURCE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
 * The resistor in series with the hold capacitor puts a zero on C's own pole (the weak

@@ -219,7 +219,32 @@ Storage gate slewing from 0 V
   netlist, the shared d_cosim include starts the storage gate at 0.88 V.
 
 Offset with mismatch (offset_sigma, second attempt)
-  OFFSET_SECOND_ATTEMPT
+  The weak clamp described above (130 kOhm to VREST, PRESET of about 4 ns,
+  first stage parked on VREST) with a transconductor of 1 x 1 um standard
+  pfet loads gives 1.86 LSB sigma over 16 samples at tt (offset bench), and
+  code_offset_lsb 1.78 LSB sigma. The loop crosses at 3.2 to 5.3 MHz with
+  77 to 80 degrees over the corners and removes 87 to 90% of an error in
+  one window. An operating-point run of the loop deck over 12 seeds puts
+  the clamp's share alone near 1.0 LSB sigma (4.1 mV sigma of transconductor
+  input offset). The 1 x 1 um loads run at a gm/ID close to the pair's, so
+  their mismatch reaches the input almost in full.
+
+Offset with mismatch (offset_sigma, third attempt)
+  The transconductor's loads became 0.5 x 4 um, at a lower gm/ID, which
+  halves the input offset in the same 12-seed operating-point run (2.1 mV
+  sigma). The offset bench gives 1.57 LSB sigma over 16 samples at tt, and
+  code_offset_lsb 1.2 LSB sigma. The loop crosses at 3.0 to 4.9 MHz with
+  70 to 74 degrees, and removes 70% (ff) to 97% (ss) of an error in one
+  window (loops and memory benches). A run of one mismatch draw with the
+  currents at C traced through the conversion splits that draw's offset
+  into the clamp's share (-0.77 LSB, stored in cycle 1), the hold's switch
+  pedestal when the hold opens at the end of cycle 3 (+0.49 LSB), the move
+  of C from the clamp level to the trip point (+0.03 LSB) and the auto-zero
+  switch's charge (-0.04 LSB). The row is still missed. The hold's pedestal
+  is now about as large as the clamp's share, well over its 0.3 LSB line in
+  the offset budget, so the next attempt halves the clamp's conductance
+  (with twice the storage capacitance, since the parked first stage leaves
+  C's pole high enough) and measures the hold's pedestal mismatch on its own.
 
 Benches and tools
 -----------------

@@ -111,10 +111,10 @@ signed-off rows had it gone into the design.
        across itself, so C rests at that stage's own trip point and its
        offset is stored (threshold 0.08 LSB sigma, comparator bench with 16
        samples). The offset bench prints code_offset_lsb, the final code
-       less 128, beside offset_lsb. Still open: the auto-zero loop stores
-       the difference between the replica VREST and the first stage's trip
-       point, at about 2.2 LSB a millivolt, which gives 30 LSB sigma; a weak
-       clamp of C to VREST itself in cycle 1 is the planned fix.
+       less 128, beside offset_lsb. In cycle 1 C now sees only a weak clamp
+       to VREST, which the memory's transconductor also compares C with, so
+       the replica's mismatch is no longer stored (1.57 LSB sigma, from
+       26.8). Still open: the clamp's share and the hold's pedestal.
      - comparator bench (threshold_na, with samples); offset bench
        (offset_sigma, listed in signoff/pending)
    * - N2
