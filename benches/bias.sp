@@ -28,13 +28,13 @@ RST STS STI 100
 XST1 STI PD_N VSS VSS VDD VDD START sky130_fd_sc_hd__and2_1
 XST2 START VSS VSS VDD VDD START_B sky130_fd_sc_hd__inv_1
 
-* cycle-1 state: reference selected, loop closed, hold transparent, C in reset, DAC at 128
+* cycle-1 state: reference selected, loop closed, hold transparent, C on the weak clamp, DAC at 128
 VAZ AZ 0 {vdd}
 VAZB AZ_B 0 0
 VTR TRACK 0 {vdd}
 VTRB TRACK_B 0 0
-VRS RSTC 0 {vdd}
-VRSB RSTC_B 0 0
+VRS RSTC 0 0
+VRSB RSTC_B 0 {vdd}
 VHI HI 0 {vdd}
 VLO LO 0 0
 VVRST VRST 0 0.3
@@ -45,7 +45,7 @@ XCORE VDD VSS BUS VD M C VREST AZ AZ_B NB PB NC PD PD_B START core
 XMIR VDD VSS M H NB NC mirror
 XHOLD VDD VSS H C TRACK TRACK_B PC PD_B hold
 XDAC VDD VSS CD VDUMP HI LO LO LO LO LO LO LO LO HI HI HI HI HI HI HI VDACG VDACC dac
-XCMP VDD VSS C RSTC RSTC_B OUT VREST PB PD PD_B comparator
+XCMP VDD VSS C RSTC RSTC_B OUT VREST PB PD PD_B LO HI AZ AZ_B comparator
 VDACP C CD 0
 VSINKP C SINKP 0
 CWC C VSS 15f

@@ -256,6 +256,91 @@ Auto-zero storage gate slewed too slowly
   tt). Split tails of 2 uA with a 36 kOhm resistor between the sources keep
   the loop near 4 MHz and slew 2.5 V/us.
 
+Auto-zero loop with the weak clamp
+----------------------------------
+
+In cycle 1 node C now sees only a 130 kOhm res_high_po clamp to VREST
+(about 7.7 uS at tt), after a PRESET pulse of about 4 ns that drives C to
+VREST through a transmission gate. The comparator's reset is open and its
+first stage is parked on VREST. The memory's transconductor compares C with
+the same VREST, so the loop stores the clamp's conductance times the
+transconductor's input offset, and VREST's own level drops out. The figures
+below come from the schematic.
+
+Open first stage loaded C with its Miller capacitance
+  With the reset open in cycle 1, the first stage sat in its linear region
+  whenever C was near its trip point, and the followers' gate capacitance
+  to X1 was multiplied by the stage's gain of about 90. C read 1.7 pF at ss
+  instead of 0.1 pF (loop deck with the loop broken at C), and the loop
+  had no margin there. Parking X1 removes the gain.
+
+Parking X1 at VSS dragged C and VREST
+  The first fix held X1 at VSS and cut the followers' supplies. The lvt
+  follower then turned on with a floating drain and took its channel
+  charge from C, which pulled C and VREST down by 55 and 30 mV at the start
+  of every cycle 1. VREST took about 25 ns to recover, the transconductor
+  integrated the wrong sign meanwhile, and one window removed only 36% of
+  an error (memory bench, tt). X1 is now parked on VREST itself. Both
+  followers stay off with their supplies untouched, and the stage's
+  unbalance current moves VREST against C, which doubles the loop's view of
+  C and pushes C's pole up.
+
+Clamp switch off at ss
+  A single nfet clamp switch at the VREST end (0.9 V) was nearly off at ss,
+  1.71 V and 0 C, so the clamp read 0.3 uS there (loop deck). The clamp
+  switch is a transmission gate with an lvt pfet, as the preset and reset
+  are.
+
+Transconductor offset from unequal drain voltages
+  With lvt loads LEFT sat at 1.37 V against OUT at 0.88 V, and channel-length
+  modulation gave 8.6 mV of systematic input offset at tt (loop deck). The
+  loads are standard pfets, which put LEFT within about 40 to 130 mV of OUT
+  over the corners.
+
+Zero resistor large enough to lose the stored correction
+  With 14 kOhm in series with 3.2 pF most of the window's correction sat
+  on the resistor as the transconductor's current times R, and went away
+  when the switch opened. The loop crossed at 7 MHz but kept only about a
+  third of an error (memory bench, tt). The capacitor is now 2 pF with
+  6 kOhm, a zero near 13 MHz that still offsets C's pole at ff.
+
+Storage gate slewing from 0 V
+  The low-offset transconductor has a 0.28 uA tail and slews the storage
+  capacitor at about 0.14 V/us. The offset bench starts the analog blocks
+  from an operating point with the loop open, where the gate sits at 0 V,
+  and after the 12-cycle warm phase the hold still carried 30 uA (offset
+  bench, tt, no mismatch). The start phase that diode-connects the storage
+  device is meant to bring the gate near its level. Until it is in the
+  netlist, the shared d_cosim include starts the storage gate at 0.88 V.
+
+Offset with mismatch (offset_sigma, second attempt)
+  The weak clamp described above (130 kOhm to VREST, PRESET of about 4 ns,
+  first stage parked on VREST) with a transconductor of 1 x 1 um standard
+  pfet loads gives 1.86 LSB sigma over 16 samples at tt (offset bench), and
+  code_offset_lsb 1.78 LSB sigma. The loop crosses at 3.2 to 5.3 MHz with
+  77 to 80 degrees over the corners and removes 87 to 90% of an error in
+  one window. An operating-point run of the loop deck over 12 seeds puts
+  the clamp's share alone near 1.0 LSB sigma (4.1 mV sigma of transconductor
+  input offset). The 1 x 1 um loads run at a gm/ID close to the pair's, so
+  their mismatch reaches the input almost in full.
+
+Offset with mismatch (offset_sigma, third attempt)
+  The transconductor's loads became 0.5 x 4 um, at a lower gm/ID, which
+  halves the input offset in the same 12-seed operating-point run (2.1 mV
+  sigma). The offset bench gives 1.57 LSB sigma over 16 samples at tt, and
+  code_offset_lsb 1.2 LSB sigma. The loop crosses at 3.0 to 4.9 MHz with
+  70 to 74 degrees, and removes 70% (ff) to 97% (ss) of an error in one
+  window (loops and memory benches). A run of one mismatch draw with the
+  currents at C traced through the conversion splits that draw's offset
+  into the clamp's share (-0.77 LSB, stored in cycle 1), the hold's switch
+  pedestal when the hold opens at the end of cycle 3 (+0.49 LSB), the move
+  of C from the clamp level to the trip point (+0.03 LSB) and the auto-zero
+  switch's charge (-0.04 LSB). The row is still missed. The hold's pedestal
+  is now about as large as the clamp's share, well over its 0.3 LSB line in
+  the offset budget, so the next attempt halves the clamp's conductance
+  (with twice the storage capacitance, since the parked first stage leaves
+  C's pole high enough) and measures the hold's pedestal mismatch on its own.
+
 Benches and tools
 -----------------
 
@@ -345,6 +430,24 @@ Trapezoidal ringing in probe currents
 ngspice's noise output
   ngspice-45 rejects ``noise i(Vprobe)``. The noise bench converts the probe
   current with a current-controlled source and reads a voltage.
+
+The offset figure read the standing sink
+  Since the sink joined C, held current less DAC 128 included the sink's
+  3.6 uA, so offset_lsb read about 140 LSB (offset bench, tt, 16 samples).
+  The channel has a probe on the sink, and the offset bench subtracts it.
+
+Comparator bench missed the sink too
+  The comparator bench took the net current at C as hold less DAC, and the
+  sink's 3.6 uA moved every trial current by that much, so the rows after a
+  falling and a rising trial read the wrong sign at tt. It now subtracts
+  its own sink probe.
+
+Auto-zero loop gain with the clamp at C
+  Breaking the loop at C with voltage injection left out the
+  transconductor's gate load, which is not small against the 130 kOhm
+  clamp, and the VREST path. The loops bench now injects both a voltage and
+  a current between the memory's output and the mirror's input, which every
+  path of the loop passes, and combines them (Middlebrook).
 
 Vectors across analyses
   ngspice vectors do not survive a new analysis plot, so benches carry

@@ -4,25 +4,26 @@
 
 module sar_ctrl_cosim (
     input  logic [2:0]  ins,
-    output logic [22:0] outs
+    output logic [23:0] outs
 );
 
-    // The transfer and offset benches start the analog blocks from their operating point,
-    // so they keep the first cut's twelve cycles before the first conversion and their
-    // read windows.
+    // The transfer and offset benches start the bias from its operating point, so a short
+    // start phase, which still brings the storage gate up, and a short warm phase keep the
+    // first cut's twelve cycles before the first conversion and their read windows.
     sar_ctrl #(.START_CYCLES(2), .WARM_CYCLES(10)) control (
         .clk     (ins[2]),
         .pd      (ins[1]),
         .comp    (ins[0]),
-        .sel_ref (outs[22]),
-        .sel_sig (outs[21]),
-        .az      (outs[20]),
-        .track   (outs[19]),
-        .rstc    (outs[18]),
-        .dac     (outs[17:10]),
-        .code    (outs[9:2]),
-        .valid   (outs[1]),
-        .start   (outs[0])
+        .sel_ref (outs[23]),
+        .sel_sig (outs[22]),
+        .az      (outs[21]),
+        .track   (outs[20]),
+        .rstc    (outs[19]),
+        .dac     (outs[18:11]),
+        .code    (outs[10:3]),
+        .valid   (outs[2]),
+        .start   (outs[1]),
+        .preset  (outs[0])
     );
 
 endmodule
