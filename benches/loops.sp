@@ -116,7 +116,7 @@ echo "autozero_pm_deg = $&autozero_pm_deg"
 
 set autozero_margin = $&autozero_pm_deg
 
-alter @vazac[acmag] = 0
+alter @iazac[acmag] = 0
 alter @vrefac[acmag] = 1
 ac dec 40 1e3 1e9
 let reference = -v(senseb) / v(gateb)

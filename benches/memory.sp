@@ -22,7 +22,7 @@ RIREF VDD IREF 100meg
 * clamp), opens the loop at 10 ns and holds C in reset for one conversion (droop), then adds
 * an error current at the bus and runs one cycle-1 window at 1.2 us (removal).
 XCHAN VDD VSS BUS IREF PD SELREF_B SELSIG_B SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L
-+ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP PRESET_L channel
++ DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP START_L PRESET_L channel
 XROW VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL row
 
 * logic levels through 100 Ohm with 0.2 ns edges
@@ -35,6 +35,7 @@ RRS RSS RSTC_L 100
 VPR PRS 0 PWL(0 0 1.2u 0 1.2002u {vdd} {1.2u+tclk/2} {vdd} {1.2002u+tclk/2} 0)
 RPR PRS PRESET_L 100
 VPD PD 0 0
+VSTART START_L 0 0
 VSELREF SEL_REF 0 {vdd}
 VSELSIG SEL_SIG 0 0
 VTRACK TRACK_L 0 {vdd}

@@ -109,7 +109,7 @@ XMcoremirror core seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 p
 XMcorediode core core VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
 * eight times the diode, so the resistor carries about n UT ln 8
 XMcorewide seed core degen VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=16
-Xcoreres degen VSS VSS sky130_fd_pr__res_high_po w=1 l=190
+Xcoreres degen VSS VSS sky130_fd_pr__res_high_po w=1 l=120
 
 * start-up
 * In power-down KICK is held low. After release the weak pull-up lifts it and the kick
@@ -123,26 +123,27 @@ XMkick seed kick core VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 XMkickoff kick PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * NB, eight n units at 8 uA
-* Every line is fed straight from the core, so none waits for another. The feeds are
-* small, to keep the core's gates light, and strong enough to slew each 1.8 pF decap
-* within about 0.2 us.
-XMnbfeed NB seed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8
+* Every line is fed straight from the core, so none waits for another. Each feed is the
+* core's own diode device, so every unit carries half a core branch at every corner; feeds
+* of 1 x 1 um gave PB and PC units 0.29 to 0.64 uA, which moved the comparator's trip
+* point and the hold's cascode.
+XMnbfeed NB seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8
 XMnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8
 Xnbdecap NB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PB, twelve p units at 12 uA
-XMpbfeed PB core VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=12
+XMpbfeed PB core VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=12
 XMpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=12
 Xpbdecap VDD PB sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * NC, n unit VGS plus about 0.32 V, 8 uA
-XMncfeed NC seed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8
+XMncfeed NC seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=8
 XMnc NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=8
 Xncdecap NC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PC, p unit VSG plus about 0.28 V, 16 uA
 * The decap holds PC against the hold's output cascode, whose drain follows C.
-XMpcfeed PC core VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=16
+XMpcfeed PC core VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=16
 XMpc PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=16
 Xpcdecap VDD PC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
