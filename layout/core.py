@@ -60,20 +60,20 @@ MEMORY = {
     "XSTORE": Mos("nfet", 1, 2, "SOURCE", "GATE", "VSS"),
     "XSWITCH": Mos("nfet", 0.84, 0.15, "GATE", "AZ", "OUT", fingers=2),
     "XDUMMY": Mos("nfet", 0.42, 0.15, "GATE", "AZ_B", "GATE"),
-    "XSENSEC": Mos("nfet", 8, 1, "LEFT", "C", "SOURCEC", fingers=2),
-    "XSENSEREF": Mos("nfet", 8, 1, "OUT", "VREST", "SOURCEREF", fingers=2),
-    "XTAILC": Mos("nfet", 2, 2, "SOURCEC", "NB", "VSS", m=2),
-    "XTAILREF": Mos("nfet", 2, 2, "SOURCEREF", "NB", "VSS", m=2),
-    "XLOADLEFT": Mos("pfet", 4, 1, "LEFT", "LEFT", "VDD", fingers=2),
-    "XLOADOUT": Mos("pfet", 4, 1, "OUT", "LEFT", "VDD", fingers=2),
+    "XSTART": Mos("nfet", 0.42, 0.15, "GATE", "START", "M"),
+    "XSENSEC": Mos("nfet", 4, 2, "LEFT", "C", "TAIL", fingers=2),
+    "XSENSEREF": Mos("nfet", 4, 2, "OUT", "VREST", "TAIL", fingers=2),
+    "XTAIL": Mos("nfet", 2, 10, "TAIL", "NB", "VSS"),
+    "XLOADLEFT": Mos("pfet", 0.5, 4, "LEFT", "LEFT", "VDD"),
+    "XLOADOUT": Mos("pfet", 0.5, 4, "OUT", "LEFT", "VDD"),
     "XPARK": Mos("nfet", 0.42, 0.15, "OUT", "AZ_B", "LEFT"),
     "XOFFLEFT": Mos("pfet", 0.42, 0.15, "LEFT", "PD_B", "VDD"),
-    "XHOLD": Mim(28, 28, "GATE", "VSS"),
-    "XDEGEN": Res(0.35, 40, "SOURCEC", "SOURCEREF"),
+    "XHOLD": Mim(32, 32, "STORE", "VSS"),
+    "XZERO": Res(0.35, 6, "GATE", "STORE"),
 }
 
 PORTS = ["VDD", "VSS", "BUS", "VD", "M", "C", "VREST", "AZ", "AZ_B",
-         "NB", "PB", "NC", "PD", "PD_B"]
+         "NB", "PB", "NC", "PD", "PD_B", "START"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -190,8 +190,13 @@ def chain(table, names):
 
 
 def abba(table, a, b):
-    """Two devices of two fingers each as A B B A, sharing their source if they can."""
+    """Two devices as A B B A, sharing their source if they can."""
     one, two = table[a], table[b]
+    if one.fingers == two.fingers == 1:
+        # Under twice the minimum width a device cannot be split, so the pair is only A B
+        # on its shared source, the dummies giving both gates the same surroundings.
+        assert one.m == two.m == 1 and one.s == two.s and (one.w, one.l) == (two.w, two.l)
+        return [Strip(one.kind, nm(one.w), nm(one.l), [one.d, one.s, two.d], [one.g, two.g])]
     assert one.fingers == two.fingers == 2 and one.m == two.m == 1
     finger = nm(one.w / 2)
     if one.s == two.s:
@@ -364,13 +369,14 @@ def conveyor():
 def memory():
     table = MEMORY
     sense = with_dummies(abba(table, "XSENSEC", "XSENSEREF"))
-    tails = [chain(table, ["XTAILC", "XTAILREF"])]
+    tail = [single(table, "XTAIL")]
     store = with_dummies([single(table, "XSTORE")])
     switch = [switch_around_dummy(table, "XSWITCH", "XDUMMY")]
-    storage = store + switch + [single(table, "XCASCODE"), single(table, "XPARK")]
+    storage = store + switch + [single(table, "XCASCODE"), single(table, "XPARK"),
+                                single(table, "XSTART")]
     load = with_dummies(abba(table, "XLOADLEFT", "XLOADOUT")) + [single(table, "XOFFLEFT")]
     rows = [Row([Group("n", load)]),
-            Row([Group("p", sense), Group("p", tails), Group("p", storage)])]
+            Row([Group("p", sense), Group("p", tail), Group("p", storage)])]
     return "memory", table, rows
 
 
