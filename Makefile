@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all tables logic sim wake test signoff layout model clean
+.PHONY: all tables logic sim wake test signoff layout crossings model clean
 
 all: tables logic
 
@@ -42,8 +42,12 @@ test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+
+crossings: logic layout
+	signoff run crossings/crossings.toml
 
 layout:
 	layout/check.sh
