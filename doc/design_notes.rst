@@ -207,6 +207,20 @@ Fast path held back by its feeds
   (bias bench, tt). The multiplier now runs at 2 uA a branch and the feeds
   are 1/1 um.
 
+Fast-path feeds off their unit current
+  With 1 x 1 um feeds, the PB and PC units carried 0.43 uA at tt (0.29 at
+  ss, 0.64 at ff) instead of 1 uA, because the short nfet feeds do not
+  match the core's 2 x 2 um diode. The comparator ran at 43% of its current,
+  its trip point fell from 0.88 to 0.75 V, C swung down to 0.45 V and the
+  DAC's error 30 ns after a step rose to 1.08 LSB (comparator bench, tt).
+  The hold's cascode gate rose by 0.2 V, and the held current changed by
+  1.85% of span between C at 0.62 and 1.09 V (front-end bench, tt). The
+  feeds are now the core's own 2 x 2 um devices, and the core's resistor is
+  120 um, so a unit carries 1.05 uA at tt, 0.85 uA at ss and 1.39 uA at ff.
+  The comparator is back at 29.6 uA with its trip point at 0.879 V, the
+  held current moves 0.107% of span over C's swing, and the fast path
+  settles in 0.46 us at tt (bias bench).
+
 Long pfet at ss
   A pfet_01v8 of 0.42/20 um stopped a plain ngspice run of the bias deck at
   ss with a negative Pclm in the kit's model bin. The start-up pull-up is
@@ -309,9 +323,10 @@ Storage gate slewing from 0 V
   capacitor at about 0.14 V/us. The offset bench starts the analog blocks
   from an operating point with the loop open, where the gate sits at 0 V,
   and after the 12-cycle warm phase the hold still carried 30 uA (offset
-  bench, tt, no mismatch). The start phase that diode-connects the storage
-  device is meant to bring the gate near its level. Until it is in the
-  netlist, the shared d_cosim include starts the storage gate at 0.88 V.
+  bench, tt, no mismatch). The start phase diode-connects the storage
+  device with the reference selected and brings the gate near its level.
+  The transfer and offset benches run it as well, two cycles long in their
+  d_cosim wrapper, from a storage gate at 0 V.
 
 Offset with mismatch (offset_sigma, second attempt)
   The weak clamp described above (130 kOhm to VREST, PRESET of about 4 ns,
