@@ -32,5 +32,8 @@ VPDL PDLS 0 PWL(0 0 1n {vdd} 100n {vdd} 101n 0)
 RPDL PDLS PDL 100
 
 * The storage gate starts from 0 V, as after a long power-down, and the start phase
-* brings it up by diode-connecting the storage device.
-.ic v(xchan.xcore.xmemory.gate)=0
+* brings it up by diode-connecting the storage device. A bench nfet holds it at 0 V until
+* the logic's reset ends and is then driven well off; an .ic would not reach the node in
+* the extracted core.
+XDISCHARGE xchan.xcore.xmemory.gate DISCHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+VDISCHARGE DISCHARGE 0 PWL(0 {vdd} 100n {vdd} 101n -0.5)

@@ -45,13 +45,17 @@ VPD PDS 0 PWL(0 {vdd} 0.56u {vdd} 0.561u 0)
 RPD PDS PD 100
 
 * pixel: gate 35 mV below the reset level, near full scale, reset off, solution still
-* The storage gate starts at VSS, as after a long power-down.
 VVRST VRSTS 0 {vrst}
 RVRST VRSTS VRST 1k
 VRST RST 0 0
 VRSTB RST_B 0 {vdd}
 VSOL SOL 0 0
-.ic v(FGSIG)={vrst-0.035} v(xchan.xcore.xmemory.gate)=0
+.ic v(FGSIG)={vrst-0.035}
+
+* storage gate at 0 V, as after a long power-down: a bench nfet holds it there while PD is
+* high and is then driven well off; an .ic would not reach the node in the extracted core
+XDISCHARGE xchan.xcore.xmemory.gate DISCHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+VDISCHARGE DISCHARGE 0 PWL(0 {vdd} 0.56u {vdd} 0.561u -0.5)
 
 .control
 set num_threads=1
