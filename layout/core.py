@@ -75,6 +75,10 @@ MEMORY = {
 PORTS = ["VDD", "VSS", "BUS", "VD", "M", "C", "VREST", "AZ", "AZ_B",
          "NB", "PB", "NC", "PD", "PD_B", "START"]
 
+# The memory's storage node sits behind 6 kOhm on about 2 pF, so a femtofarad from a net
+# that swings a volt moves the held current by about an LSB. It gets its own routing.
+HELD = "memory.GATE"
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
@@ -111,6 +115,8 @@ RING_MARGIN = 600      # ring inner edge to the devices
 GROUP_GAP = 2000       # ring to ring
 MAX_SEGMENT = 20000    # longest straight resistor segment
 RESISTOR_PITCH = 3000
+JOG = 450              # stub shift away from the held node, leaving met1 spacing to the next strip
+SHIELD_OFFSET = 440    # VSS stubs either side of the held node's stubs
 
 
 class Layout:
@@ -240,10 +246,12 @@ def ring_sides(x0, y0, x1, y1, width):
 class Row:
     """Groups side by side, each in its own guard ring, with every diffusion bottom on one line."""
 
-    def __init__(self, groups):
+    def __init__(self, groups, held=None):
         self.groups = groups
+        self.held = held
         self.top_pins = []       # (x, net, y where the met1 stub starts upwards)
         self.bottom_pins = []    # (x, net, y where the met1 stub starts downwards)
+        self.shield_pins = set() # (x, y where a VSS stub beside the held node starts upwards)
         tallest = max(strip.w for group in groups for strip in group.strips)
         self.inner_bottom = -(GATE_CONTACT + CONTACT // 2 + 80) - RING_MARGIN
         self.inner_top = tallest + ENDCAP + RING_MARGIN
@@ -308,6 +316,26 @@ class Row:
         self.top_pins.append((tie_x, "VSS" if group.well == "p" else "VDD", y1 - centre - 145))
         return x1
 
+    def jog(self, strip, index):
+        """Sideways shift of a region's stub just above the diffusion, moving the held node's
+        stubs and their neighbours apart. Two held regions side by side share one stub
+        between them."""
+        regions = strip.regions
+        pitch = strip.region + strip.l
+        held = [other for other in (index - 1, index + 1)
+                if 0 <= other < len(regions) and regions[other] == self.held]
+        others = [other for other in (index - 1, index + 1)
+                  if 0 <= other < len(regions) and regions[other] != self.held]
+        if regions[index] == self.held:
+            if held:
+                return (held[0] - index) * pitch // 2
+            assert len(others) == 1
+            return (index - others[0]) * JOG
+        if held:
+            assert len(held) == 1
+            return (index - held[0]) * JOG
+        return 0
+
     def draw_strip(self, layout, strip, x0, y0):
         w, l = strip.w, strip.l
         x1 = x0 + strip.width
@@ -327,7 +355,18 @@ class Row:
             layout.rect("li", cx - CONTACT // 2, li_y0, cx + CONTACT // 2, li_y1)
             for cy in mcons:
                 layout.square("mcon", cx, cy, CONTACT)
-            self.top_pins.append((cx, net, mcons[0] - CONTACT // 2 - 60))
+            stub_y = mcons[0] - CONTACT // 2 - 60
+            shift = self.jog(strip, index)
+            if shift:
+                jog_y = mcons[-1] + 20
+                layout.rect("met1", cx - WIRE // 2, stub_y, cx + WIRE // 2, jog_y + WIRE // 2)
+                layout.rect("met1", min(cx, cx + shift) - WIRE // 2, jog_y - WIRE // 2,
+                            max(cx, cx + shift) + WIRE // 2, jog_y + WIRE // 2)
+                cx, stub_y = cx + shift, jog_y - WIRE // 2
+                if net == self.held:
+                    for side in (-SHIELD_OFFSET, SHIELD_OFFSET):
+                        self.shield_pins.add((cx + side, jog_y + WIRE // 2 + 200))
+            self.top_pins.append((cx, net, stub_y))
             x += strip.region
             if index < len(strip.gates):
                 gate_centres.append(x + l // 2)
@@ -376,7 +415,7 @@ def memory():
                                 single(table, "XSTART")]
     load = with_dummies(abba(table, "XLOADLEFT", "XLOADOUT")) + [single(table, "XOFFLEFT")]
     rows = [Row([Group("n", load)]),
-            Row([Group("p", sense), Group("p", tail), Group("p", storage)])]
+            Row([Group("p", sense), Group("p", tail), Group("p", storage)], held="GATE")]
     return "memory", table, rows
 
 
@@ -394,12 +433,11 @@ def switch_around_dummy(table, switch_name, dummy_name):
 
 def passive_nets():
     nets = []
-    for half, table in (("conveyor", CONVEYOR), ("memory", MEMORY)):
-        for device in table.values():
-            if isinstance(device, Mim):
-                nets += [local(half, device.top), local(half, device.bottom)]
-            elif isinstance(device, Res):
-                nets += [local(half, device.a), local(half, device.b)]
+    for device in CONVEYOR.values():
+        if isinstance(device, Mim):
+            nets += [local("conveyor", device.top), local("conveyor", device.bottom)]
+        elif isinstance(device, Res):
+            nets += [local("conveyor", device.a), local("conveyor", device.b)]
     return unique(nets)
 
 
@@ -467,8 +505,9 @@ def run_down(layout, cx, y, bands, low=-10 ** 9):
     return target
 
 
-def capacitor(layout, device, half, x0, y0, trunk_x, bands):
-    """MIM capacitor, capm corner at (x0, y0); both plates leave on the right."""
+def capacitor(layout, device, x0, y0, y_top, y_bottom):
+    """MIM capacitor, capm corner at (x0, y0); both plates leave on the right, on met2
+    landings at the given heights. Returns the landings, top plate first."""
     width, length = nm(device.w), nm(device.l)
     x1, y1 = x0 + width, y0 + length
     layout.rect("capm", x0, y0, x1, y1)
@@ -479,18 +518,14 @@ def capacitor(layout, device, half, x0, y0, trunk_x, bands):
             layout.square("via3", cx, cy, 200)
 
     # top plate: met4 out to its own met3, 1.34 um clear of the capm
-    y_top = bands.claim(y0 + 1000, y1 - 1000, (y0 + y1) // 2)
     layout.rect("met4", x1 - 1000, y_top - 200, x1 + 1850, y_top + 200)
     layout.rect("met3", x1 + 1400, y_top - 300, x1 + 2350, y_top + 300)
     layout.square("via3", x1 + 1600, y_top, 200)
     via2(layout, x1 + 2050, y_top)
-    top_link = link(layout, trunk_x, local(half, device.top), x1 + 2050, y_top, False)
 
     # bottom plate: via2 on the met3 margin
-    y_bottom = bands.claim(y0 + 1000, y1 - 1000, y0 + 1000)
     via2(layout, x1 + 500, y_bottom)
-    bottom_link = link(layout, trunk_x, local(half, device.bottom), x1 + 500, y_bottom, False)
-    return [top_link, bottom_link]
+    return (x1 + 2050, y_top), (x1 + 500, y_bottom)
 
 
 def resistor_chain(layout, device, half, x, top, trunk_x, bands):
@@ -518,11 +553,11 @@ def resistor_chain(layout, device, half, x, top, trunk_x, bands):
 
 
 def passives(layout, trunk_x, bands, top):
-    """Resistors in columns left of the trunks, then the capacitors stacked further left."""
+    """The conveyor's resistors in columns left of the trunks, then its capacitors stacked
+    further left."""
     bands = Bands(bands)
     links = []
-    devices = [(half, device) for half, table in (("conveyor", CONVEYOR), ("memory", MEMORY))
-               for device in table.values()]
+    devices = [("conveyor", device) for device in CONVEYOR.values()]
 
     x = -2500
     for half, device in devices:
@@ -537,22 +572,63 @@ def passives(layout, trunk_x, bands, top):
             if y + length > top - 1000:
                 right -= widest + 2350 + 3000
                 y, widest = 1000, 0
-            links += capacitor(layout, device, half, right - width - 2350, y, trunk_x, bands)
+            x0 = right - width - 2350
+            y_top = bands.claim(y + 1000, y + length - 1000, y + length // 2)
+            y_bottom = bands.claim(y + 1000, y + length - 1000, y + 1000)
+            landings = capacitor(layout, device, x0, y, y_top, y_bottom)
+            for net, (lx, ly) in zip((device.top, device.bottom), landings):
+                links.append(link(layout, trunk_x, local(half, net), lx, ly, False))
             y += length + 1800
             widest = max(widest, width)
     return links
 
 
+def hold(layout, spine_x, gate_y, shield_y):
+    """The memory's zero resistor and hold capacitor right of the spine. GATE joins the
+    resistor's top end at gate_y, STORE runs from its bottom end to the capacitor's top
+    plate, and the bottom plate lands on the VSS shield at shield_y. Returns how far right
+    that shield must reach."""
+    zero, store = MEMORY["XZERO"], MEMORY["XHOLD"]
+    assert (zero.a, zero.b, store.top, store.bottom) == ("GATE", "STORE", "STORE", "VSS")
+
+    # resistor, GATE end up
+    cx = spine_x + 1500
+    body = gate_y - 1000 - nm(zero.l)
+    _, store_y = resistor(layout, nm(zero.w), nm(zero.l), cx, body)
+    layout.via(cx, gate_y)
+    layout.rect("met1", cx - WIRE // 2, gate_y - 160, cx + WIRE // 2, gate_y + 160)
+    layout.rect("met2", spine_x - 160, gate_y - WIRE // 2, cx + 160, gate_y + WIRE // 2)
+
+    # capacitor, its met3 margin up to the shield's top edge
+    x0 = cx + 1500
+    y1 = shield_y + 300
+    y0 = y1 - nm(store.l)
+    assert y0 + 1000 <= store_y <= y1 - 1000
+    (top_x, _), (bottom_x, _) = capacitor(layout, store, x0, y0, store_y, shield_y)
+    layout.via(cx, store_y)
+    layout.rect("met1", cx - WIRE // 2, store_y - 160, cx + WIRE // 2, store_y + 160)
+    layout.rect("met2", cx - 160, store_y - WIRE // 2, top_x + 160, store_y + WIRE // 2)
+    return bottom_x + 185
+
+
 # routing: met1 stubs and trunks run vertically, met2 tracks horizontally
 
 def row_nets(half, row):
-    top, bottom = [], []
+    """Nets of a row's regions (top) and gates (bottom), in track order from the row out.
+    Regions beside the held node come first, so that their stubs alongside its own stay
+    short."""
+    beside, top, bottom = [], [], []
     for group in row.groups:
         top.append("VSS" if group.well == "p" else "VDD")
         for strip in group.strips:
-            top += [local(half, net) for net in strip.regions]
+            regions = [local(half, net) for net in strip.regions]
+            for index, net in enumerate(regions):
+                if net == HELD:
+                    beside += [regions[other] for other in (index - 1, index + 1)
+                               if 0 <= other < len(regions) and regions[other] != HELD]
+            top += regions
             bottom += [local(half, net) for net in strip.gates]
-    return unique(top), unique(bottom)
+    return unique(beside + top), unique(bottom)
 
 
 def unique(items):
@@ -560,10 +636,18 @@ def unique(items):
 
 
 class Channel:
-    """Tracks between two rows: the lower row's drains and sources, then the upper row's gates."""
+    """Tracks between two rows: the lower row's drains and sources, then the upper row's gates.
+    The held node's track goes between the two, with a VSS shield track on either side, so
+    that no other net's stub crosses it."""
 
     def __init__(self, lower, upper):
-        self.nets = [("up", net) for net in lower] + [("down", net) for net in upper]
+        up = [("up", net) for net in lower if net != HELD]
+        down = [("down", net) for net in upper if net != HELD]
+        middle = []
+        if HELD in lower or HELD in upper:
+            assert not (HELD in lower and HELD in upper)
+            middle = [("shield", 0), ("up" if HELD in lower else "down", HELD), ("shield", 1)]
+        self.nets = up + middle + down
         self.pins = {}
         self.height = max(2000, PITCH * (len(self.nets) + 1))
 
@@ -586,8 +670,9 @@ def draw():
     # nets that leave their channel get a trunk
     seen = {}
     for index, channel in enumerate(channels):
-        for _, net in channel.nets:
-            seen.setdefault(net, set()).add(index)
+        for kind, net in channel.nets:
+            if kind != "shield" and net != HELD:
+                seen.setdefault(net, set()).add(index)
     passive = passive_nets()
     trunked = unique(PORTS + [net for net, where in seen.items() if len(where) > 1] + passive)
     trunk_x = {net: index * PITCH for index, net in enumerate(trunked)}
@@ -595,13 +680,15 @@ def draw():
 
     # rows and channels, bottom up
     y = 0
+    right = rows_x
     for index, (half, row) in enumerate(rows):
         channels[index].place(y)
         y += channels[index].height
-        row.draw(layout, rows_x, y)
+        right = max(right, row.draw(layout, rows_x, y))
         y = row.top
     channels[-1].place(y)
     top = y + channels[-1].height
+    spine_x = right + 1000
 
     # stubs and tracks
     reach = {net: [] for net in trunked}
@@ -619,6 +706,12 @@ def draw():
             layout.rect("met1", x - WIRE // 2, track - 160, x + WIRE // 2, y0)
             layout.via(x, track)
             below.pins.setdefault(key, []).append(x)
+    for index, (half, row) in enumerate(rows):
+        for x, y0 in sorted(row.shield_pins):
+            track = channels[index + 1].track[("shield", 0)]
+            layout.rect("met1", x - WIRE // 2, y0, x + WIRE // 2, track + 160)
+            layout.via(x, track)
+    held = []
     for channel in channels:
         for key, xs in channel.pins.items():
             net = key[1]
@@ -627,7 +720,23 @@ def draw():
                 xs = xs + [trunk_x[net]]
                 layout.via(trunk_x[net], track)
                 reach[net].append(track)
+            if net == HELD:
+                xs = xs + [spine_x]
+                layout.via(spine_x, track)
+                held.append(track)
             layout.rect("met2", min(xs) - 160, track - WIRE // 2, max(xs) + 160, track + WIRE // 2)
+
+    # held node: spine right of the rows, then its resistor and capacitor
+    layout.rect("met1", spine_x - WIRE // 2, min(held) - 160, spine_x + WIRE // 2, max(held) + 160)
+    shields = [channel.track[key] for channel in channels for key in channel.track
+               if key[0] == "shield"]
+    outermost = max(shields)
+    plate_x = hold(layout, spine_x, max(held), outermost)
+    for track in shields:
+        end = plate_x if track == outermost else spine_x + 500
+        layout.via(trunk_x["VSS"], track)
+        layout.rect("met2", trunk_x["VSS"] - 160, track - WIRE // 2, end, track + WIRE // 2)
+        reach["VSS"].append(track)
 
     # passives on the left, linked to their trunks inside the row bands
     bands = [(row.bottom + 500, row.top - 500) for _, row in rows]
