@@ -102,20 +102,28 @@ conductance times the transconductor's input offset.
    * - 12
      - reference from mid-cycle
      - holds
-     - holds
-     - CODE loads, VALID high, DAC 128
+     - transparent
+     - CODE loads, VALID high, DAC 128; the hold tracks the reference
+       again, so that cycle 1 starts settled
 
-After PD falls, the logic waits two clock edges in its synchronizer and then
-holds the cycle-1 state (reference selected, loop closed) for 13 cycles, so
-that the bias and the auto-zero loop settle before the first conversion. The
-first VALID comes about 2.0 us after PD falls at 12 MHz, and a new code
-every 1 us after that. With PD high the bias is off, both selects are open,
-CODE and VALID are low and the clock is gated off at the logic's input.
+After PD falls, the logic waits two clock edges in its synchronizer. A start
+phase of seven cycles follows (START high), in which the DAC's reference loop
+is precharged from replicas and the storage device is diode-connected with the
+reference pixel selected, which brings the storage gate near its level after a
+long power-down. The logic then holds the cycle-1 state (reference selected,
+loop closed) for 15 cycles while the bias and the auto-zero loop settle. The
+first code is loaded 35 clock edges after release, 2.92 us at the latest
+clock phase, and a new code follows every 1 us. With PD high the bias is off,
+both selects are open, CODE and VALID are low and the clock is gated off at
+the logic's input.
 
 The pixel's reset switch is driven by the chip. RST must fall while SELSIG_B
-is low, at least one cycle from either edge of that window, with the channel
-running; a release while the signal pixel is deselected lets its drain's
-return to the bus couple onto the floating gate.
+is low (cycles 2 to 11), with its whole edge inside that window and the
+channel running. A release while the signal pixel is deselected lets its
+drain's return to the bus couple onto the floating gate. The reset bench
+releases RST with a 300 ns edge that ends 5 ns before the window closes, and
+one that starts 5 ns after it opens, and reads the gate's pedestal while the
+pixel is selected.
 
 Run log
 -------

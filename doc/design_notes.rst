@@ -356,6 +356,39 @@ Offset with mismatch (offset_sigma, third attempt)
   (with twice the storage capacitance, since the parked first stage leaves
   C's pole high enough) and measures the hold's pedestal mismatch on its own.
 
+Drawn core
+----------
+
+Storage gate coupled to the switch's drive
+  In the first drawing of the redesigned memory the storage gate's wires ran
+  beside the others on the routing grid. The extraction put 4.06 fF from AZ
+  onto GATE against 0.09 fF from AZ_B, so the switch's dummy could not cancel
+  it, and 6.1 fF from M, 4.8 fF from the transconductor's output and 2.9 fF
+  from NB. On the extracted core the held current jumped by 13 LSB when AZ
+  fell and drifted 1.8 LSB over a conversion (memory bench, tt), where the
+  schematic gave 0.005 LSB. GATE now has no trunk. Its tracks sit between
+  VSS shield tracks, XZERO and the storage capacitor sit beside the storage
+  group, and AZ and AZ_B run as a pair. Every listed net now couples less
+  than 0.16 fF onto GATE, and AZ and AZ_B differ by 0.025 fF.
+
+AZ edges kick NB and NC on the extracted core
+  With the storage gate shielded, GATE moves by 13 uV when AZ falls, but
+  the held current still swings from 6.48 to 7.41 uA in the first 40 ns and
+  settles only after about 300 ns (memory bench, tt, extracted core, one
+  diagnostic run). The extraction shows 5.3 fF from AZ_B onto NC and 3.2 fF
+  from AZ onto NB, which feed the mirror's cascodes and the memory's tail.
+  The memory bench reads its first level 20 to 30 ns after the edge, so its
+  droop figure (5.1 LSB at tt, 6.6 LSB at ff) holds this transient, not
+  storage droop. The next drawing keeps the AZ pair away from the NB and NC
+  tracks or shields them.
+
+Initial conditions in the extracted core
+  ngspice refused ``.ic v(xchan.xcore.xmemory.gate)`` once the core was
+  extracted, since the flat netlist names the node xmemory_gate, and every
+  transfer run failed (transfer bench, three corners). Element lines reach
+  the node under its schematic name, so the benches hold the storage gate
+  at 0 V with a bench nfet until release and then drive that nfet well off.
+
 Benches and tools
 -----------------
 

@@ -7,19 +7,24 @@ current conveyor pins the row bus, an auto-zero current memory removes the
 reference pixel's current and every offset up to the comparator, a 1:4
 cascoded mirror scales the difference, a cascoded current sample-and-hold
 freezes it, and a current comparator with a binary current-steering DAC runs
-eight SAR steps under SystemVerilog control. It runs from one 1.71 to 1.89 V
-supply, 0 to 70 C, and takes a 12 MHz clock and a 0.9 uA reference current
-from outside.
+eight SAR steps under SystemVerilog control. In the auto-zero cycle node C is
+held only by a weak clamp to the comparator's rest level, and a standing sink
+at C parks the mirror near 1.8 uA. A self-biased fast path feeds the
+amplifiers, and a counted start phase after power-down precharges the DAC's
+reference loop and the storage gate. It runs from one 1.71 to 1.89 V supply,
+0 to 70 C, and takes a 12 MHz clock and a 0.9 uA reference current from
+outside. The core (conveyor and memory) is drawn, and every channel bench
+simulates its extraction.
 
 ```
  VDD ─┬──────────── row: 127 sensing pixels + shielded reference pixel
       │                │ BUS (held at VD = VDD - 0.3 V)
       │          ┌─────┴─────┐    ┌──────────┐   ┌─────────┐   ┌──────────┐
       │          │ conveyor  │──M─│  memory  │─N─│ mirror  │─H─│  hold    │─C─┬─ comparator ─► SAR logic ─► CODE[7:0]
-      │          └───────────┘    └────▲─────┘   │  1:4    │   └──────────┘   │                 │
-      │               core             │         └─────────┘                  └──── DAC ◄───────┘
+      │          └───────────┘    └────▲─────┘   │  1:4    │   └──────────┘   ├─ standing sink  │
+      │             drawn core         │         └─────────┘                  └──── DAC ◄───────┘
       │                                └──── auto-zero loop: Gm from node C, cycle 1 only
- IREF ─► bias (all currents, VD divider, DAC line buffer)
+ IREF ─► DAC reference loop (DAC gate line)      fast bias path ─► NB, PB, NC, PC, VD, sink
 ```
 
 ## Results
@@ -77,7 +82,9 @@ On a fresh machine with the tools above, two commands do all the set-up:
 Other targets: `make tables` (gm/ID, fT and delay tables under build/tables,
 plots under doc/), `make wake` (power-down and wake-up bench), `make logic`
 (the logic's vvp for d_cosim and its kit-cell netlist), `make signoff` (the
-whole sign-off). `make layout` draws the core (build/layout/core.gds) and
+whole sign-off of both configurations), `make crossings` (each block's
+shortest bench at the crossings of the specification's ranges, run outside
+CI). `make layout` draws the core (build/layout/core.gds) and
 runs Magic DRC with the full rules, netgen LVS against cells/core.spice and
 Magic's capacitance extraction; `signoff run signoff/core.toml` checks the
 drawn core alone (doc/core_layout.png). `make model` is not built yet and
@@ -87,7 +94,8 @@ fails with that message. CI runs `.ci/run`.
 
 Ports, operating conditions, the conversion sequence and the rule for the
 pixel's reset are in doc/datasheet.rst. The pixel's reset switch is driven by
-the chip, and RST must fall while SELSIG_B is low.
+the chip, and RST must fall while SELSIG_B is low, with its whole edge inside
+that window.
 
 ## Repository
 
@@ -100,6 +108,7 @@ the chip, and RST must fall while SELSIG_B is low.
 | hakion/ | Python: device tables, best-fit line, wake-up finder, bench post-processing, kit-cell netlister |
 | layout/ | the core's gdstk script, its Magic and netgen checks and the picture |
 | scripts/ | Yosys synthesis script of the logic |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
+| crossings/ | configuration of the crossing runs |
 | tests/ | pytest tests; tests/faults holds the planted faults |
 | doc/ | datasheet, design review, design notes, plots |
