@@ -79,6 +79,12 @@ PORTS = ["VDD", "VSS", "BUS", "VD", "M", "C", "VREST", "AZ", "AZ_B",
 # that swings a volt moves the held current by about an LSB. It gets its own routing.
 HELD = "memory.GATE"
 
+# Rail-to-rail logic nets, and the bias and signal nets they must not kick. An AZ edge
+# coupled onto NB or NC moves the held current for a few hundred ns, so the two sets never
+# share a neighbouring track, and their trunks sit on either side of the VSS trunk.
+SWITCHING = ["AZ", "AZ_B", "PD", "PD_B", "START"]
+QUIET = ["NB", "NC", "VD", "VREST", "C", "M"]
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
@@ -411,8 +417,9 @@ def memory():
     tail = [single(table, "XTAIL")]
     store = with_dummies([single(table, "XSTORE")])
     switch = [switch_around_dummy(table, "XSWITCH", "XDUMMY")]
-    storage = store + switch + [single(table, "XCASCODE"), single(table, "XPARK"),
-                                single(table, "XSTART")]
+    # cascode first, so that no NC track runs over the switch gates' stubs
+    storage = ([single(table, "XCASCODE")] + store + switch
+               + [single(table, "XPARK"), single(table, "XSTART")])
     load = with_dummies(abba(table, "XLOADLEFT", "XLOADOUT")) + [single(table, "XOFFLEFT")]
     rows = [Row([Group("n", load)]),
             Row([Group("p", sense), Group("p", tail), Group("p", storage)], held="GATE")]
@@ -641,8 +648,8 @@ class Channel:
     that no other net's stub crosses it."""
 
     def __init__(self, lower, upper):
-        up = [("up", net) for net in lower if net != HELD]
-        down = [("down", net) for net in upper if net != HELD]
+        up = [("up", net) for net in apart(lower, upper, above=False) if net != HELD]
+        down = [("down", net) for net in apart(upper, lower, above=True) if net != HELD]
         middle = []
         if HELD in lower or HELD in upper:
             assert not (HELD in lower and HELD in upper)
@@ -654,6 +661,23 @@ class Channel:
     def place(self, y):
         self.y = y
         self.track = {key: y + PITCH * (index + 1) for index, key in enumerate(self.nets)}
+
+
+def apart(nets, facing, above):
+    """One side's nets in track order, bottom up. Where switching and quiet nets share the
+    side, the switching tracks go furthest from their row with a VSS track between them and
+    the rest, so the quiet nets' stubs stay short and cross no switching track. Where the
+    quiet nets are only on the facing side, a VSS track goes between the two sides."""
+    switching = [net for net in nets if net in SWITCHING]
+    rest = [net for net in nets if net not in SWITCHING and net != "VSS"]
+    if not switching:
+        return nets
+    if any(net in QUIET for net in rest):
+        return switching + ["VSS"] + rest if above else rest + ["VSS"] + switching
+    if any(net in QUIET for net in facing):
+        others = [net for net in nets if net != "VSS"]
+        return ["VSS"] + others if above else others + ["VSS"]
+    return nets
 
 
 def draw():
@@ -675,7 +699,12 @@ def draw():
                 seen.setdefault(net, set()).add(index)
     passive = passive_nets()
     trunked = unique(PORTS + [net for net, where in seen.items() if len(where) > 1] + passive)
-    trunk_x = {net: index * PITCH for index, net in enumerate(trunked)}
+
+    # The VSS trunk stands between the other ports' trunks and the switching ones, and the
+    # labels keep the port order, which Magic takes for the subcircuit's.
+    quiet_ports = [net for net in PORTS if net not in SWITCHING and net != "VSS"]
+    order = quiet_ports + ["VSS"] + SWITCHING + [net for net in trunked if net not in PORTS]
+    trunk_x = {net: order.index(net) * PITCH for net in trunked}
     rows_x = len(trunked) * PITCH + 1500
 
     # rows and channels, bottom up
@@ -713,8 +742,14 @@ def draw():
             layout.via(x, track)
     held = []
     for channel in channels:
-        for key, xs in channel.pins.items():
+        separated = any(net in SWITCHING for _, net in channel.nets)
+        for key in channel.nets:
             net = key[1]
+            if key[0] == "shield":
+                continue
+            xs = channel.pins.get(key, [])
+            if net == "VSS" and separated:
+                xs = xs + [x for pins in channel.pins.values() for x in pins]
             track = channel.track[key]
             if net in trunk_x:
                 xs = xs + [trunk_x[net]]
@@ -747,6 +782,9 @@ def draw():
     for net, x in trunk_x.items():
         ys = reach[net] or [top // 2]
         y0, y1 = min(ys) - 160, max(max(ys) + 160, min(ys) + 2000)
+        if net in SWITCHING:
+            # a short switching trunk grows downwards, clear of the quiet tracks above it
+            y0, y1 = min(min(ys) - 160, max(ys) + 160 - 2000), max(ys) + 160
         layout.rect("met1", x - WIRE // 2, y0, x + WIRE // 2, y1)
         if net in PORTS:
             layout.label(net, x, y1 - 200)
