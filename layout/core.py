@@ -85,6 +85,11 @@ HELD = "memory.GATE"
 SWITCHING = ["AZ", "AZ_B", "PD", "PD_B", "START"]
 QUIET = ["NB", "NC", "VD", "VREST", "C", "M"]
 
+# The transconductor's output steps by about 0.2 V when the switch opens and the park
+# switch ties it to LEFT, and M, the mirror's input, takes the edge's current through any
+# coupling.
+STEPPING = ["memory.OUT", "memory.LEFT"]
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
@@ -666,15 +671,19 @@ class Channel:
 def apart(nets, facing, above):
     """One side's nets in track order, bottom up. Where switching and quiet nets share the
     side, the switching tracks go furthest from their row with a VSS track between them and
-    the rest, so the quiet nets' stubs stay short and cross no switching track. Where the
-    quiet nets are only on the facing side, a VSS track goes between the two sides."""
+    the rest, so the quiet nets' stubs stay short and cross no switching track. A stepping
+    net instead keeps the track nearest its row, with a VSS track beside it. Where the quiet
+    nets are only on the facing side, a VSS track goes between the two sides."""
     switching = [net for net in nets if net in SWITCHING]
-    rest = [net for net in nets if net not in SWITCHING and net != "VSS"]
-    if not switching:
-        return nets
+    stepping = [net for net in nets if net in STEPPING]
+    rest = [net for net in nets if net not in SWITCHING + STEPPING and net != "VSS"]
     if any(net in QUIET for net in rest):
-        return switching + ["VSS"] + rest if above else rest + ["VSS"] + switching
-    if any(net in QUIET for net in facing):
+        assert not (switching and stepping)
+        if stepping:
+            return rest + ["VSS"] + stepping if above else stepping + ["VSS"] + rest
+        if switching:
+            return switching + ["VSS"] + rest if above else rest + ["VSS"] + switching
+    elif (switching or stepping) and any(net in QUIET for net in facing):
         others = [net for net in nets if net != "VSS"]
         return ["VSS"] + others if above else others + ["VSS"]
     return nets
@@ -742,7 +751,7 @@ def draw():
             layout.via(x, track)
     held = []
     for channel in channels:
-        separated = any(net in SWITCHING for _, net in channel.nets)
+        separated = any(net in SWITCHING + STEPPING for _, net in channel.nets)
         for key in channel.nets:
             net = key[1]
             if key[0] == "shield":
