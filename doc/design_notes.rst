@@ -371,16 +371,27 @@ Storage gate coupled to the switch's drive
   group, and AZ and AZ_B run as a pair. Every listed net now couples less
   than 0.16 fF onto GATE, and AZ and AZ_B differ by 0.025 fF.
 
-AZ edges kick NB and NC on the extracted core
-  With the storage gate shielded, GATE moves by 13 uV when AZ falls, but
-  the held current still swings from 6.48 to 7.41 uA in the first 40 ns and
-  settles only after about 300 ns (memory bench, tt, extracted core, one
-  diagnostic run). The extraction shows 5.3 fF from AZ_B onto NC and 3.2 fF
-  from AZ onto NB, which feed the mirror's cascodes and the memory's tail.
-  The memory bench reads its first level 20 to 30 ns after the edge, so its
-  droop figure (5.1 LSB at tt, 6.6 LSB at ff) holds this transient, not
-  storage droop. The next drawing keeps the AZ pair away from the NB and NC
-  tracks or shields them.
+AZ edges kicked NB and NC on the extracted core
+  With the storage gate shielded, GATE moved by 13 uV when AZ fell, but the
+  held current still swung from 6.48 to 7.41 uA in the first 40 ns and
+  settled only after about 300 ns (memory bench, tt, extracted core). The
+  extraction showed 5.3 fF from AZ_B onto NC and 3.2 fF from AZ onto NB,
+  because their tracks were neighbours. The switching nets (AZ, AZ_B, PD,
+  PD_B, START) now take the tracks furthest from their row with a VSS track
+  between them and the rest, and their trunks sit right of the VSS trunk.
+  Every coupling from them onto NB, NC, VD, VREST, C and M is now below
+  0.05 fF, and GATE's couplings are as before (AZ 0.077 fF, AZ_B 0.090 fF).
+
+  That left a dip to 6.87 uA 5 ns after the edge (droop 1.34 LSB at tt).
+  The transconductor's output steps by about 0.2 V when it is parked, and
+  its track ran beside M's with 5.6 fF between them. OUT and LEFT now keep
+  the tracks nearest their row with a VSS track beside them, and the droop
+  is 0.10 LSB at tt (start 7.2575 uA against 7.2540 uA on the schematic)
+  and 0.017 LSB at ff.
+
+  The same runs give a removal of -0.36 at tt and 0.35 at ff, against 0.89
+  on the schematic at tt. The cycle-1 window on the extracted core stores
+  about 50 nA more than the schematic does, so this is still open.
 
 Initial conditions in the extracted core
   ngspice refused ``.ic v(xchan.xcore.xmemory.gate)`` once the core was
