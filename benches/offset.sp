@@ -24,17 +24,18 @@ VRST RST 0 {vdd}
 VRSTB RST_B 0 0
 VSOL SOL 0 0
 
-* net current into C in cycle 12 (VALID from 2.085 to 2.168 us), with C in reset: held
-* current less DAC 128 and the standing sink
+* held current less DAC 128 and the standing sink, with C in reset: the hold is read in the
+* first half of cycle 11, since it tracks the reference again in cycle 12, and the DAC (back
+* at 128) and the sink in cycle 12 (VALID from 2.918 to 3.001 us)
 .control
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v.xchan.vhold#branch v.xchan.vdacp#branch v.xchan.vsink#branch
-tran 5n 2.2u
-meas tran held avg v.xchan.vhold#branch from=2.10u to=2.16u
-meas tran dac avg v.xchan.vdacp#branch from=2.10u to=2.16u
-meas tran sink avg v.xchan.vsink#branch from=2.10u to=2.16u
-meas tran strobe find v(valid) at=2.13u
+tran 5n 3.04u
+meas tran held avg v.xchan.vhold#branch from=2.84333u to=2.87u
+meas tran dac avg v.xchan.vdacp#branch from=2.93333u to=2.99333u
+meas tran sink avg v.xchan.vsink#branch from=2.93333u to=2.99333u
+meas tran strobe find v(valid) at=2.96333u
 let lsb = 0.9e-6 / 32
 let offset = (held - dac - sink) / lsb
 echo "offset_lsb = $&offset"
@@ -42,7 +43,7 @@ echo "valid_at_strobe_v = $&strobe"
 let code = 0
 let weight = 128
 foreach bit 7 6 5 4 3 2 1 0
-  meas tran level find v(code$bit) at=2.13u
+  meas tran level find v(code$bit) at=2.96333u
   if level gt 0.9
     let code = code + weight
   end

@@ -17,23 +17,23 @@
 XROW VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL row
 
 * pixel reset: released with a slow edge in the SAR cycles of the first conversion; the
-* pedestal is read at 2.0 us, while the signal pixel is still selected, since a deselected
+* pedestal is read at 2.83 us, while the signal pixel is still selected, since a deselected
 * pixel's drain rises to VDD and lifts the floating gate until it is selected again
 VVRST VRSTS 0 {vrst}
 RVRST VRSTS VRST 1k
-VRST RSTS 0 PWL(0 {vdd} 1.55u {vdd} 1.85u 0)
+VRST RSTS 0 PWL(0 {vdd} 2.38333u {vdd} 2.68333u 0)
 RRST RSTS RST 1k
-VRSTB RSTBS 0 PWL(0 0 1.55u 0 1.85u {vdd})
+VRSTB RSTBS 0 PWL(0 0 2.38333u 0 2.68333u {vdd})
 RRSTB RSTBS RST_B 1k
 
 * solution: 16.7 mV/pH, pH 7 during reset, then the nine inputs, one a conversion
 .param ph1=2 ph2=3.25 ph3=4.5 ph4=5.75 ph5=7 ph6=8.25 ph7=9.5 ph8=10.75 ph9=12
 .param volts_per_ph=16.7m
-VSOL SOLS 0 PWL(0 0 2177n 0 2197n {(7-ph1)*volts_per_ph} 3177n {(7-ph1)*volts_per_ph} 3197n {(7-ph2)*volts_per_ph}
-+ 4177n {(7-ph2)*volts_per_ph} 4197n {(7-ph3)*volts_per_ph} 5177n {(7-ph3)*volts_per_ph} 5197n {(7-ph4)*volts_per_ph}
-+ 6177n {(7-ph4)*volts_per_ph} 6197n {(7-ph5)*volts_per_ph} 7177n {(7-ph5)*volts_per_ph} 7197n {(7-ph6)*volts_per_ph}
-+ 8177n {(7-ph6)*volts_per_ph} 8197n {(7-ph7)*volts_per_ph} 9177n {(7-ph7)*volts_per_ph} 9197n {(7-ph8)*volts_per_ph}
-+ 10177n {(7-ph8)*volts_per_ph} 10197n {(7-ph9)*volts_per_ph})
+VSOL SOLS 0 PWL(0 0 3010.333n 0 3030.333n {(7-ph1)*volts_per_ph} 4010.333n {(7-ph1)*volts_per_ph} 4030.333n {(7-ph2)*volts_per_ph}
++ 5010.333n {(7-ph2)*volts_per_ph} 5030.333n {(7-ph3)*volts_per_ph} 6010.333n {(7-ph3)*volts_per_ph} 6030.333n {(7-ph4)*volts_per_ph}
++ 7010.333n {(7-ph4)*volts_per_ph} 7030.333n {(7-ph5)*volts_per_ph} 8010.333n {(7-ph5)*volts_per_ph} 8030.333n {(7-ph6)*volts_per_ph}
++ 9010.333n {(7-ph6)*volts_per_ph} 9030.333n {(7-ph7)*volts_per_ph} 10010.333n {(7-ph7)*volts_per_ph} 10030.333n {(7-ph8)*volts_per_ph}
++ 11010.333n {(7-ph8)*volts_per_ph} 11030.333n {(7-ph9)*volts_per_ph})
 RSOL SOLS SOL 100
 
 * trapped charge: the floating gate starts 1 V above the reset level
@@ -43,9 +43,9 @@ RSOL SOLS SOL 100
 set num_threads=1
 save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(vdd) v.xchan.vhold#branch v(fgsig) v(vrst) v(sol)
-tran 5n 11.25u
-meas tran gate_after_reset find v(fgsig) at=2.0u
-meas tran reset_level find v(vrst) at=2.0u
+tran 5n 12.09u
+meas tran gate_after_reset find v(fgsig) at=2.83333u
+meas tran reset_level find v(vrst) at=2.83333u
 let pedestal = (gate_after_reset - reset_level) * 1000
 echo "reset_pedestal_mv = $&pedestal"
 let ihold = v.xchan.vhold#branch

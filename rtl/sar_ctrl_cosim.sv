@@ -7,10 +7,7 @@ module sar_ctrl_cosim (
     output logic [23:0] outs
 );
 
-    // The transfer and offset benches start the bias from its operating point, so a short
-    // start phase, which still brings the storage gate up, and a short warm phase keep the
-    // first cut's twelve cycles before the first conversion and their read windows.
-    sar_ctrl #(.START_CYCLES(2), .WARM_CYCLES(10)) control (
+    sar_ctrl control (
         .clk     (ins[2]),
         .pd      (ins[1]),
         .comp    (ins[0]),
