@@ -27,6 +27,14 @@ class BenchDataError(RuntimeError):
     pass
 
 
+class UnsettledError(BenchDataError):
+    """The run is read, but its codes cannot give a wake-up time."""
+
+    def __init__(self, message, count):
+        super().__init__(message)
+        self.count = count
+
+
 def read_table(path):
     """Read a wrdata table with a header line into a dict of columns."""
     path = Path(path)
@@ -148,14 +156,14 @@ def wake_figures(columns, release):
     found = [(t, code_at(columns, i, threshold)) for t, i in strobes(columns, threshold)]
     found = [(t, c) for t, c in found if t > release]
     if len(found) < SETTLED_CODES:
-        raise BenchDataError(f"{len(found)} codes after release, at least {SETTLED_CODES} are needed")
+        raise UnsettledError(f"{len(found)} codes after release, at least {SETTLED_CODES} are needed", len(found))
     codes = [c for _, c in found]
     try:
         settled = wake.settled_code(codes, SETTLED_CODES)
     except ValueError as error:
-        raise BenchDataError(f"codes {codes} after release: {error}; the run must go on longer") from None
+        raise UnsettledError(f"codes {codes} after release: {error}; the run must go on longer", len(codes)) from None
     if settled <= 0.5 or settled >= 254.5:
-        raise BenchDataError(f"codes {codes} settle at a clipped end, which cannot show settling")
+        raise UnsettledError(f"codes {codes} settle at a clipped end, which cannot show settling", len(codes))
     return {"codes_after_release": len(found), "settled_code": settled, "last_code": codes[-1],
             "wake_us": wake.wake_time(release, found, count=SETTLED_CODES) * 1e6}
 
@@ -175,6 +183,13 @@ def main(argv=None):
             if args.release is None:
                 raise BenchDataError("wake needs --release")
             figures = wake_figures(columns, args.release)
+    except UnsettledError as error:
+        # The deck's own power and power-down figures stand; wake_us is left out, so the
+        # wake-up row has no value and fails.
+        print(f"hakion.post {args.bench}: {error}; no wake_us", file=sys.stderr)
+        print("wake_settled = 0")
+        print(f"codes_after_release = {error.count}")
+        return 0
     except (BenchDataError, ValueError) as error:
         print(f"hakion.post {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -171,8 +171,18 @@ def test_wake_needs_three_codes(tmp_path):
         post.wake_figures(post.read_table(tmp_path / "wake.txt"), 1e-6)
 
 
-def test_wake_unsettled_run_is_refused(tmp_path):
+def test_wake_unsettled_run_gives_no_wake_time(tmp_path, capsys):
     table(tmp_path / "wake.txt", wake_rows(1e-6, [60, 100, 129, 131]), WAKE_NAMES)
+    assert post.main(["wake", "--dir", str(tmp_path), "--release", "1e-6"]) == 0
+    printed = capsys.readouterr()
+    assert "wake_settled = 0" in printed.out
+    assert "codes_after_release = 4" in printed.out
+    assert "wake_us" not in printed.out
+    assert "no wake_us" in printed.err
+
+
+def test_wake_garbled_table_exits_nonzero(tmp_path):
+    (tmp_path / "wake.txt").write_text("time valid\n0 1\n1e-9 x\n")
     assert post.main(["wake", "--dir", str(tmp_path), "--release", "1e-6"]) == 1
 
 
