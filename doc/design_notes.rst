@@ -141,6 +141,24 @@ Wake-up: bias settling after PD release (wake_up)
      at these slopes, so a stored error of about 25 codes, or a storage gate
      left short of its level, would clip it. The next run saves the storage
      gate, the held current and the DAC current.
+  5. The same bias with the weak-clamp memory (2 pF storage, 0.28 uA
+     transconductor tail) and the cycle-1 logic merged in. A channel run with
+     the storage gate, the held current and C saved (transfer deck, tt,
+     schematic) shows what happens after a long power-down: in the start
+     phase the diode-connected storage gate rises at about 3.5 V/us, the
+     pixel current charging 2 pF, and then splits the reference current about
+     evenly with the mirror's input, so after START the hold carries 26 uA
+     against 7.2 uA. The transconductor then trims the gate at its slew of
+     about 0.15 V/us (0.69 to 0.81 V over 0.8 us), and the parked first stage
+     pulls VREST down to 0.40 V while C sits high. In the wake bench, with
+     the logic as kit cells at transistor level, VALID came once in the run
+     at tt (4.17 us), three times at ss and never at ff (sign-off run of
+     731090d), while the same synthesized netlist in Icarus with the kit's
+     functional models strobes at 2.90, 3.90 and 4.90 us after release. So
+     the transistor-level logic misses its timing at tt and ff since the
+     cycle-1 logic joined it, and the logic has had no timing analysis yet.
+     wake_up stays missed and listed; after five attempts it stays pending
+     until the rest of the specification is built.
 
 How the bias wakes up
   PD holds every line at its rail, SENSE (the reference loop's summing node)
@@ -206,6 +224,11 @@ Fast path held back by its feeds
   carried about 0.6 pF and NB reached its level only 0.5 us after release
   (bias bench, tt). The multiplier now runs at 2 uA a branch and the feeds
   are 1/1 um.
+
+Power-down current at ss
+  The wake bench read 2139 nA in power-down at ss (sign-off run of 731090d),
+  against 322 nA at tt and 121 nA at ff, where the powerdown_current row is
+  judged. The cause is not known yet.
 
 Fast-path feeds off their unit current
   With 1 x 1 um feeds, the PB and PC units carried 0.43 uA at tt (0.29 at
@@ -402,6 +425,25 @@ Initial conditions in the extracted core
 
 Benches and tools
 -----------------
+
+Shortened start phase in the d_cosim benches
+  The transfer and offset benches first ran the logic with a start phase of
+  two cycles and a warm phase of ten, so that their read windows stayed
+  where they were. With the slow transconductor the storage gate was still
+  far from its level at the first conversion, and every code read 255
+  (transfer bench, tt, ss and ff, and offset bench with 16 samples at
+  65 LSB sigma, sign-off run of 731090d). The d_cosim wrapper now keeps the
+  logic's own seven and fifteen cycles, and the read windows of both
+  benches moved by ten cycles.
+
+CPU time of the sign-off run
+  The sign-off run of 731090d took 1898 s of wall time and 189 CPU-minutes
+  on 8 cores, over the 30 minutes that CI aims at. A transfer run took about
+  1300 CPU-seconds and a wake run about 1500 with every core busy, against
+  786 to 843 and 915 to 960 in the first cut, so the halving measured on a
+  short window with fewer runs in parallel was not kept in the full run.
+  The extracted core, the longer warm phase and the contention for memory
+  bandwidth all add to it; which of them dominates has not been measured.
 
 Bias rang without its DAC
   The first reset bench carried the bias but not the DAC. NB swung between
