@@ -182,8 +182,9 @@ the fault would have done to the signed-off rows had it gone into the design.
        about 200 with the logic as transistors.
      - risks the 30-minute CI
      - KLU, Gear and a 5 ns print step (which no longer caps the time step
-       at 1 ns).
-     - CPU times in the datasheet's run log
+       at 1 ns) halve a short window of the transfer deck. The full sign-off
+       run did not halve and still takes over 30 minutes, which stays open.
+     - CPU times in the datasheet's run log and the design notes
    * - R18
      - With only a weak clamp, C's settling from the trip point to the
        clamp level at the start of cycle 1 would be integrated as error.
