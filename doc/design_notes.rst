@@ -151,10 +151,11 @@ Wake-up: bias settling after PD release (wake_up)
      against 7.2 uA. The transconductor then trims the gate at its slew of
      about 0.15 V/us (0.69 to 0.81 V over 0.8 us), and the parked first stage
      pulls VREST down to 0.40 V while C sits high. In the wake bench, with
-     the logic as kit cells at transistor level, VALID came once in the run
-     at tt (4.17 us), three times at ss and never at ff (sign-off run of
-     731090d), while the same synthesized netlist in Icarus with the kit's
-     functional models strobes at 2.90, 3.90 and 4.90 us after release. So
+     the logic as kit cells at transistor level, VALID came twice in the run
+     at tt (3.76 and 4.92 us), three times at ss (codes 255, the storage gate
+     still being trimmed) and never at ff (sign-off run of f8fdd8e), while
+     the same synthesized netlist in Icarus with the kit's functional models
+     strobes at 2.90, 3.90 and 4.90 us after release. So
      the transistor-level logic misses its timing at tt and ff since the
      cycle-1 logic joined it, and the logic has had no timing analysis yet.
      wake_up stays missed and listed; after five attempts it stays pending
@@ -226,9 +227,9 @@ Fast path held back by its feeds
   are 1/1 um.
 
 Power-down current at ss
-  The wake bench read 2139 nA in power-down at ss (sign-off run of 731090d),
-  against 322 nA at tt and 121 nA at ff, where the powerdown_current row is
-  judged. The cause is not known yet.
+  The wake bench reads 2139 nA in power-down at ss (sign-off runs of
+  731090d and f8fdd8e), against 121 nA at tt and 322 nA at ff, where the
+  powerdown_current row is judged. The cause is not known yet.
 
 Fast-path feeds off their unit current
   With 1 x 1 um feeds, the PB and PC units carried 0.43 uA at tt (0.29 at
@@ -437,9 +438,10 @@ Shortened start phase in the d_cosim benches
   benches moved by ten cycles.
 
 CPU time of the sign-off run
-  The sign-off run of 731090d took 1898 s of wall time and 189 CPU-minutes
-  on 8 cores, over the 30 minutes that CI aims at. A transfer run took about
-  1300 CPU-seconds and a wake run about 1500 with every core busy, against
+  The sign-off run of f8fdd8e took 1827 s of wall time and 195 CPU-minutes
+  on 8 cores (1898 s and 189 minutes at 731090d), over the 30 minutes that
+  CI aims at. A transfer run took about 1300 CPU-seconds and a wake run
+  about 1500 with every core busy, against
   786 to 843 and 915 to 960 in the first cut, so the halving measured on a
   short window with fewer runs in parallel was not kept in the full run.
   The extracted core, the longer warm phase and the contention for memory
