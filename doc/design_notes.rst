@@ -287,6 +287,24 @@ Front-end linearity (frontend_linearity)
      hold follows the reference while VALID is high, the post reads the
      held current in the first half of the last SAR cycle.
 
+  With the weak-clamp memory and the drawn core the sign-off run of f8fdd8e
+  gives 0.33%, 0.57% and 0.27% of span at tt, ss and ff (extracted core),
+  and the nine codes lie within 0.48, 1.36 and 0.78 LSB of their line. The
+  row misses at ss and stays listed. A second, uneven choice of inputs (pH
+  2.3, 3.1, 4.6, 5.2, 6.9, 8.4, 9.0, 10.7 and 11.8), run once at tt outside
+  CI on the same design, gives 0.66 LSB and 0.27%, codes 34 to 227.
+
+Code at pH 7
+  After a reset in pH 7 the code reads 130, 135 and 129 at tt, ss and ff
+  (transfer bench, sign-off run of f8fdd8e), and 131, 133 and 136 at ff, tt
+  and ss in the first cut. At tt the known parts add up: the reset pedestal
+  of -0.25 mV raises the pixel current by about 5 nA (0.7 code), and the
+  offset bench's 16 samples give a mean stored offset of +1.7 LSB (code
+  offset +1.3). The 7 codes at ss have not been split into their parts. The
+  lowest and highest codes over pH 2 to 12 are 28 and 231 at tt, 25 and 241
+  at ss and 36 and 220 at ff, so no input reaches a clipped code, and the
+  transfer_unclipped row holds that at every corner.
+
 Auto-zero storage gate slewed too slowly
   With 1 uA a side the transconductor slewed the 1.6 pF storage gate by
   0.1 V in one 83 ns window, so after a start from 0 V the hold carried
