@@ -128,7 +128,9 @@ pixel is selected.
 Run log
 -------
 
-Figures of the CI run of commit 921327e (``.ci/run``), all on the schematic.
+Figures of the sign-off run of commit f8fdd8e (``.ci/run`` on a clean clone).
+The core is simulated as its Magic extraction, every other block on its
+schematic, and the wake bench runs the logic as kit cells at transistor level.
 
 .. list-table::
    :header-rows: 1
@@ -138,70 +140,100 @@ Figures of the CI run of commit 921327e (``.ci/run``), all on the schematic.
      - ss
      - ff
    * - transfer: fit_error_lsb
-     - 1.24
-     - 1.80
-     - 0.84
+     - 0.48
+     - 1.36
+     - 0.78
    * - transfer: hold_fit_error_pct
-     - 0.67
-     - 0.76
-     - 0.55
+     - 0.33
+     - 0.57
+     - 0.27
    * - transfer: code slope (codes a pH)
-     - 20.1
-     - 21.0
-     - 18.1
+     - 20.3
+     - 21.6
+     - 18.4
+   * - transfer: codes at pH 2, 7 and 12
+     - 28, 130, 231
+     - 25, 135, 241
+     - 36, 129, 220
    * - transfer: reset pedestal (mV)
-     - -0.26
+     - -0.25
      - -0.07
      - -0.44
    * - loops: conveyor UGB (MHz) and margin (degrees)
-     - 8.6, 78.8
-     - 7.9, 76.9
-     - 8.7, 76.1
+     - 8.1, 75.7
+     - 6.4, 72.7
+     - 10.2, 74.7
    * - loops: auto-zero UGB (MHz) and margin (degrees)
-     - 3.8, 76.8
-     - 2.9, 80.0
-     - 3.7, 76.3
+     - 3.5, 60.5
+     - 3.4, 56.2
+     - 3.6, 60.2
+   * - loops: DAC reference loop UGB (MHz) and margin (degrees)
+     - 0.99, 71.2
+     - 0.96, 60.4
+     - 0.89, 69.3
    * - loops: bus error (mV)
-     - 0.20
-     - 0.18
-     - 0.29
+     - -0.04
+     - -0.01
+     - -0.09
    * - comparator: threshold (nA), rest level (V)
-     - 6.3, 0.879
-     - 6.3, 0.898
-     - 0.8, 0.861
+     - 5.2, 0.879
+     - 5.7, 0.881
+     - 73.0, 0.890
    * - comparator: C range (V)
-     - 0.66 to 1.06
-     - 0.62 to 1.09
-     - 0.65 to 1.00
+     - 0.66 to 1.05
+     - 0.62 to 1.07
+     - 0.70 to 1.03
    * - comparator: DAC error 30 ns after a step (LSB)
-     - 0.40
-     - 0.17
-     - 0.28
+     - 0.34
+     - 0.19
+     - 0.25
    * - comparator: supply (uA)
      - 29.6
-     - 27.8
-     - 32.3
+     - 22.9
+     - 40.9
+   * - bias: fast path settled (us), DAC unit move over the conversion (%)
+     - 0.46, 0.10
+     - 0.70, 0.87
+     - 0.34, 0.09
+   * - memory: droop over a conversion (LSB), removal in one window
+     - 0.104, -0.36
+     - 0.127, -1.41
+     - 0.017, 0.35
+   * - reset: worst pedestal at either end of the window (mV)
+     - 0.23
+     - 0.05
+     - 0.41
+   * - frontend: mirror curvature (%), held current over C's swing (%)
+     - 0.036, 0.11
+     - 0.109, 0.26
+     - 0.008, 0.05
    * - noise: gate-referred (mV rms, estimate)
-     - 0.30
-     - 0.27
-     - 0.45
+     - 0.38
+     - 0.34
+     - 0.46
+   * - wake: codes after release in 5.6 us
+     - 2
+     - 3 (all 255)
+     - 0
    * - wake: power (mW)
-     - 0.340
-     - 0.274
-     - 0.276
+     - 0.385
+     - 0.319
+     - 0.452
    * - wake: power-down current (nA)
-     - 75
-     - 388
-     - 146
+     - 121
+     - 2139
+     - 322
 
-The offset bench gives 26.8 LSB sigma over 16 samples at tt. The wake bench's
-codes had not settled 4.19 us after PD release at any corner (see
-signoff/pending). The noise figure is an estimate from .noise of the front end
-in its sampling state plus the kT/C of the storage and hold capacitances,
-since ngspice has no periodic noise analysis.
+The offset bench gives 1.87 LSB sigma over 16 samples at tt (code offset
+1.96 LSB sigma). The wake bench gives no wake-up time at any corner (see
+signoff/pending and the design notes). The noise figure is an estimate from
+.noise of the front end in its sampling state plus the kT/C of the storage and
+hold capacitances, since ngspice has no periodic noise analysis. The memory
+droop row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt and ss
+are printed.
 
-Each ngspice run is one thread. Time of each run in the same CI run (8 cores,
-runs in parallel, so each is close to its CPU time):
+Each ngspice run is one thread. Time of each run in the same sign-off run (8
+cores, all busy, from the start and end of each run's log):
 
 .. list-table::
    :header-rows: 1
@@ -212,36 +244,49 @@ runs in parallel, so each is close to its CPU time):
      - Seconds in all
    * - transfer
      - 3 corners
-     - 786 to 843
-     - 2435
+     - 1480 to 1560
+     - 4540
    * - offset
      - 16 samples at tt
-     - 126 to 157
-     - 2201
+     - 232 to 285
+     - 4316
    * - wake
      - 3 corners
-     - 915 to 960
-     - 2820
+     - 527 to 751
+     - 1902
    * - comparator
      - 3 corners
-     - 225 to 290
-     - 772
+     - 239 to 253
+     - 735
+   * - memory
+     - 3 corners
+     - 135 to 136
+     - 407
+   * - reset
+     - 3 corners
+     - 87 to 121
+     - 317
+   * - bias
+     - 3 corners
+     - 68 to 80
+     - 221
    * - loops
      - 3 corners
-     - 19 to 26
-     - 64
+     - 62 to 82
+     - 216
    * - noise
      - 3 corners
-     - 20 to 33
-     - 73
-   * - planted fault (loops again)
+     - 24 to 27
+     - 76
+   * - frontend
      - 3 corners
-     - about 20
-     - about 60
+     - 12 to 24
+     - 58
 
-The whole CI run took 24 minutes of wall time and 140 CPU-minutes, within the
-180 CPU-minutes that the plan allows.
+The whole run took 1827 s of wall time and 195 CPU-minutes, over the 30
+minutes that CI aims at (listed in signoff/pending).
 
 Plots: doc/transfer_tt.png (codes and held current against pH at tt, made by
-hakion.plots from the transfer bench's table) and doc/tables_gmid.png (gm/ID
+hakion.plots from the transfer bench's table of the same run), doc/core_layout.png
+(the drawn core, made by layout/picture.py) and doc/tables_gmid.png (gm/ID
 and fT at tt, made by hakion.tables).

@@ -15,7 +15,8 @@ def transfer_plot(table, output, label):
     threshold = 0.5 * max(columns["vdd"])
     found = post.strobes(columns, threshold)[1:1 + len(post.PH_VALUES)]
     codes = [post.code_at(columns, index, threshold) for _, index in found]
-    holds = [columns["ihold"][index] * 1e6 for _, index in found]
+    holds = [columns["ihold"][post.row_at(columns, time - post.HOLD_READ_BEFORE_VALID)] * 1e6
+             for time, _ in found]
     slope, intercept = fit.best_fit(post.PH_VALUES, codes)
     residual = fit.residuals(post.PH_VALUES, codes)
 

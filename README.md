@@ -29,38 +29,47 @@ simulates its extraction.
 
 ## Results
 
-All figures below come from the CI run of commit 921327e (`.ci/run`, which runs
-`signoff run signoff/hakion.toml` whole), simulated on the schematic.
+All figures below come from the sign-off run of commit f8fdd8e (`.ci/run` on a
+clean clone, which runs `signoff run` on signoff/core.toml and
+signoff/hakion.toml whole). The core (conveyor and memory) is simulated as its
+Magic extraction; every other block is simulated on its schematic.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| transfer_typical | at most 1.5 LSB | 1.24 LSB | tt | schematic | met |
-| transfer_corners | at most 2 LSB | 1.24 / 1.80 / 0.84 LSB | tt / ss / ff | schematic | met |
-| frontend_linearity | at most 0.5% of span, extracted core | 0.67 / 0.76 / 0.55% | tt / ss / ff | schematic (core not drawn) | not met, pending |
-| offset_sigma | at most 1 LSB sigma | 26.8 LSB (16 samples) | tt | schematic | not met, pending |
-| wake_up | at most 3 us | over 4.19 us (not settled within the run) | tt, ss, ff | schematic | not met, pending |
-| power | at most 0.75 mW | 0.340 mW | tt | schematic, logic as kit cells | met |
-| powerdown_current | at most 1000 nA | 146 nA | ff | schematic, logic as kit cells | met |
-| loop_stability | at least 45 degrees | 76.8 / 76.9 / 76.1 degrees | tt / ss / ff | schematic | met |
+| transfer_typical | at most 1.5 LSB | 0.48 LSB | tt | extracted core | met |
+| transfer_corners | at most 2 LSB | 0.48 / 1.36 / 0.78 LSB | tt / ss / ff | extracted core | met |
+| frontend_linearity | at most 0.5% of span | 0.33 / 0.57 / 0.27% | tt / ss / ff | extracted core | not met at ss, pending |
+| offset_sigma | at most 1 LSB sigma | 1.87 LSB (16 samples) | tt | extracted core | not met, pending |
+| wake_up | at most 3 us | no wake-up time (see wake_conversions) | tt, ss, ff | extracted core, logic as kit cells | not met, pending |
+| power | at most 0.75 mW | 0.385 mW | tt | extracted core, logic as kit cells | met, but read in a run with 2 codes instead of 3 |
+| powerdown_current | at most 1000 nA | 322 nA | ff | extracted core, logic as kit cells | met |
+| loop_stability | at least 45 degrees | 60.5 / 56.2 / 60.2 degrees | tt / ss / ff | extracted core | met |
 | model_agreement | at most 1 LSB | no model yet | | | pending |
 | logic rows (bench, reset, slack, route) | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet | | | pending |
 | model_dnl (stretch) | at most 0.7 LSB | no model yet | | | printed |
-| gate_noise (stretch) | at most 0.3 mV | 0.30 / 0.27 / 0.45 mV | tt / ss / ff | schematic, .noise plus kT/C | printed, missed at tt and ff |
+| gate_noise (stretch) | at most 0.3 mV | 0.38 / 0.34 / 0.46 mV | tt / ss / ff | extracted core, .noise plus kT/C | printed, missed |
 
-The project adds its own rows for the review's cases: the comparator reads
-+14 nA and -14 nA correctly in the half cycle after a -3.6 uA and after a
-+3.6 uA trial, and an error current into node C raises the storage gate (the
-auto-zero loop's polarity). All five hold at tt, ss and ff. The planted fault
-(the conveyor's compensation left open) is caught by loop_stability at every
-corner (-89.7 degrees at tt).
+The project's own rows: the comparator resolves +14 nA and -14 nA in the half
+cycle after a -3.6 uA and a +3.6 uA trial, and an error current into C raises
+the storage gate, at every corner. The pixel's reset pedestal is at most
+0.41 mV with the reset released at either end of its window (limit 3 mV), the
+mirror's curvature at most 0.11% of span (0.12%), the held current moves at
+most 0.26% of span over C's swing (0.5%), no code clips over pH 2 to 12, and
+the memory droops 0.017 LSB over a conversion at ff (0.1 LSB). Listed as not
+met: the fast bias path settles in 0.70 us at ss (0.5 us), the DAC unit and
+the sink move 0.87% and 1.02% over the conversion that counts at ss (0.4%),
+one auto-zero window on the extracted core removes -0.36 to 0.35 of an error
+(at least 0.6), and the logic at transistor level strobes 2, 3 and 0 codes in
+the wake run at tt, ss and ff (at least 3). The drawn core passes its own
+sign-off (SIGNOFF PASS: Magic and KLayout DRC, LVS, extraction, its bus-error
+row and the planted layout fault). The planted conveyor fault is caught by
+loop_stability. The run took 1827 s of wall time on 8 cores.
 
 ![transfer at tt](doc/transfer_tt.png)
 
-Every figure comes from the schematic (transistor-level netlists of cells/ with
-the kit's models, junction areas and estimated wire loads); no block is drawn
-yet, so nothing here is extracted. Rows not met, and parts not built yet, are
-listed in signoff/pending with their figures and reasons; doc/datasheet.rst
-holds the per-bench figures and CPU times of the same run.
+Rows not met, and parts not built, are listed in signoff/pending with their
+figures and reasons; doc/design_notes.rst holds the attempts and the design
+failures met on the way.
 
 ## Sign-off
 
