@@ -232,8 +232,9 @@ hold capacitances, since ngspice has no periodic noise analysis. The memory
 droop row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt and ss
 are printed.
 
-Each ngspice run is one thread. Time of each run in the same sign-off run (8
-cores, all busy, from the start and end of each run's log):
+Each ngspice run is one thread. Time of each run in the sign-off run of
+bbcc876 (same figures as f8fdd8e, 8 cores with nothing else running, from the
+start and end of each run's log):
 
 .. list-table::
    :header-rows: 1
@@ -244,47 +245,50 @@ cores, all busy, from the start and end of each run's log):
      - Seconds in all
    * - transfer
      - 3 corners
-     - 1480 to 1560
-     - 4540
+     - 1044 to 1109
+     - 3230
    * - offset
      - 16 samples at tt
-     - 232 to 285
-     - 4316
+     - 154 to 243
+     - 3067
    * - wake
      - 3 corners
-     - 527 to 751
-     - 1902
+     - 399 to 559
+     - 1436
    * - comparator
      - 3 corners
-     - 239 to 253
-     - 735
+     - 170 to 177
+     - 519
    * - memory
      - 3 corners
-     - 135 to 136
-     - 407
+     - 106 to 114
+     - 332
    * - reset
      - 3 corners
-     - 87 to 121
-     - 317
+     - 65 to 70
+     - 202
    * - bias
      - 3 corners
-     - 68 to 80
-     - 221
+     - 53 to 63
+     - 175
    * - loops
      - 3 corners
-     - 62 to 82
-     - 216
+     - 44 to 50
+     - 139
    * - noise
      - 3 corners
-     - 24 to 27
-     - 76
+     - 16 to 18
+     - 51
    * - frontend
      - 3 corners
-     - 12 to 24
-     - 58
+     - 9 to 18
+     - 44
 
-The whole run took 1827 s of wall time and 195 CPU-minutes, over the 30
-minutes that CI aims at (listed in signoff/pending).
+Build, tests and both sign-off runs took 1314 s of wall time and 156
+CPU-minutes. Against the first cut, a wake run costs about half (915 to 960 s
+for 4.75 us then, 399 to 559 s for 5.6 us now); a transfer run costs more
+(786 to 843 s then, 1044 to 1109 s now), with a run 0.8 us longer and the
+extracted core.
 
 Plots: doc/transfer_tt.png (codes and held current against pH at tt, made by
 hakion.plots from the transfer bench's table of the same run), doc/core_layout.png

@@ -456,14 +456,15 @@ Shortened start phase in the d_cosim benches
   benches moved by ten cycles.
 
 CPU time of the sign-off run
-  The sign-off run of f8fdd8e took 1827 s of wall time and 195 CPU-minutes
-  on 8 cores (1898 s and 189 minutes at 731090d), over the 30 minutes that
-  CI aims at. A transfer run took about 1300 CPU-seconds and a wake run
-  about 1500 with every core busy, against
-  786 to 843 and 915 to 960 in the first cut, so the halving measured on a
-  short window with fewer runs in parallel was not kept in the full run.
-  The extracted core, the longer warm phase and the contention for memory
-  bandwidth all add to it; which of them dominates has not been measured.
+  The sign-off run of bbcc876 took 1314 s of wall time for build, tests and
+  both configurations, and 156 CPU-minutes, on 8 cores with nothing else
+  running (1827 s at f8fdd8e with other runs beside it). A wake run now
+  costs 399 to 559 s for 5.6 us, against 915 to 960 s for 4.75 us in the
+  first cut, so its cost a simulated microsecond has more than halved. A
+  transfer run costs 1044 to 1109 s for 12.1 us, against 786 to 843 s for
+  11.25 us, so the halving measured on a short window of the schematic did
+  not carry over to the full run with the extracted core; which part of
+  the extraction costs the time has not been measured.
 
 Bias rang without its DAC
   The first reset bench carried the bias but not the DAC. NB swung between

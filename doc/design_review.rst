@@ -182,8 +182,9 @@ the fault would have done to the signed-off rows had it gone into the design.
        about 200 with the logic as transistors.
      - risks the 30-minute CI
      - KLU, Gear and a 5 ns print step (which no longer caps the time step
-       at 1 ns) halve a short window of the transfer deck. The full sign-off
-       run did not halve and still takes over 30 minutes, which stays open.
+       at 1 ns). A wake run costs half of the first cut's; a transfer run
+       with the extracted core costs more. A whole CI run takes 22 minutes
+       on 8 cores.
      - CPU times in the datasheet's run log and the design notes
    * - R18
      - With only a weak clamp, C's settling from the trip point to the

@@ -63,7 +63,9 @@ one auto-zero window on the extracted core removes -0.36 to 0.35 of an error
 the wake run at tt, ss and ff (at least 3). The drawn core passes its own
 sign-off (SIGNOFF PASS: Magic and KLayout DRC, LVS, extraction, its bus-error
 row and the planted layout fault). The planted conveyor fault is caught by
-loop_stability. The run took 1827 s of wall time on 8 cores.
+loop_stability. The run of the final commit, bbcc876, gave the same figures
+row by row and took 1314 s of wall time for build, tests and sign-off on 8
+cores with nothing else running (1827 s at f8fdd8e, with other runs beside it).
 
 ![transfer at tt](doc/transfer_tt.png)
 
