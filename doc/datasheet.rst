@@ -233,7 +233,7 @@ droop row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt and ss
 are printed.
 
 Each ngspice run is one thread. Time of each run in the sign-off run of
-bbcc876 (same figures as f8fdd8e, 8 cores with nothing else running, from the
+bbcc876 (same figures as f8fdd8e, 8 cores with only a low-priority run beside it, from the
 start and end of each run's log):
 
 .. list-table::

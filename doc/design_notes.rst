@@ -457,8 +457,8 @@ Shortened start phase in the d_cosim benches
 
 CPU time of the sign-off run
   The sign-off run of bbcc876 took 1314 s of wall time for build, tests and
-  both configurations, and 156 CPU-minutes, on 8 cores with nothing else
-  running (1827 s at f8fdd8e with other runs beside it). A wake run now
+  both configurations, and 156 CPU-minutes, on 8 cores with only a
+  low-priority run beside it (1827 s at f8fdd8e with other runs beside it). A wake run now
   costs 399 to 559 s for 5.6 us, against 915 to 960 s for 4.75 us in the
   first cut, so its cost a simulated microsecond has more than halved. A
   transfer run costs 1044 to 1109 s for 12.1 us, against 786 to 843 s for

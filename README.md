@@ -65,7 +65,7 @@ sign-off (SIGNOFF PASS: Magic and KLayout DRC, LVS, extraction, its bus-error
 row and the planted layout fault). The planted conveyor fault is caught by
 loop_stability. The run of the final commit, bbcc876, gave the same figures
 row by row and took 1314 s of wall time for build, tests and sign-off on 8
-cores with nothing else running (1827 s at f8fdd8e, with other runs beside it).
+cores with only a low-priority run beside it (1827 s at f8fdd8e, with other runs beside it).
 
 ![transfer at tt](doc/transfer_tt.png)
 
