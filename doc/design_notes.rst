@@ -442,6 +442,25 @@ Initial conditions in the extracted core
   the node under its schematic name, so the benches hold the storage gate
   at 0 V with a bench nfet until release and then drive that nfet well off.
 
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at the crossings of the
+specification's ranges (``make crossings``, crossings/crossings.toml, the
+design of bbcc876, extracted core, other blocks on their schematics): ss at
+0 C and 1.89 V (res and cap high), ff at 70 C and 1.71 V (res and cap low), ss
+at 1.71 V and 0 C with low res and cap, and ff at 1.89 V and 70 C with high res
+and cap. The comparator, auto-zero polarity, reset pedestal (at most 0.41 mV),
+mirror curvature (at most 0.053%), hold headroom (at most 0.19%), the fast
+path's start, the DAC unit error, the sink's and VD's movement and the other
+lines hold at all four. Loop margin is 59.1, 60.9, 46.6 and 69.3 degrees, so
+ss with low passives leaves the auto-zero loop 1.6 degrees over the row.
+Missed there, and listed: the fast path settles in 0.51 us (ss cold high) and
+0.63 us (ss, low passives), the DAC unit moves 0.58% over the conversion that
+counts at ss cold high, the memory droops 0.17 LSB at ss cold high, and the
+auto-zero window removes -1.08, 0.17, 0.67 and -0.69 of an error. None of
+these cases has been mended yet.
+
 Benches and tools
 -----------------
 

@@ -69,6 +69,10 @@ cores with only a low-priority run beside it (1827 s at f8fdd8e, with other runs
 
 ![transfer at tt](doc/transfer_tt.png)
 
+The crossings (ss cold at 1.89 V, ff hot at 1.71 V, and passives against the
+transistors) were run once outside CI with `make crossings`; their results and
+misses are in doc/design_notes.rst and signoff/pending.
+
 Rows not met, and parts not built, are listed in signoff/pending with their
 figures and reasons; doc/design_notes.rst holds the attempts and the design
 failures met on the way.
