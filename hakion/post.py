@@ -21,6 +21,7 @@ RESET_PH = 7.0
 # The hold tracks the reference again in the cycle of VALID, so the held current is read in
 # the first half of the last SAR cycle, while C is reset.
 HOLD_READ_BEFORE_VALID = 62.5e-9
+SETTLED_CODES = 3
 
 
 class BenchDataError(RuntimeError):
@@ -108,9 +109,9 @@ def solution_ph(columns, indices):
     return [RESET_PH - columns["sol"][index] / SOLUTION_V_PER_PH for index in indices]
 
 
-def transfer(columns, skip, inputs=None, count=len(PH_VALUES)):
-    """Figures of the transfer; without inputs, the pH applied at each strobe is read from
-    the solution's level."""
+def transfer_points(columns, skip, inputs=None, count=len(PH_VALUES)):
+    """(inputs, codes, held currents) of the conversions after the first `skip`; without
+    inputs, the pH applied at each strobe is read from the solution's level."""
     need(columns, ["time", "valid", "vdd", "ihold"] + CODE_BITS)
     threshold = 0.5 * max(columns["vdd"])
     found = strobes(columns, threshold)
@@ -125,6 +126,11 @@ def transfer(columns, skip, inputs=None, count=len(PH_VALUES)):
             raise BenchDataError(f"applied pH {inputs} repeat, so the solution did not step once a conversion")
     codes = [code_at(columns, index, threshold) for _, index in found]
     holds = [columns["ihold"][row_at(columns, time - HOLD_READ_BEFORE_VALID)] for time, _ in found]
+    return inputs, codes, holds
+
+
+def transfer(columns, skip, inputs=None, count=len(PH_VALUES)):
+    inputs, codes, holds = transfer_points(columns, skip, inputs, count)
     unclipped = [code for code in codes if code not in (0, 255)]
     if len(set(unclipped)) < 3:
         raise BenchDataError(f"codes {codes} hold fewer than 3 distinct unclipped values, so no transfer was measured")
@@ -139,9 +145,6 @@ def transfer(columns, skip, inputs=None, count=len(PH_VALUES)):
         figures[f"code_{number}"] = code
         figures[f"ph_{number}"] = ph
     return figures
-
-
-SETTLED_CODES = 3
 
 
 def wake_figures(columns, release):
