@@ -464,6 +464,13 @@ these cases has been mended yet.
 Benches and tools
 -----------------
 
+Reference loop margin read with the auto-zero injection on
+  After the auto-zero loop's current injection joined the loops bench, the
+  DAC reference loop read -656 degrees at 211 MHz (loops bench, tt), since
+  the current source stayed on for the reference loop's run and reached it
+  through VDACC. The bench now clears it first, and the reference loop reads
+  71.2 degrees at 0.99 MHz.
+
 Shortened start phase in the d_cosim benches
   The transfer and offset benches first ran the logic with a start phase of
   two cycles and a warm phase of ten, so that their read windows stayed
