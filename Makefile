@@ -32,10 +32,10 @@ build/logic/sar_ctrl.json: rtl/sar_ctrl.sv scripts/synth.ys build/logic/cells.li
 build/logic/sar_ctrl.spice: build/logic/sar_ctrl.json hakion/netlist.py
 	$(PYTHON) -m hakion.netlist $< $@ --top sar_ctrl
 
-sim: logic
+sim: logic layout
 	signoff sim $(CONFIG) transfer --corner $(CORNER) $(AT)
 
-wake: logic
+wake: logic layout
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(AT)
 
 test:
