@@ -53,19 +53,19 @@ Xrefcomp refcomp VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * IREF pin switch
 * In power-down the pin sits at VDD, so IREF draws nothing, while SENSE and the follower
-* rest at VSS. After release the loop starts from below and the follower never lifts
-* the gate line past its level.
+* rest at VSS. After release SENSE starts from VSS, so the follower cannot lift the gate
+* line before the start buffer holds SENSE.
 XMrefin IREF PD SENSE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * start replica of SENSE
 * A copy of the follower over a short n diode, fed from the fast path. It settles in
-* tens of ns, where a copy of the L=16 units at their own density would take 0.3 us,
-* and sits below the working level at every corner, so that the gate line approaches
-* its level from below.
+* tens of ns, where a copy of the L=16 units at their own density would take 0.3 us.
+* It sits above the working level at every corner, so the gate line arrives from above,
+* with the units at 1.2 to 2.2 times IREF/32 when START falls.
 XMcopyfeed copytop SEED VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * about the follower's current density
 XMcopyfollow copytop copytop copygate VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* 3, 19 and about 40 mV under the working SENSE level at tt, ss and ff
+* SENSE ends START 28, 13 and 54 mV over its working level at tt, ss and ff
 XMcopyunit copygate copygate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=4
 
 * start buffer, unity gain, on only while START is high
@@ -102,8 +102,9 @@ Xreference VDD VSS IREF sense sense VDACG VDACC PD PD_B START START_B seed bias_
 
 * fast path, beta multiplier
 * The amplifiers need a steady gm, not IREF's exact current, so their lines come from
-* a self-biased core of 2 uA a branch that runs about 60 ns after release, and none of
-* them hangs on the 46 pF DAC gate line. Every figure below is at tt.
+* a self-biased core of 2 uA a branch that reaches 90% of its current 110 to 170 ns after
+* release over the corners, and none of them hangs on the 46 pF DAC gate line. Figures
+* below are at tt where no corner is named.
 XMcoreload seed seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
 XMcoremirror core seed VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
 XMcorediode core core VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
@@ -113,13 +114,17 @@ Xcoreres degen VSS VSS sky130_fd_pr__res_high_po w=1 l=120
 
 * start-up
 * In power-down KICK is held low. After release the weak pull-up lifts it and the kick
-* device draws current from the p diode into the n diode; once the core runs, the
-* sense copy (2 uA against about 0.3 uA) pulls KICK low and the kick device is off.
+* device pulls SEED down, so the p side drives current into the n diode; once the core
+* runs, the sense copy (2 uA against about 0.3 uA) pulls KICK low and the kick device is off.
 * two long devices in series, about 0.3 uA
 XMkickload kickload PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMkickload2 kick PD kickload VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMkicksense kick core VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
-XMkick seed kick core VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* The kick goes to VSS, not across SEED and CORE. At ss SEED settles 0.15 V under CORE,
+* and a kick between them held the core at 41% of its current 0.1 us after release.
+* long, so that at every corner SEED dips at most 0.22 V under its level and NB
+* overshoots by under 0.1 V
+XMkick seed kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XMkickoff kick PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * NB, eight n units at 8 uA
