@@ -3,6 +3,10 @@
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
+* Gear, because trapezoidal steps leave the currents read through the probes at C
+* alternating from point to point after C steps, which reads as movement of the DAC
+.option method=gear
+
 .include top/row.spice
 .param tclk=83.3333n
 * PD falls at 0.2 us, just after a clock edge, which is the latest phase for the logic:
