@@ -86,9 +86,13 @@ SWITCHING = ["AZ", "AZ_B", "PD", "PD_B", "START"]
 QUIET = ["NB", "NC", "VD", "VREST", "C", "M"]
 
 # The transconductor's output steps by about 0.2 V when the switch opens and the park
-# switch ties it to LEFT, and M, the mirror's input, takes the edge's current through any
-# coupling.
+# switch ties it to LEFT, and LEFT takes tens of ns to settle. M and SOURCE pass any current
+# coupled from either straight to the mirror's input.
 STEPPING = ["memory.OUT", "memory.LEFT"]
+
+# Nets kept off the trunks. Where one of them needs two channels, it crosses the row between
+# them through a gap between two groups.
+GAP_CROSSING = ["memory.OUT", "memory.LEFT"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -257,9 +261,10 @@ def ring_sides(x0, y0, x1, y1, width):
 class Row:
     """Groups side by side, each in its own guard ring, with every diffusion bottom on one line."""
 
-    def __init__(self, groups, held=None):
+    def __init__(self, groups, held=None, flush_right=False):
         self.groups = groups
         self.held = held
+        self.flush_right = flush_right
         self.top_pins = []       # (x, net, y where the met1 stub starts upwards)
         self.bottom_pins = []    # (x, net, y where the met1 stub starts downwards)
         self.shield_pins = set() # (x, y where a VSS stub beside the held node starts upwards)
@@ -268,11 +273,20 @@ class Row:
         self.inner_top = tallest + ENDCAP + RING_MARGIN
         self.height = self.inner_top - self.inner_bottom + 2 * RING
 
+    @property
+    def width(self):
+        groups = [2 * (RING + RING_MARGIN) + sum(strip.width for strip in group.strips)
+                  + STRIP_GAP * (len(group.strips) - 1) for group in self.groups]
+        return sum(groups) + GROUP_GAP * (len(groups) - 1)
+
     def draw(self, layout, x, y):
         """Draw with the ring's outer bottom left corner at (x, y); return the right edge."""
         self.base = y - self.inner_bottom + RING
+        self.gaps = []
         for group in self.groups:
             x = self.draw_group(layout, group, x) + GROUP_GAP
+            self.gaps.append((x - GROUP_GAP, x))
+        self.gaps.pop()
         self.bottom = y
         self.top = y + self.height
         return x - GROUP_GAP
@@ -418,16 +432,22 @@ def conveyor():
 
 def memory():
     table = MEMORY
-    sense = with_dummies(abba(table, "XSENSEC", "XSENSEREF"))
     tail = [single(table, "XTAIL")]
+    load = [single(table, "XOFFLEFT")] + with_dummies(abba(table, "XLOADLEFT", "XLOADOUT"))
+    switch = switch_around_dummy(table, "XSWITCH", "XDUMMY")
+    # Without the dummy after the switch, AZ put 0.1 fF more than AZ_B onto the storage gate.
+    sense = (with_dummies(abba(table, "XSENSEC", "XSENSEREF")) + [single(table, "XPARK")]
+             + [switch, dummy(switch.kind, switch.w, switch.l)])
     store = with_dummies([single(table, "XSTORE")])
-    switch = [switch_around_dummy(table, "XSWITCH", "XDUMMY")]
-    # cascode first, so that no NC track runs over the switch gates' stubs
-    storage = ([single(table, "XCASCODE")] + store + switch
-               + [single(table, "XPARK"), single(table, "XSTART")])
-    load = with_dummies(abba(table, "XLOADLEFT", "XLOADOUT")) + [single(table, "XOFFLEFT")]
-    rows = [Row([Group("n", load)]),
-            Row([Group("p", sense), Group("p", tail), Group("p", storage)], held="GATE")]
+    storage = [single(table, "XCASCODE")] + store + [single(table, "XSTART")]
+
+    # When the switch closes, the storage gate supplies the charge that lifts OUT about 0.2 V
+    # from the park level. The transconductor, its loads and both switches therefore share the
+    # top row, and OUT stays in the one channel above it, away from M and SOURCE. The switching
+    # gates come last in the row, so no quiet track runs over their stubs, and the storage row
+    # sits under the switch.
+    rows = [Row([Group("p", storage)], held="GATE", flush_right=True),
+            Row([Group("p", tail), Group("n", load), Group("p", sense)], held="GATE")]
     return "memory", table, rows
 
 
@@ -653,8 +673,8 @@ class Channel:
     that no other net's stub crosses it."""
 
     def __init__(self, lower, upper):
-        up = [("up", net) for net in apart(lower, upper, above=False) if net != HELD]
-        down = [("down", net) for net in apart(upper, lower, above=True) if net != HELD]
+        up = keys("up", [net for net in apart(lower, upper, above=False) if net != HELD])
+        down = keys("down", [net for net in apart(upper, lower, above=True) if net != HELD])
         middle = []
         if HELD in lower or HELD in upper:
             assert not (HELD in lower and HELD in upper)
@@ -668,25 +688,60 @@ class Channel:
         self.track = {key: y + PITCH * (index + 1) for index, key in enumerate(self.nets)}
 
 
+def keys(side, nets):
+    """Track keys of one side; a repeated net, such as a second VSS track, gets a count."""
+    result = []
+    for net in nets:
+        count = sum(1 for key in result if key[1] == net)
+        result.append((side, net) if count == 0 else (side, net, count))
+    return result
+
+
 def apart(nets, facing, above):
     """One side's nets in track order, bottom up. Where switching and quiet nets share the
     side, the switching tracks go furthest from their row with a VSS track between them and
     the rest, so the quiet nets' stubs stay short and cross no switching track. A stepping
-    net instead keeps the track nearest its row, with a VSS track beside it. Where the quiet
-    nets are only on the facing side, a VSS track goes between the two sides."""
+    net instead keeps the track nearest its row, with a VSS track beside it, and where all
+    three kinds share the side the quiet nets go between the other two. Where the quiet nets
+    are only on the facing side, a VSS track goes between the two sides."""
     switching = [net for net in nets if net in SWITCHING]
     stepping = [net for net in nets if net in STEPPING]
     rest = [net for net in nets if net not in SWITCHING + STEPPING and net != "VSS"]
     if any(net in QUIET for net in rest):
-        assert not (switching and stepping)
+        if stepping and switching:
+            order = guarded(stepping) + ["VSS"] + rest + ["VSS"] + switching
+            return order[::-1] if above else order
         if stepping:
-            return rest + ["VSS"] + stepping if above else stepping + ["VSS"] + rest
+            return guarded(rest + ["VSS"] + stepping if above else stepping + ["VSS"] + rest)
         if switching:
             return switching + ["VSS"] + rest if above else rest + ["VSS"] + switching
     elif (switching or stepping) and any(net in QUIET for net in facing):
         others = [net for net in nets if net != "VSS"]
-        return ["VSS"] + others if above else others + ["VSS"]
+        return guarded(["VSS"] + others if above else others + ["VSS"])
+    elif stepping and not switching:
+        order = guarded(stepping) + ["VSS"] + rest
+        return order[::-1] if above else order
     return nets
+
+
+def guarded(nets):
+    """A VSS track between two stepping nets. OUT and LEFT step apart when the park switch
+    opens, and LEFT, the loads' gate, carries any kick it takes into the output current."""
+    result = []
+    for net in nets:
+        if result and net in STEPPING and result[-1] in STEPPING:
+            result.append("VSS")
+        result.append(net)
+    return result
+
+
+def gap_crossing(row, lower, upper):
+    """Where a net crosses the row between its two tracks: the middle of the gap between
+    groups that adds the least track."""
+    def added(x):
+        return sum(max(0, x - max(xs)) + max(0, min(xs) - x) for xs in (lower, upper))
+    middles = [(x0 + x1) // (2 * GRID) * GRID for x0, x1 in row.gaps]
+    return min(middles, key=added)
 
 
 def draw():
@@ -703,11 +758,13 @@ def draw():
     # nets that leave their channel get a trunk
     seen = {}
     for index, channel in enumerate(channels):
-        for kind, net in channel.nets:
+        for kind, net, *_ in channel.nets:
             if kind != "shield" and net != HELD:
                 seen.setdefault(net, set()).add(index)
     passive = passive_nets()
-    trunked = unique(PORTS + [net for net, where in seen.items() if len(where) > 1] + passive)
+    crossing = {net: sorted(seen[net]) for net in GAP_CROSSING if len(seen.get(net, ())) > 1}
+    trunked = unique(PORTS + [net for net, where in seen.items()
+                              if len(where) > 1 and net not in GAP_CROSSING] + passive)
 
     # The VSS trunk stands between the other ports' trunks and the switching ones, and the
     # labels keep the port order, which Magic takes for the subcircuit's.
@@ -719,10 +776,12 @@ def draw():
     # rows and channels, bottom up
     y = 0
     right = rows_x
+    widest = max(row.width for _, row in rows)
     for index, (half, row) in enumerate(rows):
         channels[index].place(y)
         y += channels[index].height
-        right = max(right, row.draw(layout, rows_x, y))
+        x = rows_x + widest - row.width if row.flush_right else rows_x
+        right = max(right, row.draw(layout, x, y))
         y = row.top
     channels[-1].place(y)
     top = y + channels[-1].height
@@ -749,9 +808,21 @@ def draw():
             track = channels[index + 1].track[("shield", 0)]
             layout.rect("met1", x - WIRE // 2, y0, x + WIRE // 2, track + 160)
             layout.via(x, track)
+
+    # nets that cross a row in a gap between its groups
+    for net, where in crossing.items():
+        assert len(where) == 2 and where[1] == where[0] + 1, net
+        below, above = channels[where[0]], channels[where[1]]
+        low, high = [next(key for key in channel.nets if key[1] == net) for channel in (below, above)]
+        x = gap_crossing(rows[where[0]][1], below.pins[low], above.pins[high])
+        layout.rect("met1", x - WIRE // 2, below.track[low] - 160, x + WIRE // 2, above.track[high] + 160)
+        for channel, key in ((below, low), (above, high)):
+            layout.via(x, channel.track[key])
+            channel.pins[key].append(x)
+
     held = []
     for channel in channels:
-        separated = any(net in SWITCHING + STEPPING for _, net in channel.nets)
+        separated = any(key[1] in SWITCHING + STEPPING for key in channel.nets)
         for key in channel.nets:
             net = key[1]
             if key[0] == "shield":
