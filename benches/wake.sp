@@ -8,8 +8,10 @@
 
 * Gear integration, because trapezoidal steps ring by about 0.6 uA from step to step in
 * the DAC's and the hold's currents into C. KLU, the sparse solver, and a 5 ns print step,
-* which no longer caps the time step at 1 ns, halve the CPU time with the same codes.
-.option klu method=gear
+* which no longer caps the time step at 1 ns, halve the CPU time.
+* The registers at transistor level drop clock edges at the default truncation tolerance,
+* with a 1 ns step limit too, so trtol is 1.
+.option klu method=gear trtol=1
 
 * macro: channel and its logic
 XLOGIC VDD VSS CLK PD COMP SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0

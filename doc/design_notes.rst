@@ -170,24 +170,26 @@ How the bias wakes up
 
   The fast path is a beta multiplier (two n diodes at 1 to 16, 2 uA a
   branch, res_high_po) with a start-up device that is held off in
-  power-down and pulled up by a weak load afterwards. Every line is fed
-  straight from the multiplier, so none waits for another. In the bias
-  bench the multiplier runs about 60 ns after release at every corner, and
-  NB, NC and the sink settle by 0.28 to 0.50 us. PB and PC must swing about
-  1.1 to 1.3 V from VDD onto 1.8 pF, and take 0.58, 0.95 and 0.36 us at tt,
-  ss and ff.
+  power-down and kicks the multiplier's seed node toward VSS afterwards.
+  Every line is fed straight from the multiplier, so none waits for
+  another. In the bias bench (extracted core, Gear) the multiplier reaches
+  90% of its current 110 to 170 ns after release, and NB, PB, NC, PC and
+  the sink settle by 0.43, 0.44 and 0.40 us at tt, ss and ff.
 
   During START a unity-gain buffer holds SENSE and the compensation node at
   the level of a replica (a copy of the follower over a short n diode), and
-  the follower lifts the gate line from VSS. The replica sits 3 mV, 19 mV and
-  about 40 mV under the working SENSE level at tt, ss and ff, so the gate
-  line arrives from below with the units at roughly 90%, 60% and 30% of
-  IREF/32, and the loop closes the rest once START falls.
+  the follower lifts the gate line from VSS. At the end of START SENSE sits
+  28, 13 and 54 mV above its working level at tt, ss and ff, so the DAC
+  units carry about 1.6, 1.2 and 2.2 times IREF/32 and the gate line comes
+  down to its level from above once the loop takes over. The plan had the
+  line arrive from below; the replica has not been lowered.
 
-  The fast path does not follow IREF, so the sink is 3.93, 3.14 and 5.17 uA
-  at tt, ss and ff (bias bench). The mirror then parks near 1.88, 1.69 and
-  2.19 uA, and at ff the top of full scale runs it at about 3.1 uA, above
-  the 2.7 uA to which the mirror's curvature budget was checked.
+  The fast path does not follow IREF, so the sink is 3.62, 2.88 and 4.86 uA
+  at tt, ss and ff (bias bench). With the earlier kick (3.93, 3.14 and
+  5.17 uA) the mirror parked near 1.88, 1.69 and 2.19 uA, and at ff the top
+  of full scale ran it at about 3.1 uA, above the 2.7 uA to which the
+  mirror's curvature budget was checked. The parking currents have not been
+  read again since.
 
 Reference loop margin
   With the loop broken between SENSE and the follower's gate the loops
@@ -249,6 +251,33 @@ Long pfet at ss
   A pfet_01v8 of 0.42/20 um stopped a plain ngspice run of the bias deck at
   ss with a negative Pclm in the kit's model bin. The start-up pull-up is
   two 0.42/8 um devices in series.
+
+Multiplier held back by its own kick at ss
+  At ss the fast path settled in 0.70 us and the DAC unit and the sink
+  moved 0.87% and 1.02% over the conversion that counts (sign-off run of
+  f8fdd8e). The kick device sat between the multiplier's SEED and CORE
+  nodes, and at ss SEED settles 0.15 V under CORE, so while KICK was high
+  it pulled the two together. The multiplier had 41% of its current 0.1 us
+  after release, KICK fell only 0.24 us after release, and every fast line
+  started late. The conveyor came up late too, and the storage gate was
+  still about 0.3 V short of its level when START fell. Three attempts
+  (bias bench at ss, extracted core):
+
+  1. The kick as a 0.42/1 um follower from VDD into CORE: 0.94 us, and the
+     DAC moved 154%. Not kept.
+  2. The kick from SEED to VSS through 0.42/1 um: the DAC and the sink
+     moved 0.012% and 0.007%, but the fast path took 0.67 us.
+  3. The same through 0.42/4 um (this design): 0.43, 0.44 and 0.40 us at
+     tt, ss and ff, the DAC moves 0.12%, 0.03% and 0.09% and the sink
+     under 0.001% (bias bench with Gear, extracted core). All bias rows are
+     met, the loops bench keeps 60.5, 56.2 and 60.2 degrees, and the
+     comparator and front-end benches at ss are unchanged.
+
+  Part of the old movement came from the bench. It read the DAC and sink
+  currents through 0 V sources at C with trapezoidal steps, and after C's
+  step at START's fall both alternated from point to point by about 28 nA
+  until the next source breakpoint. The bias bench now integrates with
+  Gear, as the channel benches do.
 
 Offset with mismatch (offset_sigma, first attempt)
   The offset bench gives 30.5 LSB sigma over 16 samples at tt against
@@ -426,14 +455,48 @@ AZ edges kicked NB and NC on the extracted core
 
   That left a dip to 6.87 uA 5 ns after the edge (droop 1.34 LSB at tt).
   The transconductor's output steps by about 0.2 V when it is parked, and
-  its track ran beside M's with 5.6 fF between them. OUT and LEFT now keep
+  its track ran beside M's with 5.6 fF between them. OUT and LEFT then took
   the tracks nearest their row with a VSS track beside them, and the droop
-  is 0.10 LSB at tt (start 7.2575 uA against 7.2540 uA on the schematic)
-  and 0.017 LSB at ff.
+  was 0.10 LSB at tt (start 7.2575 uA against 7.2540 uA on the schematic)
+  and 0.017 LSB at ff. The next note replaces that arrangement.
 
-  The same runs give a removal of -0.36 at tt and 0.35 at ff, against 0.89
-  on the schematic at tt. The cycle-1 window on the extracted core stores
-  about 50 nA more than the schematic does, so this is still open.
+Auto-zero window stored the wrong level on the extracted core
+  One cycle-1 window on the extracted core removed -0.36, -1.41 and 0.35 of
+  an error at tt, ss and ff (memory bench, sign-off run of f8fdd8e),
+  against 0.89 on the schematic at tt. When AZ rises, the switch joins OUT,
+  parked on LEFT about 0.2 V below the storage gate, to GATE, and the
+  storage capacitor supplies the charge that lifts OUT. OUT had 19.6 fF of
+  wiring, 9.2 fF of it to LEFT, so the capacitor dipped by 2.1 mV instead of
+  0.38 mV, and LEFT was kicked up by 32 mV, which cut the output current for
+  tens of ns. The window ended 0.14 mV below where it started (tt). With
+  OUT's wiring deleted from the extracted netlist, as a check, one window
+  removed 0.82, 0.94 and 0.90. Three attempts (memory bench, extracted
+  core):
+
+  1. A VSS track between OUT and LEFT, and OUT crossing the sense row in a
+     gap between groups instead of a trunk (OUT 14.2 fF): removal 0.52,
+     0.79 and 0.78, but droop 0.32, 0.60 and 0.103 LSB at tt, ss and ff.
+  2. As 1, with the rows ordered tail, sense, storage, the park and
+     auto-zero switches beside the cascode and the start switch last (OUT
+     10.5 fF, OUT to M 0.05 fF): removal 0.575 at tt and 0.83 at ff, droop
+     0.23 and 0.115 LSB. The droop is read 20 ns after AZ falls, while OUT
+     and LEFT still settle from the park, and their 0.53 fF to SOURCE
+     carried that into the mirror.
+  3. The transconductor, its loads, the park switch and the auto-zero switch
+     (with a dummy after it) share the top row, so OUT stays in the one
+     channel above it, and LEFT crosses the row through a gap instead of
+     taking a trunk. The storage row sits under the switch, so M and SOURCE
+     run in another channel. OUT has 7.6 fF of wiring and LEFT 17.7 fF
+     (29.5 before), neither couples to M or SOURCE, and AZ and AZ_B put
+     0.031 and 0.037 fF onto GATE. One window removes 0.69, 1.06 and 0.85
+     at tt, ss and ff, the droop is 0.025, 0.021 and 0.024 LSB, and the
+     auto-zero loop has 64.4, 61.9 and 63.9 degrees (memory and loops
+     benches, extracted core). Kept.
+
+  The new arrangement adds 2.0 fF between AZ_B and PD_B and raises the
+  conveyor's GATE to ZERO coupling from 0.64 to 1.6 fF, since their trunks
+  are now neighbours; the figures above include both. The core's bounding
+  box grew from 6513 to 7336 um2.
 
 Initial conditions in the extracted core
   ngspice refused ``.ic v(xchan.xcore.xmemory.gate)`` once the core was
