@@ -51,22 +51,25 @@ Xfollowload VDACG VSS VSS sky130_fd_pr__res_high_po w=1 l=65.3
 Xrefzero SENSE refcomp VSS sky130_fd_pr__res_high_po w=1 l=120
 Xrefcomp refcomp VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* IREF pin switch
+* IREF pin switches
 * In power-down the pin sits at VDD, so IREF draws nothing, while SENSE and the follower
 * rest at VSS. After release SENSE starts from VSS, so the follower cannot lift the gate
-* line before the start buffer holds SENSE.
-XMrefin IREF PD SENSE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* line before the start buffer holds SENSE. While START is high IREF runs the start
+* replica, and SENSE takes it once START falls.
+XMrefin IREF PD refsteer VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMrefrun refsteer START SENSE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMrefstart refsteer START_B copytop VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * start replica of SENSE
-* A copy of the follower over a short n diode, fed from the fast path. It settles in
-* tens of ns, where a copy of the L=16 units at their own density would take 0.3 us.
-* It sits above the working level at every corner, so the gate line arrives from above,
-* with the units at 1.2 to 2.2 times IREF/32 when START falls.
-XMcopyfeed copytop SEED VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* about the follower's current density
+* A copy of the follower over a short n diode, carrying IREF. It settles in tens of ns,
+* where a copy of the L=16 units at their own density would take 0.3 us. The short diode
+* follows the units over the corners only at a fixed current: fed from the fast path,
+* which runs 60% higher at ff than at ss, it left SENSE 9 to 55 mV over its level.
+* 0.45 uA/um at IREF, against the follower's 0.5 to 0.8 uA/um
 XMcopyfollow copytop copytop copygate VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* SENSE ends START 28, 13 and 54 mV over its working level at tt, ss and ff
-XMcopyunit copygate copygate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=4
+* sized so that SENSE ends START 9 to 29 mV under its working level over the corners,
+* least at ff with high res and cap, where the loop's slow tail is longest
+XMcopyunit copygate copygate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=3
 
 * start buffer, unity gain, on only while START is high
 * Its tail hangs on a diode of its own, so the tail switch does not kick NB when START falls.
