@@ -34,6 +34,17 @@ X4 drain gate vss bias_units8
 Xreference refcas VDACG VSS bias_units32
 * one cascode a unit, as in the DAC
 XMrefcas SENSE refgate refcas VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=32
+
+* start clamp on the units' drains
+* The gate line's rise pumps the floating drains far over VDD (4.5 V at ss). Below IREF/32
+* the units were still pulling them down when START fell, so SENSE took all of IREF and
+* the gate line overshot by 26 mV. With the clamp they peak under 2.2 V and are back at
+* their level before START falls.
+* minimum size, to add little capacitance on the drains
+XMdrainclampon refcas START drainclamp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* long diode, nearly off at the drains' working level of 0.1 to 0.3 V
+XMdrainclamp drainclamp drainclamp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
 * The reference cascode takes VDACC through its own low-pass, so the DAC's
 * switching kicks on VDACC do not reach the reference loop.
 Xrefgatefilter VDACC refgate VSS sky130_fd_pr__res_high_po w=1 l=60
@@ -57,6 +68,7 @@ Xrefcomp refcomp VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * line before the start buffer holds SENSE. While START is high IREF runs the start
 * replica, and SENSE takes it once START falls.
 XMrefin IREF PD refsteer VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* the pin switch's size, since each carries only IREF
 XMrefrun refsteer START SENSE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMrefstart refsteer START_B copytop VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
@@ -64,10 +76,10 @@ XMrefstart refsteer START_B copytop VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 * A copy of the follower over a short n diode, carrying IREF. It settles in tens of ns,
 * where a copy of the L=16 units at their own density would take 0.3 us. The short diode
 * follows the units over the corners only at a fixed current: fed from the fast path,
-* which runs 60% higher at ff than at ss, it left SENSE 9 to 55 mV over its level.
+* which runs 60% higher at ff than at ss, it left SENSE 13 to 54 mV over its level.
 * 0.45 uA/um at IREF, against the follower's 0.5 to 0.8 uA/um
 XMcopyfollow copytop copytop copygate VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* sized so that SENSE ends START 9 to 29 mV under its working level over the corners,
+* sized so that SENSE ends START 9 to 35 mV under its working level over the corners,
 * least at ff with high res and cap, where the loop's slow tail is longest
 XMcopyunit copygate copygate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=3
 
