@@ -35,5 +35,9 @@ RPDL PDLS PDL 100
 * brings it up by diode-connecting the storage device. A bench nfet holds it at 0 V until
 * the logic's reset ends and is then driven well off; an .ic would not reach the node in
 * the extracted core.
+* signoff renames a probe of the drawn core only where the core sits at the deck's top
+* level, so the storage gate is named here both as drawn (xmemory_gate) and as in the
+* schematic; the name that the netlist lacks is a dangling node.
 XDISCHARGE xchan.xcore.xmemory.gate DISCHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XDISCHARGEDRAWN xchan.xcore.xmemory_gate DISCHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 VDISCHARGE DISCHARGE 0 PWL(0 {vdd} 100n {vdd} 101n -0.5)

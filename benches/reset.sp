@@ -31,9 +31,9 @@ VSS1 SSS 0 PWL(0 0 {tclk} 0 {tclk+0.2n} {vdd} {11*tclk} {vdd} {11*tclk+0.2n} 0
 RSS SSS SEL_SIG 100
 
 * select drivers of the channel: each select is made after a delay and broken at once
-XSR1 SEL_REF VSS VSS VDD VDD SEL_REF_D sky130_fd_sc_hd__dlygate4sd3_1
+XSR1 SEL_REF VSS VSS VDD VDD SEL_REF_D sky130_fd_sc_hd__clkdlybuf4s50_1
 XSR2 SEL_REF SEL_REF_D VSS VSS VDD VDD SELREF_B sky130_fd_sc_hd__nand2_2
-XSS1 SEL_SIG VSS VSS VDD VDD SEL_SIG_D sky130_fd_sc_hd__dlygate4sd3_1
+XSS1 SEL_SIG VSS VSS VDD VDD SEL_SIG_D sky130_fd_sc_hd__clkdlybuf4s50_1
 XSS2 SEL_SIG SEL_SIG_D VSS VSS VDD VDD SELSIG_B sky130_fd_sc_hd__nand2_2
 
 * row, core holding, mirror

@@ -6,19 +6,27 @@
 .param vrst=0.3
 .param tclk=83.3333n
 
-* Gear integration, because trapezoidal steps ring by about 0.6 uA from step to step in
-* the DAC's and the hold's currents into C. KLU, the sparse solver, and a 5 ns print step,
-* which no longer caps the time step at 1 ns, halve the CPU time.
-* The registers at transistor level drop clock edges at the default truncation tolerance,
-* with a 1 ns step limit too, so trtol is 1.
-.option klu method=gear trtol=1
+* Gear integration at trtol=2. At the default trtol the registers at transistor level
+* dropped clock edges, with a 1 ns step limit too. Trapezoidal steps keep the registers
+* right but ring in the DAC's and the hold's currents into C, which moved the codes by up to
+* 16 at tt. Gear at trtol=2 gives the codes, power and power-down current of trtol=1 in
+* about two thirds of its time. KLU, the sparse solver, and a 5 ns print step.
+.option klu method=gear trtol=2
 
 * macro: channel and its logic
 XLOGIC VDD VSS CLK PD COMP SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0
 + code7 code6 code5 code4 code3 code2 code1 code0 valid START_L PRESET_L sar_ctrl
 XCHAN VDD VSS BUS IREF PD SELREF_B SELSIG_B SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L
 + DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0 COMP START_L PRESET_L channel
-XROW VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL row
+
+* The row's own cells, with the signal pixel held in reset 35 mV below the reference
+* pixel's gate, near full scale. A floating gate set before release would follow its
+* drain and the bus as they rise at wake-up, and land well past full scale.
+XSIGNAL VDD VSS BUS FGSIG VRSTSIG RST RST_B SELSIG_B pixel
+XMEMBRANE FGSIG SOL membrane
+XIDLE VDD VSS BUS VRST VRST VSS VDD VDD pixel m=126
+XREFERENCE VDD VSS BUS VRST VRST VSS VDD SELREF_B pixel
+CWIRE BUS VSS 150f
 
 * output loads
 CCODE7 code7 0 5f
@@ -46,17 +54,22 @@ RCLK CLKS CLK 100
 VPD PDS 0 PWL(0 {vdd} 0.56u {vdd} 0.561u 0)
 RPD PDS PD 100
 
-* pixel: gate 35 mV below the reset level, near full scale, reset off, solution still
+* pixel levels: reference at VRST, signal held 35 mV below it, solution still
 VVRST VRSTS 0 {vrst}
 RVRST VRSTS VRST 1k
-VRST RST 0 0
-VRSTB RST_B 0 {vdd}
+VVRSTSIG VRSTSIGS 0 {vrst-0.035}
+RVRSTSIG VRSTSIGS VRSTSIG 1k
+VRST RST 0 {vdd}
+VRSTB RST_B 0 0
 VSOL SOL 0 0
-.ic v(FGSIG)={vrst-0.035}
 
 * storage gate at 0 V, as after a long power-down: a bench nfet holds it there while PD is
 * high and is then driven well off; an .ic would not reach the node in the extracted core
+* signoff renames a probe of the drawn core only where the core sits at the deck's top
+* level, so the storage gate is named here both as drawn (xmemory_gate) and as in the
+* schematic; the name that the netlist lacks is a dangling node.
 XDISCHARGE xchan.xcore.xmemory.gate DISCHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XDISCHARGEDRAWN xchan.xcore.xmemory_gate DISCHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 VDISCHARGE DISCHARGE 0 PWL(0 {vdd} 0.56u {vdd} 0.561u -0.5)
 
 .control

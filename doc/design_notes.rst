@@ -160,6 +160,22 @@ Wake-up: bias settling after PD release (wake_up)
      cycle-1 logic joined it, and the logic has had no timing analysis yet.
      wake_up stays missed and listed; after five attempts it stays pending
      until the rest of the specification is built.
+  6. Three faults of the wake bench, not of the design, hid the figure.
+     The transistor-level registers dropped clock edges at Gear's default
+     truncation tolerance (see Registers at transistor level dropped clock
+     edges). The bench nfet meant to start the storage gate from 0 V sat
+     on a dangling node (see Initial conditions in the extracted core). And
+     the signal pixel's floating gate, set by an .ic in power-down, rose
+     with its drain and the bus at wake-up: a copy of the deck with the
+     logic in Icarus held 14.6 uA against the reference's 7.3 uA, twice full
+     scale, so every code read 255 while the loop had long settled. The
+     bench now holds the signal pixel in reset 35 mV below the reference
+     pixel's gate. In that copy (tt and ss, extracted core) the storage gate
+     rises from 0 V in START, the held reference current comes within 2%
+     of its level (7.26 uA at tt, 6.50 uA at ss) by 1.1 us (tt) and 1.6 us
+     (ss) after release, and the codes read 223, 223, 223 at tt and 225,
+     225, 225 at ss, so the first code, 2.86 us after release, is the
+     settled one.
 
 How the bias wakes up
   PD holds every line at its rail, SENSE (the reference loop's summing node)
@@ -177,12 +193,12 @@ How the bias wakes up
   the sink settle by 0.43, 0.44 and 0.40 us at tt, ss and ff.
 
   During START a unity-gain buffer holds SENSE and the compensation node at
-  the level of a replica (a copy of the follower over a short n diode), and
-  the follower lifts the gate line from VSS. At the end of START SENSE sits
-  28, 13 and 54 mV above its working level at tt, ss and ff, so the DAC
-  units carry about 1.6, 1.2 and 2.2 times IREF/32 and the gate line comes
-  down to its level from above once the loop takes over. The plan had the
-  line arrive from below; the replica has not been lowered.
+  the level of a replica (a copy of the follower over a short n diode,
+  carrying IREF until START falls), and the follower lifts the gate line
+  from VSS. SENSE ends START 9 to 35 mV under its working level over tt,
+  ss, ff and the four crossings, so the gate line arrives from below with
+  the units at 0.5 to 0.9 of IREF/32, and the loop closes the rest (bias
+  bench, extracted core).
 
   The fast path does not follow IREF, so the sink is 3.62, 2.88 and 4.86 uA
   at tt, ss and ff (bias bench). With the earlier kick (3.93, 3.14 and
@@ -229,9 +245,19 @@ Fast path held back by its feeds
   are 1/1 um.
 
 Power-down current at ss
-  The wake bench reads 2139 nA in power-down at ss (sign-off runs of
+  The wake bench read 2139 nA in power-down at ss (sign-off runs of
   731090d and f8fdd8e), against 121 nA at tt and 322 nA at ff, where the
-  powerdown_current row is judged. The cause is not known yet.
+  powerdown_current row is judged. An operating point of the wake deck in
+  power-down at ss, with every transistor's drain current listed, put
+  158 nA in each of the channel's 13 sky130_fd_sc_hd__dlygate4sd3_1 delay
+  cells, through their first inverter, whatever their input. A deck of
+  delay cells alone at ss, 1.71 V and 0 C gives 157.8 nA for that cell and
+  under 0.02 nA for dlygate4sd1, dlygate4sd2, the clkdlybuf4s cells,
+  dlymetal6s2s and buf_1. The channel's delays now use
+  sky130_fd_sc_hd__clkdlybuf4s50_1, which takes 0.38, 0.51 and 0.30 ns a
+  stage at tt, ss and ff against 0.39, 0.27 and 0.30 ns for the old cell
+  (rising edge, driving another stage), so PRESET lasts about 3.5, 4.7 and
+  2.8 ns.
 
 Fast-path feeds off their unit current
   With 1 x 1 um feeds, the PB and PC units carried 0.43 uA at tt (0.29 at
@@ -279,6 +305,45 @@ Multiplier held back by its own kick at ss
   until the next source breakpoint. The bias bench now integrates with
   Gear, as the channel benches do.
 
+Gate line arrived from above at ff with high passives
+  At ff, 1.89 V, 70 C with high res and cap the DAC unit moved 0.61% over
+  the conversion that counts (bias bench, extracted core, crossing run),
+  against 0.4%. SENSE ended START 28, 13 and 54 mV over its working level
+  at tt, ss and ff and 42 mV at that crossing, so the units carried 1.6 to
+  2.2 times IREF/32. The compensation capacitor keeps its precharge error,
+  and the loop removes it with a time constant near 0.3 us at high res and
+  cap. The replica ran on the fast path, which gives 1.4 uA at ss and 2.2 uA
+  at ff. Three attempts (bias bench, extracted core):
+
+  1. A wider replica diode alone (copy of the deck): SENSE 8 to 42 mV under
+     its level over the seven corners, and still 0.62% at that crossing.
+  2. IREF runs the replica during START, since the buffer holds SENSE
+     anyway, and switches on START hand IREF back to SENSE when START
+     falls; the fast path no longer feeds the replica. The unit moved
+     0.074%, 0.143% and 0.019% at tt, ss and ff and 0.176% at that
+     crossing, but the gate line overshot by 26 mV at ss after START (see
+     the next note).
+  3. As 2, with the reference units' drains clamped during START (this
+     design). SENSE ends START 8.7 to 35 mV under its level at every corner
+     and crossing. The unit moves 0.083%, 0.106% and 0.015% at tt, ss and ff
+     and 0.13, 0.02, 0.004 and 0.148% at the four crossings. The loops bench
+     keeps 60.5, 56.2 and 60.2 degrees, and the comparator bench at ss is
+     met. Bias and DAC save about 1.7 uA in operation and draw 18 nA
+     instead of 37 nA in power-down at ff (2 us transient of bias and DAC).
+
+Units' drains pumped over VDD
+  When the follower lifts the gate line, part of the L=16 units' channel
+  charge comes from their drains, which float while the cascode is off.
+  The reference units' drains reached 4.5 V at ss, and the DAC's reached
+  2.7 V. With the units below IREF/32 the reference drains were still
+  coming down when START fell, so SENSE took all of IREF and the gate line
+  overshot by 26 mV at ss and 24 mV at ss with low passives. A diode
+  switched in by START now takes that charge. The reference drains peak
+  under 2.2 V and are back at their level before START falls, and the gate
+  line overshoots by at most 3.5 mV. The DAC units' drains still reach
+  2.7 V at ss during START, over the 1.8 V devices' rating; they are not
+  clamped yet, and this is listed.
+
 Offset with mismatch (offset_sigma, first attempt)
   The offset bench gives 30.5 LSB sigma over 16 samples at tt against
   1 LSB. In cycle 1 the auto-zero loop holds C at VREST, the trip point of a
@@ -317,9 +382,27 @@ Front-end linearity (frontend_linearity)
      held current in the first half of the last SAR cycle.
 
   With the weak-clamp memory and the drawn core the sign-off run of f8fdd8e
-  gives 0.33%, 0.57% and 0.27% of span at tt, ss and ff (extracted core),
-  and the nine codes lie within 0.48, 1.36 and 0.78 LSB of their line. The
-  row misses at ss and stays listed. A second, uneven choice of inputs (pH
+  gave 0.33%, 0.57% and 0.27% of span at tt, ss and ff (extracted core),
+  and the nine codes lay within 0.48, 1.36 and 0.78 LSB of their line.
+
+  3. At ss the residue was a creep of the stored level, not the curve of a
+     block. The pixel alone, with its drain held at VD, lies 0.13% of span
+     from its line at ss (0.25% at tt and ff), and the chain from the
+     pixel's gate to C at DC, with the storage gate fixed, adds 0.06% at ss
+     (decks of our own, schematic). In the transfer run on the extracted
+     core of f8fdd8e the held reference current at the end of cycle 1 rose
+     from 6.55 to 6.69 uA over the nine conversions, each rise about four
+     fifths of the one before, and since the inputs rise with time the
+     held current bowed by about 35 nA at both ends. On the schematic core
+     the same level moved by 10 nA, and the transfer gave 0.255% at ss.
+     Each cycle-1 window on the drawn core ended above the level it started
+     from, because of the routed load on the transconductor's output (9.2 fF
+     of it to LEFT); with that capacitance taken out of the extracted
+     netlist the level held after the first window. This is the fault
+     mended in Auto-zero window stored the wrong level on the extracted
+     core. With that core the transfer bench at ss gives 0.239% of span and
+     0.68 LSB, codes 22 to 233 (extracted core, run of the design before the
+     sign-off run). A second, uneven choice of inputs (pH
   2.3, 3.1, 4.6, 5.2, 6.9, 8.4, 9.0, 10.7 and 11.8), run once at tt outside
   CI on the same design, gives 0.66 LSB and 0.27%, codes 34 to 227.
 
@@ -501,9 +584,16 @@ Auto-zero window stored the wrong level on the extracted core
 Initial conditions in the extracted core
   ngspice refused ``.ic v(xchan.xcore.xmemory.gate)`` once the core was
   extracted, since the flat netlist names the node xmemory_gate, and every
-  transfer run failed (transfer bench, three corners). Element lines reach
-  the node under its schematic name, so the benches hold the storage gate
-  at 0 V with a bench nfet until release and then drive that nfet well off.
+  transfer run failed (transfer bench, three corners). The benches then
+  held the storage gate at 0 V with a bench nfet on
+  xchan.xcore.xmemory.gate until release. signoff renames such a name to
+  the drawn net only where the core sits at the deck's top level (as in the
+  loops, noise and reset benches), not inside the channel, so in the
+  transfer, offset and wake benches the nfet sat on a dangling node and the
+  storage gate started from its power-down operating point (run logs of
+  the sign-off run of f8fdd8e). Those benches now name the gate both ways,
+  and a copy of the wake deck with the gate saved shows it at 0 V until
+  release (tt and ss).
 
 Crossings
 ---------
@@ -521,8 +611,20 @@ ss with low passives leaves the auto-zero loop 1.6 degrees over the row.
 Missed there, and listed: the fast path settles in 0.51 us (ss cold high) and
 0.63 us (ss, low passives), the DAC unit moves 0.58% over the conversion that
 counts at ss cold high, the memory droops 0.17 LSB at ss cold high, and the
-auto-zero window removes -1.08, 0.17, 0.67 and -0.69 of an error. None of
-these cases has been mended yet.
+auto-zero window removes -1.08, 0.17, 0.67 and -0.69 of an error.
+
+After the bias's kick and replica were mended and the core's memory row was
+redrawn, the bias, memory and loops benches ran again at the four crossings
+(same toml, extracted core). Every bias row now holds at all four (fast path
+0.37 to 0.46 us, DAC movement 0.004 to 0.148%), and the memory droops 0.022
+to 0.030 LSB. One window removes 0.50, 0.85, 1.81 and 0.21 of an error at ss
+cold high, ff hot low, ss with low passives and ff with high passives, so
+ss cold high and ff with high passives miss, and at ss with low passives the
+window overshoots by 81%. Loop margin is 64.3, 64.6, 46.6 and 73.2 degrees;
+at ss with low passives the reference loop now sets the minimum (auto-zero
+loop 57.2 degrees), 1.6 degrees over the row. The comparator, front-end and
+reset benches were not run again. The removal and the reference loop's
+margin at the crossings are listed.
 
 Benches and tools
 -----------------
@@ -604,6 +706,33 @@ Logic netlist without a clock tree
   sky130_fd_sc_hd__clkbuf_16; the netlist alone then gives VALID 2.0 us after
   release and every 1 us at ss, as in Icarus. Until the stock flow builds
   the logic, this stands in for its clock tree.
+
+Registers at transistor level dropped clock edges
+  Since the cycle-1 logic joined the wake bench, its synthesized netlist at
+  transistor level strobed VALID at irregular times or not at all (wake
+  bench, sign-off run of f8fdd8e), while Icarus ran the same netlist
+  correctly. A deck with the logic alone, its clock and PD, at tt, shows
+  that the time step decides it. With a 0.2 ns step limit VALID comes 2.857,
+  3.857 and 4.857 us after release, as in Icarus (17 CPU-minutes). With the
+  wake bench's 5 ns print step and Gear, the registers missed clock edges,
+  START fell three times and VALID came twice (6.8 CPU-minutes), and with a
+  1 ns step limit the counter skipped and VALID never came (9.2
+  CPU-minutes). The synchronizer's second register missed its first two
+  edges although its input had been steady for 80 ns. Gear's truncation
+  estimate at the default trtol of 7 let a step pass over the registers'
+  internal transitions. With trtol=1 and the 5 ns print step the logic
+  alone is correct (13.7 CPU-minutes), but the whole wake bench then took
+  over 30 CPU-minutes at ss and ff. Trapezoidal steps at the 5 ns print
+  step keep the logic alone correct in 6.7 CPU-minutes, but in the whole
+  bench the DAC's and the hold's currents ring from step to step, and the
+  codes at tt read 207, 207 and 215 against 223, 223 and 223 under Gear at
+  trtol=1. Backward Euler (Gear, maxord=1) had not finished after 21
+  CPU-minutes at tt and was stopped. Gear at trtol=2 gives the same codes
+  at tt and ss, power within 0.02% and power-down current within 5 nA of
+  trtol=1, in about 21
+  CPU-minutes a corner on a loaded machine, and the wake bench now runs
+  with it. The transfer and offset benches run the logic in Icarus, and
+  the channel's few kit cells there drive no registers.
 
 A transfer with every code clipped looked perfect
   With the memory not yet settled every code read 255, and the best-fit

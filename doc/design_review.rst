@@ -5,7 +5,8 @@ The plan was reviewed before design against the specification, and a second
 reading of the plan added three cases (N1 to N3). The first transistor cut was
 then reviewed as netlists, benches and CI figures, which revised the plan (R12
 to R17), and the revised plan was reviewed again (R18 to R22). The cases that
-the review of the first cut raised beside those findings are N4 to N8. Each
+the review of the first cut raised beside those findings are N4 to N8, and
+reading the sign-off run of the drawn core raised N9 to N11. Each
 finding below is kept with the test or run that covers it. Severity is what
 the fault would have done to the signed-off rows had it gone into the design.
 
@@ -256,3 +257,28 @@ the fault would have done to the signed-off rows had it gone into the design.
      - Input near full scale, storage gate from 0 V, and the run goes on
        until codes agree.
      - wake bench (wake_up)
+   * - N9
+     - The wake bench's logic at transistor level strobed VALID at irregular
+       times or not at all, while Icarus ran the same netlist correctly.
+     - blocks wake_up and wake_conversions
+     - Numerical: under Gear at the default truncation tolerance the
+       registers dropped clock edges. The wake bench runs Gear at trtol=2,
+       which a deck of the logic alone and the wake runs recorded in the
+       design notes agree with.
+     - wake bench (wake_conversions, wake_up)
+   * - N10
+     - The bench nfet that holds the storage gate at 0 V until release sat
+       on a dangling node in the channel benches once the core was
+       extracted, so the start from a discharged gate was never simulated.
+     - risks wake_up, offset_sigma and the transfer rows
+     - The channel benches name the gate both as drawn and as in the
+       schematic; the tool's renaming is listed in signoff/pending.
+     - transfer, offset and wake benches
+   * - N11
+     - The wake input, set by an .ic on the signal pixel's floating gate in
+       power-down, rose with the pixel's drain and the bus at wake-up to
+       twice full scale, so every code read 255.
+     - blocks wake_up
+     - The signal pixel is held in reset 35 mV below the reference pixel's
+       gate through the run.
+     - wake bench (wake_up, codes near 220 at every corner)

@@ -18,9 +18,9 @@ XST1 START_L PD_N VSS VSS VDD VDD START sky130_fd_sc_hd__and2_1
 XST2 START VSS VSS VDD VDD START_B sky130_fd_sc_hd__inv_1
 
 * select drivers: each select is made only after a delay and broken at once
-XSR1 SEL_REF VSS VSS VDD VDD SEL_REF_D sky130_fd_sc_hd__dlygate4sd3_1
+XSR1 SEL_REF VSS VSS VDD VDD SEL_REF_D sky130_fd_sc_hd__clkdlybuf4s50_1
 XSR2 SEL_REF SEL_REF_D VSS VSS VDD VDD SELREF_B sky130_fd_sc_hd__nand2_2
-XSS1 SEL_SIG VSS VSS VDD VDD SEL_SIG_D sky130_fd_sc_hd__dlygate4sd3_1
+XSS1 SEL_SIG VSS VSS VDD VDD SEL_SIG_D sky130_fd_sc_hd__clkdlybuf4s50_1
 XSS2 SEL_SIG SEL_SIG_D VSS VSS VDD VDD SELSIG_B sky130_fd_sc_hd__nand2_2
 
 * switch drivers: each switch opens before its dummy closes
@@ -33,21 +33,22 @@ XPR2 PRESET VSS VSS VDD VDD PRESET_B sky130_fd_sc_hd__inv_1
 
 * end of cycle 1: C's reset closes only after a delay, so the auto-zero switch has opened
 * before C moves to the trip point
-XRS0 RSTC_L VSS VSS VDD VDD RSTC_D sky130_fd_sc_hd__dlygate4sd3_1
+XRS0 RSTC_L VSS VSS VDD VDD RSTC_D sky130_fd_sc_hd__clkdlybuf4s50_1
 XRS1 RSTC_L RSTC_D VSS VSS VDD VDD RSTC sky130_fd_sc_hd__and2_1
 
-* PRESET lasts about 4 ns from the rise of PRESET_L, long enough to settle C and the hold.
+* PRESET lasts about 3 to 5 ns from the rise of PRESET_L, long enough to settle C and the hold.
+* The delay cells are clkdlybuf4s50: the kit's dlygate4sd3 draws about 160 nA each at ss, 0 C.
 * While it is on, the transconductor integrates its own offset, so the pulse is kept short.
-XPC1 PRESET_L VSS VSS VDD VDD PRESET_D1 sky130_fd_sc_hd__dlygate4sd3_1
-XPC2 PRESET_D1 VSS VSS VDD VDD PRESET_D2 sky130_fd_sc_hd__dlygate4sd3_1
-XPC3 PRESET_D2 VSS VSS VDD VDD PRESET_D3 sky130_fd_sc_hd__dlygate4sd3_1
-XPC4 PRESET_D3 VSS VSS VDD VDD PRESET_D4 sky130_fd_sc_hd__dlygate4sd3_1
-XPC5 PRESET_D4 VSS VSS VDD VDD PRESET_D5 sky130_fd_sc_hd__dlygate4sd3_1
-XPC6 PRESET_D5 VSS VSS VDD VDD PRESET_D6 sky130_fd_sc_hd__dlygate4sd3_1
-XPC7 PRESET_D6 VSS VSS VDD VDD PRESET_D7 sky130_fd_sc_hd__dlygate4sd3_1
-XPC8 PRESET_D7 VSS VSS VDD VDD PRESET_D8 sky130_fd_sc_hd__dlygate4sd3_1
-XPC9 PRESET_D8 VSS VSS VDD VDD PRESET_D9 sky130_fd_sc_hd__dlygate4sd3_1
-XPC10 PRESET_D9 VSS VSS VDD VDD PRESET_D10 sky130_fd_sc_hd__dlygate4sd3_1
+XPC1 PRESET_L VSS VSS VDD VDD PRESET_D1 sky130_fd_sc_hd__clkdlybuf4s50_1
+XPC2 PRESET_D1 VSS VSS VDD VDD PRESET_D2 sky130_fd_sc_hd__clkdlybuf4s50_1
+XPC3 PRESET_D2 VSS VSS VDD VDD PRESET_D3 sky130_fd_sc_hd__clkdlybuf4s50_1
+XPC4 PRESET_D3 VSS VSS VDD VDD PRESET_D4 sky130_fd_sc_hd__clkdlybuf4s50_1
+XPC5 PRESET_D4 VSS VSS VDD VDD PRESET_D5 sky130_fd_sc_hd__clkdlybuf4s50_1
+XPC6 PRESET_D5 VSS VSS VDD VDD PRESET_D6 sky130_fd_sc_hd__clkdlybuf4s50_1
+XPC7 PRESET_D6 VSS VSS VDD VDD PRESET_D7 sky130_fd_sc_hd__clkdlybuf4s50_1
+XPC8 PRESET_D7 VSS VSS VDD VDD PRESET_D8 sky130_fd_sc_hd__clkdlybuf4s50_1
+XPC9 PRESET_D8 VSS VSS VDD VDD PRESET_D9 sky130_fd_sc_hd__clkdlybuf4s50_1
+XPC10 PRESET_D9 VSS VSS VDD VDD PRESET_D10 sky130_fd_sc_hd__clkdlybuf4s50_1
 XPC11 PRESET_D10 VSS VSS VDD VDD PRESET_END sky130_fd_sc_hd__inv_1
 XPR1 PRESET_L PRESET_END VSS VSS VDD VDD PRESET sky130_fd_sc_hd__and2_1
 
