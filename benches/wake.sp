@@ -9,8 +9,8 @@
 * Gear integration at trtol=2. At the default trtol the registers at transistor level
 * dropped clock edges, with a 1 ns step limit too. Trapezoidal steps keep the registers
 * right but ring in the DAC's and the hold's currents into C, which moved the codes by up to
-* 16 at tt. Gear at trtol=2 gives the codes, power and power-down current of trtol=1 in
-* about two thirds of its time. KLU, the sparse solver, and a 5 ns print step.
+* 16 at tt. Gear at trtol=2 gives the codes, power and power-down current of trtol=1 at
+* tt and ss in about two thirds of its time. KLU, the sparse solver, and a 5 ns print step.
 .option klu method=gear trtol=2
 
 * macro: channel and its logic

@@ -88,7 +88,7 @@ conductance times the transconductor's input offset.
      - reference
      - loop closed
      - transparent
-     - 128, C preset to VREST for about 4 ns, then on the weak clamp alone
+     - 128, C preset to VREST for 3 to 5 ns, then on the weak clamp alone
    * - 2, 3
      - signal
      - holds, subtracts
@@ -128,7 +128,7 @@ pixel is selected.
 Run log
 -------
 
-Figures of the sign-off run of commit f8fdd8e (``.ci/run`` on a clean clone).
+Figures of the sign-off run of commit cc092da (``.ci/run`` on a clean clone).
 The core is simulated as its Magic extraction, every other block on its
 schematic, and the wake bench runs the logic as kit cells at transistor level.
 
@@ -140,37 +140,37 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - ss
      - ff
    * - transfer: fit_error_lsb
-     - 0.48
-     - 1.36
-     - 0.78
+     - 0.62
+     - 0.68
+     - 0.56
    * - transfer: hold_fit_error_pct
-     - 0.33
-     - 0.57
-     - 0.27
+     - 0.29
+     - 0.24
+     - 0.25
    * - transfer: code slope (codes a pH)
      - 20.3
-     - 21.6
+     - 21.1
      - 18.4
    * - transfer: codes at pH 2, 7 and 12
-     - 28, 130, 231
-     - 25, 135, 241
-     - 36, 129, 220
+     - 26, 128, 229
+     - 22, 128, 233
+     - 35, 128, 219
    * - transfer: reset pedestal (mV)
      - -0.25
      - -0.07
      - -0.44
    * - loops: conveyor UGB (MHz) and margin (degrees)
-     - 8.1, 75.7
-     - 6.4, 72.7
-     - 10.2, 74.7
+     - 8.2, 76.1
+     - 6.4, 73.2
+     - 10.3, 74.9
    * - loops: auto-zero UGB (MHz) and margin (degrees)
-     - 3.5, 60.5
-     - 3.4, 56.2
-     - 3.6, 60.2
+     - 3.8, 64.4
+     - 3.7, 61.9
+     - 3.9, 63.9
    * - loops: DAC reference loop UGB (MHz) and margin (degrees)
-     - 0.99, 71.2
+     - 0.98, 71.1
      - 0.96, 60.4
-     - 0.89, 69.3
+     - 0.89, 69.2
    * - loops: bus error (mV)
      - -0.04
      - -0.01
@@ -192,13 +192,13 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 22.9
      - 40.9
    * - bias: fast path settled (us), DAC unit move over the conversion (%)
-     - 0.46, 0.10
-     - 0.70, 0.87
-     - 0.34, 0.09
+     - 0.43, 0.08
+     - 0.44, 0.10
+     - 0.40, 0.02
    * - memory: droop over a conversion (LSB), removal in one window
-     - 0.104, -0.36
-     - 0.127, -1.41
-     - 0.017, 0.35
+     - 0.025, 0.69
+     - 0.021, 0.97
+     - 0.024, 0.85
    * - reset: worst pedestal at either end of the window (mV)
      - 0.23
      - 0.05
@@ -212,29 +212,35 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 0.34
      - 0.46
    * - wake: codes after release in 5.6 us
-     - 2
-     - 3 (all 255)
-     - 0
+     - 222, 223, 223
+     - 225, 225, 225
+     - 214, 127, 215
+   * - wake: wake-up time (us)
+     - 2.86
+     - 2.86
+     - none
    * - wake: power (mW)
-     - 0.385
-     - 0.319
-     - 0.452
+     - 0.326
+     - 0.261
+     - 0.435
    * - wake: power-down current (nA)
-     - 121
-     - 2139
-     - 322
+     - 113
+     - 94
+     - 291
 
-The offset bench gives 1.87 LSB sigma over 16 samples at tt (code offset
-1.96 LSB sigma). The wake bench gives no wake-up time at any corner (see
-signoff/pending and the design notes). The noise figure is an estimate from
-.noise of the front end in its sampling state plus the kT/C of the storage and
-hold capacitances, since ngspice has no periodic noise analysis. The memory
-droop row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt and ss
-are printed.
+The offset bench gives 1.52 LSB sigma over 16 samples at tt (code offset
+1.69 LSB sigma). At ff the wake run's second code read 127 between 214 and
+215, a wrong first decision, so no settled code was found there; the same
+bench at a tighter truncation tolerance gave 215 three times on the design
+before the start replica's change (see the design notes). The noise figure is
+an estimate from .noise of the front end in its sampling state plus the kT/C
+of the storage and hold capacitances, since ngspice has no periodic noise
+analysis. The memory droop row is judged at ff, 1.89 V and 70 C, where leakage
+is worst; tt and ss are printed.
 
 Each ngspice run is one thread. Time of each run in the sign-off run of
-bbcc876 (same figures as f8fdd8e, 8 cores with only a low-priority run beside it, from the
-start and end of each run's log):
+cc092da, from the start and end of each run's log, on 8 cores that two more
+wake runs shared for about half of the run:
 
 .. list-table::
    :header-rows: 1
@@ -245,52 +251,54 @@ start and end of each run's log):
      - Seconds in all
    * - transfer
      - 3 corners
-     - 1044 to 1109
-     - 3230
-   * - offset
-     - 16 samples at tt
-     - 154 to 243
-     - 3067
+     - 1495 to 1563
+     - 4588
    * - wake
      - 3 corners
-     - 399 to 559
-     - 1436
+     - 1328 to 1429
+     - 4105
+   * - offset
+     - 16 samples at tt
+     - 198 to 262
+     - 3639
    * - comparator
      - 3 corners
-     - 170 to 177
-     - 519
+     - 254 to 293
+     - 808
    * - memory
      - 3 corners
-     - 106 to 114
-     - 332
+     - 147 to 164
+     - 471
    * - reset
      - 3 corners
-     - 65 to 70
-     - 202
+     - 102 to 115
+     - 330
    * - bias
      - 3 corners
-     - 53 to 63
-     - 175
+     - 86 to 95
+     - 269
    * - loops
      - 3 corners
-     - 44 to 50
-     - 139
+     - 72 to 83
+     - 237
    * - noise
      - 3 corners
-     - 16 to 18
-     - 51
+     - 27 to 37
+     - 91
    * - frontend
      - 3 corners
-     - 9 to 18
-     - 44
+     - 22 to 41
+     - 92
 
-Build, tests and both sign-off runs took 1314 s of wall time and 156
-CPU-minutes. Against the first cut, a wake run costs about half (915 to 960 s
-for 4.75 us then, 399 to 559 s for 5.6 us now); a transfer run costs more
-(786 to 843 s then, 1044 to 1109 s now), with a run 0.8 us longer and the
-extracted core.
+Build, tests and both sign-off runs took 2246 s of wall time and 224
+CPU-minutes. The clean-clone run of 0af8dfb, alone on the machine, gave the
+same figures in 2035 s and 216 CPU-minutes. Both are over the 30 minutes that
+CI is allowed (listed in signoff/pending). The wake bench now integrates with Gear at trtol=2, since its
+registers at transistor level dropped clock edges at the default tolerance, and
+that costs about three times the earlier run. signoff starts the wake runs only
+after the 16 offset samples, so they end last.
 
 Plots: doc/transfer_tt.png (codes and held current against pH at tt, made by
-hakion.plots from the transfer bench's table of the same run), doc/core_layout.png
+hakion.plots from the transfer bench's table of the same run, cc092da), doc/core_layout.png
 (the drawn core, made by layout/picture.py) and doc/tables_gmid.png (gm/ID
 and fT at tt, made by hakion.tables).

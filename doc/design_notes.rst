@@ -175,7 +175,15 @@ Wake-up: bias settling after PD release (wake_up)
      of its level (7.26 uA at tt, 6.50 uA at ss) by 1.1 us (tt) and 1.6 us
      (ss) after release, and the codes read 223, 223, 223 at tt and 225,
      225, 225 at ss, so the first code, 2.86 us after release, is the
-     settled one.
+     settled one. In the wake bench itself (logic at transistor level,
+     Gear at trtol=1, before the start replica's change) the codes read 223
+     at tt, 225 at ss and 215 at ff, three times each, and wake_us is
+     2.86 us at every corner. In the sign-off run of cc092da (Gear at
+     trtol=2, with the replica change) wake_us is 2.86 us at tt and ss, but
+     at ff the codes read 214, 127 and 215. The 127 is a wrong first decision
+     followed by seven high ones. Whether it is numerical, as the dropped
+     clock edges were, or a real race at ff is not known yet, so wake_up
+     stays listed.
 
 How the bias wakes up
   PD holds every line at its rail, SENSE (the reference loop's summing node)
@@ -407,8 +415,11 @@ Front-end linearity (frontend_linearity)
   CI on the same design, gives 0.66 LSB and 0.27%, codes 34 to 227.
 
 Code at pH 7
-  After a reset in pH 7 the code reads 130, 135 and 129 at tt, ss and ff
-  (transfer bench, sign-off run of f8fdd8e), and 131, 133 and 136 at ff, tt
+  In the sign-off run of cc092da, with the storage gate really starting
+  from 0 V and the redrawn memory, the code after a reset in pH 7 reads 128
+  at tt, ss and ff, and pH 2 to 12 spans codes 26 to 229, 22 to 233 and 35
+  to 219. Before that, after a reset in pH 7 the code read 130, 135 and 129
+  at tt, ss and ff (transfer bench, sign-off run of f8fdd8e), and 131, 133 and 136 at ff, tt
   and ss in the first cut. At tt the known parts add up: the reset pedestal
   of -0.25 mV raises the pixel current by about 5 nA (0.7 code), and the
   offset bench's 16 samples give a mean stored offset of +1.7 LSB (code
@@ -647,9 +658,22 @@ Shortened start phase in the d_cosim benches
   benches moved by ten cycles.
 
 CPU time of the sign-off run
-  The sign-off run of bbcc876 took 1314 s of wall time for build, tests and
+  The sign-off run of cc092da took 2246 s of wall time and 224 CPU-minutes,
+  with two more wake runs on the same 8 cores for about half of it. A wake
+  run at Gear trtol=2 took 1328 to 1429 s, a transfer run 1495 to 1563 s and
+  an offset sample 198 to 262 s. signoff runs the benches in the order of the
+  locked rows, so the wake runs start only after the 16 offset samples, about
+  12 minutes in, and end last. A wake run with the netlister's fanout buffers
+  as clkbuf_4 instead of clkbuf_16 (440 of the logic's 2228 transistors) took
+  about an eighth less at tt with the same codes; with a 10 ns print step the
+  logic lost four cycles. The clean-clone run of 0af8dfb, alone on the
+  machine, gave the same figures in 2035 s and 216 CPU-minutes; the wake
+  runs started 11 minutes in and ended last. Both runs are over the 30
+  minutes, which is listed.
+
+  Before that, the sign-off run of bbcc876 took 1314 s of wall time for build, tests and
   both configurations, and 156 CPU-minutes, on 8 cores with only a
-  low-priority run beside it (1827 s at f8fdd8e with other runs beside it). A wake run now
+  low-priority run beside it (1827 s at f8fdd8e with other runs beside it). A wake run then
   costs 399 to 559 s for 5.6 us, against 915 to 960 s for 4.75 us in the
   first cut, so its cost a simulated microsecond has more than halved. A
   transfer run costs 1044 to 1109 s for 12.1 us, against 786 to 843 s for

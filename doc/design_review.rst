@@ -263,8 +263,9 @@ the fault would have done to the signed-off rows had it gone into the design.
      - blocks wake_up and wake_conversions
      - Numerical: under Gear at the default truncation tolerance the
        registers dropped clock edges. The wake bench runs Gear at trtol=2,
-       which a deck of the logic alone and the wake runs recorded in the
-       design notes agree with.
+       which gives the codes of trtol=1 at tt and ss. At ff the sign-off
+       run of cc092da still shows one wrong decision, which is listed under
+       wake_up.
      - wake bench (wake_conversions, wake_up)
    * - N10
      - The bench nfet that holds the storage gate at 0 V until release sat

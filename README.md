@@ -29,43 +29,49 @@ simulates its extraction.
 
 ## Results
 
-All figures below come from the sign-off run of commit f8fdd8e (`.ci/run` on a
+All figures below come from the sign-off run of commit cc092da (`.ci/run` on a
 clean clone, which runs `signoff run` on signoff/core.toml and
 signoff/hakion.toml whole). The core (conveyor and memory) is simulated as its
-Magic extraction; every other block is simulated on its schematic.
+Magic extraction; every other block is simulated on its schematic. That run
+ended SIGNOFF FAIL only because wake_up, which had left the pending list, gave
+no value at ff; the next commit lists it again and changes nothing else.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| transfer_typical | at most 1.5 LSB | 0.48 LSB | tt | extracted core | met |
-| transfer_corners | at most 2 LSB | 0.48 / 1.36 / 0.78 LSB | tt / ss / ff | extracted core | met |
-| frontend_linearity | at most 0.5% of span | 0.33 / 0.57 / 0.27% | tt / ss / ff | extracted core | not met at ss, pending |
-| offset_sigma | at most 1 LSB sigma | 1.87 LSB (16 samples) | tt | extracted core | not met, pending |
-| wake_up | at most 3 us | no wake-up time (see wake_conversions) | tt, ss, ff | extracted core, logic as kit cells | not met, pending |
-| power | at most 0.75 mW | 0.385 mW | tt | extracted core, logic as kit cells | met, but read in a run with 2 codes instead of 3 |
-| powerdown_current | at most 1000 nA | 322 nA | ff | extracted core, logic as kit cells | met |
-| loop_stability | at least 45 degrees | 60.5 / 56.2 / 60.2 degrees | tt / ss / ff | extracted core | met |
+| transfer_typical | at most 1.5 LSB | 0.62 LSB | tt | extracted core | met |
+| transfer_corners | at most 2 LSB | 0.62 / 0.68 / 0.56 LSB | tt / ss / ff | extracted core | met |
+| frontend_linearity | at most 0.5% of span | 0.29 / 0.24 / 0.25% | tt / ss / ff | extracted core | met |
+| offset_sigma | at most 1 LSB sigma | 1.52 LSB (16 samples) | tt | extracted core | not met, pending |
+| wake_up | at most 3 us | 2.86 / 2.86 us / no settled code | tt / ss / ff | extracted core, logic as kit cells | not met at ff, pending |
+| power | at most 0.75 mW | 0.326 mW | tt | extracted core, logic as kit cells | met |
+| powerdown_current | at most 1000 nA | 291 nA | ff | extracted core, logic as kit cells | met |
+| loop_stability | at least 45 degrees | 64.4 / 60.4 / 63.9 degrees | tt / ss / ff | extracted core | met |
 | model_agreement | at most 1 LSB | no model yet | | | pending |
 | logic rows (bench, reset, slack, route) | 0 failures, 0 unknowns, no negative slack, 0 violations | not built yet | | | pending |
 | model_dnl (stretch) | at most 0.7 LSB | no model yet | | | printed |
 | gate_noise (stretch) | at most 0.3 mV | 0.38 / 0.34 / 0.46 mV | tt / ss / ff | extracted core, .noise plus kT/C | printed, missed |
 
-The project's own rows: the comparator resolves +14 nA and -14 nA in the half
-cycle after a -3.6 uA and a +3.6 uA trial, and an error current into C raises
-the storage gate, at every corner. The pixel's reset pedestal is at most
-0.41 mV with the reset released at either end of its window (limit 3 mV), the
-mirror's curvature at most 0.11% of span (0.12%), the held current moves at
-most 0.26% of span over C's swing (0.5%), no code clips over pH 2 to 12, and
-the memory droops 0.017 LSB over a conversion at ff (0.1 LSB). Listed as not
-met: the fast bias path settles in 0.70 us at ss (0.5 us), the DAC unit and
-the sink move 0.87% and 1.02% over the conversion that counts at ss (0.4%),
-one auto-zero window on the extracted core removes -0.36 to 0.35 of an error
-(at least 0.6), and the logic at transistor level strobes 2, 3 and 0 codes in
-the wake run at tt, ss and ff (at least 3). The drawn core passes its own
-sign-off (SIGNOFF PASS: Magic and KLayout DRC, LVS, extraction, its bus-error
-row and the planted layout fault). The planted conveyor fault is caught by
-loop_stability. The run of the final commit, bbcc876, gave the same figures
-row by row and took 1314 s of wall time for build, tests and sign-off on 8
-cores with only a low-priority run beside it (1827 s at f8fdd8e, with other runs beside it).
+The project's own rows all hold at tt, ss and ff: the comparator resolves
++14 nA and -14 nA in the half cycle after a -3.6 uA and a +3.6 uA trial, and an
+error current into C raises the storage gate. The pixel's reset pedestal is at
+most 0.41 mV with the reset released at either end of its window (limit 3 mV),
+the mirror's curvature at most 0.11% of span (0.12%), the held current moves
+at most 0.26% of span over C's swing (0.5%), and no code clips over pH 2 to 12
+(codes 22 to 233). The fast bias path settles in at most 0.44 us (0.5 us), the
+DAC unit moves at most 0.10% and the sink under 0.001% over the conversion
+that counts (0.4%), one auto-zero window removes 0.69, 0.97 and 0.85 of an
+error (at least 0.6), the memory droops 0.024 LSB over a conversion at ff
+(0.1 LSB), and the wake run strobes three codes at every corner. The drawn
+core passes its own sign-off (SIGNOFF PASS: Magic and KLayout DRC, LVS,
+extraction, its bus-error row and the planted layout fault). The planted
+conveyor fault is caught by loop_stability.
+
+The run took 2246 s of wall time for build, tests and sign-off on 8 cores,
+with two more wake runs sharing the cores for about half of it. `.ci/run` on a
+clean clone of 0af8dfb, alone on the machine, gave the same figures row by row,
+SIGNOFF OPEN and exit 0, and took 2035 s. Both are over the 30 minutes that CI
+is allowed, which is listed in signoff/pending (ci_time): the wake bench's
+logic at transistor level costs about 20 CPU-minutes a corner.
 
 ![transfer at tt](doc/transfer_tt.png)
 
