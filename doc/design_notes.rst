@@ -181,9 +181,13 @@ Wake-up: bias settling after PD release (wake_up)
      2.86 us at every corner. In the sign-off run of cc092da (Gear at
      trtol=2, with the replica change) wake_us is 2.86 us at tt and ss, but
      at ff the codes read 214, 127 and 215. The 127 is a wrong first decision
-     followed by seven high ones. Whether it is numerical, as the dropped
-     clock edges were, or a real race at ff is not known yet, so wake_up
-     stays listed.
+     followed by seven high ones. A copy of the deck with the logic in
+     Icarus and the same analog blocks and integration reads 214, 215 and
+     215 at ff with wake_us 2.86 us, so the wrong decision comes from the
+     logic at transistor level. Whether it is numerical, as the dropped
+     clock edges were, or a real race of the synthesized netlist at ff is
+     not known yet; the logic has had no timing analysis, so wake_up stays
+     listed.
 
 How the bias wakes up
   PD holds every line at its rail, SENSE (the reference loop's summing node)
