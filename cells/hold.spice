@@ -17,6 +17,10 @@ XPOC C PC OS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=1
 XS H TRACK G VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XSD G TRACK_B G VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
+* held gate capacitance, 12 x 12 um MIM, about 0.3 pF
+* It sets the track switch's pedestal and the hold's kT/C against the gates' 50 fF.
+XCHOLD G VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 m=1
+
 * power-down, pull H to VDD so both main devices are off
 XPD H PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
