@@ -54,6 +54,8 @@ let mirror_fit_pct = vecmax(abs(mirror - mm - slope_mirror*(x - mx)))/span_mirro
 let mirror_hold_fit_pct = vecmax(abs(held - mh - slope_held*(x - mx)))/span_held*100
 let mirror_gain = slope_mirror
 echo "mirror_gain = $&mirror_gain"
+let front_gain_pct = (slope_held/4 - 1)*100
+echo "front_gain_pct = $&front_gain_pct"
 echo "mirror_fit_pct = $&mirror_fit_pct"
 echo "mirror_hold_fit_pct = $&mirror_hold_fit_pct"
 let held_top_ua = vecmax(held)*1e6

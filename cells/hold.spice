@@ -4,12 +4,13 @@
 
 * input side, diode from H over its own cascode
 * gm/ID 11 at 7.2 uA and 18 at 0.4 uA, keeps H above 0.5 V at ss
-XPI HS H VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* 32 um2 each, so the two main devices' mismatch spreads the gain by about 1% sigma
+XPI HS H VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 * wide cascode, same VSD on both main devices
 XPIC H PC HS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * output side into C
-XPO OS G VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XPO OS G VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 XPOC C PC OS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * track switch and half-size dummy on the held side
