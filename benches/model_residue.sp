@@ -7,6 +7,10 @@
 * into C. KLU, the sparse solver, as in the channel benches.
 .option klu method=gear
 
+* The storage gate and the held gate float once their switches open. The default gmin of
+* 1e-12 S across each junction would leak picoamperes into them.
+.option gmin=1e-15
+
 .include top/row.spice
 .include top/channel.spice
 .param vrst=0.3
