@@ -5,7 +5,7 @@
 * storage
 * Its gm follows the storage current up from ss to ff while the transconductor's gm falls
 * with temperature, so the loop gain spreads less than either.
-XCASCODE M NC SOURCE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 m=1
+XCASCODE M NC SOURCE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16 nf=2 m=1
 XSTORE SOURCE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
 * The resistor in series with the hold capacitor puts a zero on C's own pole (the weak
 * clamp on C's capacitance). Both resistors are res_high_po, so the pair tracks over corners.
@@ -16,7 +16,7 @@ XHOLD STORE VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
 * auto-zero switch and dummy
 * OUT is a high-impedance node, so nearly all of the switch's channel charge lands on GATE
 * at sub-ns edges. The dummy is therefore half the switch's width rather than half its charge.
-XSWITCH GATE AZ OUT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=1
+XSWITCH GATE AZ OUT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nf=2 m=1
 XDUMMY GATE AZ_B GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 * transconductor, C on the diode side so that C up drives GATE up
@@ -24,8 +24,8 @@ XDUMMY GATE AZ_B GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * tail mismatch does not reach the input. About 0.14 uA a side: the pair in weak inversion,
 * gm near 4 uS. The loads are long and narrow for a low gm/ID, which halves their share of
 * the input offset against 1 x 1 um loads, and small enough to keep their pole above 10 MHz.
-XSENSEC LEFT C TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
-XSENSEREF OUT VREST TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
+XSENSEC LEFT C TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 nf=2 m=1
+XSENSEREF OUT VREST TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 nf=2 m=1
 XTAIL TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=1
 XLOADLEFT LEFT LEFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=1
 XLOADOUT OUT LEFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=1
@@ -42,5 +42,12 @@ XOFFLEFT LEFT PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * is a diode on M with the reference pixel selected, which brings GATE near its level,
 * and the warm phase trims the rest through the transconductor.
 XSTART GATE START M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+
+* drawn dummies that touch a signal: the inner end gates of the matched strips and of the
+* storage device's strip, all off on their rail
+XENDSENSE LEFT VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2
+XENDLEFT LEFT VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=1
+XENDOUT OUT VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=1
+XENDSTORE SOURCE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
 
 .ends

@@ -17,14 +17,15 @@ python3 -c "import gdstk" 2>/dev/null || fail "missing Python package gdstk (pip
 
 out=build/layout
 mkdir -p $out
-rm -f $out/core.gds $out/drc.txt $out/core_*.spice $out/core.ext $out/lvs.out
+rm -f $out/core.gds $out/core_fingers.json $out/core_stress.json $out/drc.txt $out/core_*.spice $out/core.ext $out/lvs.out
 magic_batch() {
     magic -dnull -noconsole -rcfile "$tech/magic/sky130A.magicrc" "$1" >"$2" 2>&1 </dev/null \
         || fail "magic failed on $1, see $2"
 }
 
-# drawing
+# drawing, its area and each matched finger's distance to its diffusion's ends
 python3 layout/core.py --out $out/core.gds || fail "layout/core.py failed"
+python3 layout/stress.py --gds $out/core.gds --out $out/core_stress.json || fail "layout/stress.py failed"
 
 # DRC
 magic_batch layout/drc.tcl $out/drc.log

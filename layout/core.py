@@ -2,97 +2,14 @@
 """Draw the hakion core (conveyor and memory) in SKY130 as a GDS with top cell core."""
 
 import argparse
+import json
 import pathlib
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 
 import gdstk
 
-
-@dataclass
-class Mos:
-    kind: str
-    w: float
-    l: float
-    d: str
-    g: str
-    s: str
-    fingers: int = 1
-    m: int = 1
-
-
-@dataclass
-class Mim:
-    w: float
-    l: float
-    top: str
-    bottom: str
-
-
-@dataclass
-class Res:
-    w: float
-    l: float
-    a: str
-    b: str
-
-
-# device tables, sizes in um as in cells/conveyor.spice and cells/memory.spice
-# A copy is drawn as `fingers` gates of w/fingers each, and there are m copies. Resistors
-# longer than MAX_SEGMENT are drawn as equal segments in series.
-CONVEYOR = {
-    "XPAIRBUS": Mos("nfet", 8, 1, "MIRROR", "BUS", "TAIL", fingers=2),
-    "XPAIRVD": Mos("nfet", 8, 1, "FIRST", "VD", "TAIL", fingers=2),
-    "XTAIL": Mos("nfet", 2, 2, "TAIL", "NB", "VSS", m=4),
-    "XLOADDIODE": Mos("pfet_lvt", 4, 1, "MIRROR", "MIRROR", "VDD", fingers=2),
-    "XLOADOUT": Mos("pfet_lvt", 4, 1, "FIRST", "MIRROR", "VDD", fingers=2),
-    "XDRIVE": Mos("pfet_lvt", 4, 1, "GATE", "FIRST", "VDD", m=4),
-    "XSINK": Mos("nfet", 2, 2, "GATE", "NB", "VSS", m=8),
-    "XPASS": Mos("pfet", 20, 0.35, "M", "GATE", "BUS", fingers=4),
-    "XOFFGATE": Mos("pfet", 0.42, 0.15, "GATE", "PD_B", "VDD"),
-    "XOFFFIRST": Mos("pfet", 0.42, 0.15, "FIRST", "PD_B", "VDD"),
-    "XOFFBUS": Mos("pfet", 0.42, 0.15, "BUS", "PD_B", "VDD"),
-    "XCOMP": Mim(17, 17, "FIRST", "ZERO"),
-    "XNULL": Res(0.35, 20, "ZERO", "GATE"),
-}
-
-MEMORY = {
-    "XCASCODE": Mos("nfet", 8, 0.5, "M", "NC", "SOURCE", fingers=2),
-    "XSTORE": Mos("nfet", 1, 2, "SOURCE", "GATE", "VSS"),
-    "XSWITCH": Mos("nfet", 0.84, 0.15, "GATE", "AZ", "OUT", fingers=2),
-    "XDUMMY": Mos("nfet", 0.42, 0.15, "GATE", "AZ_B", "GATE"),
-    "XSTART": Mos("nfet", 0.42, 0.15, "GATE", "START", "M"),
-    "XSENSEC": Mos("nfet", 4, 2, "LEFT", "C", "TAIL", fingers=2),
-    "XSENSEREF": Mos("nfet", 4, 2, "OUT", "VREST", "TAIL", fingers=2),
-    "XTAIL": Mos("nfet", 2, 10, "TAIL", "NB", "VSS"),
-    "XLOADLEFT": Mos("pfet", 0.5, 4, "LEFT", "LEFT", "VDD"),
-    "XLOADOUT": Mos("pfet", 0.5, 4, "OUT", "LEFT", "VDD"),
-    "XPARK": Mos("nfet", 0.42, 0.15, "OUT", "AZ_B", "LEFT"),
-    "XOFFLEFT": Mos("pfet", 0.42, 0.15, "LEFT", "PD_B", "VDD"),
-    "XHOLD": Mim(32, 32, "STORE", "VSS"),
-    "XZERO": Res(0.35, 6, "GATE", "STORE"),
-}
-
-PORTS = ["VDD", "VSS", "BUS", "VD", "M", "C", "VREST", "AZ", "AZ_B",
-         "NB", "PB", "NC", "PD", "PD_B", "START"]
-
-# The memory's storage node sits behind 6 kOhm on about 2 pF, so a femtofarad from a net
-# that swings a volt moves the held current by about an LSB. It gets its own routing.
-HELD = "memory.GATE"
-
-# Rail-to-rail logic nets, and the bias and signal nets they must not kick. An AZ edge
-# coupled onto NB or NC moves the held current for a few hundred ns, so the two sets never
-# share a neighbouring track, and their trunks sit on either side of the VSS trunk.
-SWITCHING = ["AZ", "AZ_B", "PD", "PD_B", "START"]
-QUIET = ["NB", "NC", "VD", "VREST", "C", "M"]
-
-# The transconductor's output steps by about 0.2 V when the switch opens and the park
-# switch ties it to LEFT, and LEFT takes tens of ns to settle. M and SOURCE pass any current
-# coupled from either straight to the mirror's input.
-STEPPING = ["memory.OUT", "memory.LEFT"]
-
-# Nets kept off the trunks. Where one of them needs two channels, it crosses the row between
-# them through a gap between two groups.
-GAP_CROSSING = ["memory.OUT", "memory.LEFT"]
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -100,61 +17,422 @@ LAYERS = {
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "lvtn": (125, 44), "met1.label": (68, 5),
+    "lvtn": (125, 44),
 }
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# All geometry below is in integer nanometres, so every edge lands on the 5 nm grid.
+PORTS = ["VDD", "VSS", "BUS", "VD", "M", "C", "VREST", "AZ", "AZ_B",
+         "NB", "PB", "NC", "PD", "PD_B", "START"]
+
+# All geometry is in integer nanometres on the 5 nm grid.
 GRID = 5
+CONTACT = 170
+LICON_PITCH = 340
+MCON_PITCH = 360
+REGION = 290
+GATE_CONTACT = 500
+HEAD = 330
+ENDCAP = 130
+WIRE = 260
+VIA = 150
+PITCH = 500
+STRIP_GAP = 600
+RING = 340
+MARGIN = 500
+RING_GAP = 1800
+DROP = 340
+DROP_PITCH = 640
+TRUNK = 340
+TRUNK_PITCH = 700
+DUMMY_MAX_LENGTH = 2000
 
 
 def nm(value_um):
     value = round(value_um * 1000)
-    assert value % GRID == 0, f"{value_um} um is off the {GRID} nm grid"
+    if value % GRID:
+        raise ValueError(f"{value_um} um is off the {GRID} nm grid")
     return value
 
 
-# design rule values used by the drawing, nm
-CONTACT = 170          # licon and mcon
-LICON_PITCH = 340
-MCON_PITCH = 360
-REGION = 290           # source/drain region: 60 to the gate, licon, 60 to the next edge
-GATE_CONTACT = 500     # gate contact centre below the diffusion
-HEAD = 330             # poly head and li1 pad width at a gate contact
-ENDCAP = 130
-WIRE = 260             # met1 stubs and trunks, met2 tracks
-VIA = 150
-PITCH = 500            # routing grid
-STRIP_GAP = 600        # diffusion to diffusion inside a ring
-RING = 340             # guard ring tap width
-RING_MARGIN = 600      # ring inner edge to the devices
-GROUP_GAP = 2000       # ring to ring
-MAX_SEGMENT = 20000    # longest straight resistor segment
-RESISTOR_PITCH = 3000
-JOG = 450              # stub shift away from the held node, leaving met1 spacing to the next strip
-SHIELD_OFFSET = 440    # VSS stubs either side of the held node's stubs
+def up(value, step=10):
+    return -(-value // step) * step
+
+
+# schematic
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nodes: list
+    w: float
+    l: float
+    nf: int = 1
+    m: int = 1
+
+    @property
+    def kind(self):
+        return self.model.removeprefix("sky130_fd_pr__")
+
+
+MODELS = {"nfet_01v8": 4, "pfet_01v8": 4, "pfet_01v8_lvt": 4, "res_high_po": 3, "cap_mim_m3_1": 2}
+
+
+def read_cell(path, name):
+    """Devices of one subcircuit, by instance name. Fails on a model it does not draw or a
+    size it cannot find."""
+    lines, inside = [], False
+    for raw in pathlib.Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append("" if raw.lstrip().startswith("*") else re.split(r"[;$]", raw)[0])
+    devices = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].upper().startswith("X"):
+            continue
+        model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
+        kind = model.removeprefix("sky130_fd_pr__") if model else None
+        if kind not in MODELS:
+            raise ValueError(f"{path}: {words[0]} is a {model or 'subcircuit'}, which layout/core.py does not draw")
+        index = words.index(model)
+        nodes = words[1:index]
+        if len(nodes) != MODELS[kind]:
+            raise ValueError(f"{path}: {words[0]} has {len(nodes)} nodes, a {kind} has {MODELS[kind]}")
+        params = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", " ".join(words[index + 1:])))
+        for size in ("w", "l"):
+            if size not in params:
+                raise ValueError(f"{path}: {words[0]} has no {size}")
+        try:
+            device = Device(words[0].upper(), kind, nodes, float(params["w"]), float(params["l"]),
+                            int(params.get("nf", 1)), int(params.get("m", params.get("mult", 1))))
+        except ValueError:
+            raise ValueError(f"{path}: {words[0]} has a size that is not a number") from None
+        if "mult" in params and int(params["mult"]) != device.m:
+            raise ValueError(f"{path}: {words[0]} has m={device.m} but mult={params['mult']}")
+        devices[device.name] = device
+    if not devices:
+        raise ValueError(f"{path}: no subcircuit {name} with devices")
+    return devices
+
+
+class Table:
+    """A subcircuit's devices, with its inner nets and device names under the cell's name.
+    Each device must be drawn exactly once."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.path = ROOT / "cells" / f"{cell}.spice"
+        self.devices = read_cell(self.path, cell)
+        for device in self.devices.values():
+            device.nodes = [self.net(node) for node in device.nodes]
+        self.used = set()
+
+    def net(self, node):
+        return node if node in PORTS else f"{self.cell}.{node}"
+
+    def __getitem__(self, name):
+        if name not in self.devices:
+            raise ValueError(f"{self.path}: no device {name}, which the drawing needs")
+        if name in self.used:
+            raise ValueError(f"{name} drawn twice")
+        self.used.add(name)
+        device = self.devices[name]
+        return Device(f"{self.cell}.{name}", device.model, device.nodes, device.w, device.l, device.nf, device.m)
+
+    def check_dummies(self, strips):
+        """The schematic must list each drawn dummy that is not shorted (XEND..., by terminals
+        and size), and every other device must be drawn."""
+        drawn, listed = {}, {}
+        for strip in strips:
+            bulk = "VSS" if strip.kind.startswith("nfet") else "VDD"
+            for finger in strip.fingers:
+                nets = {finger.gate, finger.left, finger.right, bulk}
+                if finger.device or len(nets) == 1:
+                    continue
+                if not any(net.startswith(self.cell + ".") for net in nets):
+                    continue
+                key = (strip.kind, *sorted((finger.left, finger.right)), finger.gate, bulk, strip.width, finger.length)
+                drawn[key] = drawn.get(key, 0) + 1
+        for name, device in self.devices.items():
+            if name.startswith("XEND"):
+                self.used.add(name)
+                drain, gate, source, bulk = device.nodes
+                key = (device.kind, *sorted((drain, source)), gate, bulk, nm(device.w / device.nf), nm(device.l))
+                listed[key] = listed.get(key, 0) + device.m * device.nf
+        for key in sorted(set(drawn) | set(listed)):
+            if drawn.get(key, 0) != listed.get(key, 0):
+                kind, source, drain, gate, bulk, w, l = key
+                if drain == bulk:
+                    source, drain = drain, source
+                nets = " ".join(net.removeprefix(self.cell + ".") for net in (drain, gate, source, bulk))
+                raise ValueError(f"{self.path}: {drawn.get(key, 0)} drawn and {listed.get(key, 0)} listed dummies "
+                                 f"XEND... {nets} sky130_fd_pr__{kind} w={w / 1000:g} l={l / 1000:g}")
+        missing = set(self.devices) - self.used
+        if missing:
+            raise ValueError(f"{self.path}: {', '.join(sorted(missing))} not drawn")
+
+
+# strips: one continuous diffusion each
+
+@dataclass
+class Finger:
+    device: str          # None for a dummy
+    gate: str
+    left: str
+    right: str
+    length: int
+
+
+def flip(finger):
+    return Finger(finger.device, finger.gate, finger.right, finger.left, finger.length)
+
+
+@dataclass
+class Strip:
+    kind: str
+    width: int
+    fingers: list
+    x: int = 0
+
+    def __post_init__(self):
+        for one, two in zip(self.fingers, self.fingers[1:]):
+            if one.right != two.left:
+                raise ValueError(f"{one.device} and {two.device} share no region ({one.right}, {two.left})")
+
+    @property
+    def regions(self):
+        return [self.fingers[0].left] + [finger.right for finger in self.fingers]
+
+    def region_widths(self):
+        widths = []
+        for index in range(len(self.fingers) + 1):
+            width = REGION
+            if 0 < index < len(self.fingers):
+                one, two = self.fingers[index - 1].length, self.fingers[index].length
+                heads = (max(one, HEAD) + max(two, HEAD)) // 2 + 210
+                width = max(width, heads - (one + two) // 2, 500 - (one + two) // 2)
+            widths.append(up(width))
+        return widths
+
+    @property
+    def length(self):
+        return sum(self.region_widths()) + sum(finger.length for finger in self.fingers)
+
+    def layout(self):
+        """x of each region's centre and each gate's left edge, from the strip's left end."""
+        regions, gates, x = [], [], 0
+        widths = self.region_widths()
+        for index, width in enumerate(widths):
+            regions.append(x + width // 2)
+            x += width
+            if index < len(self.fingers):
+                gates.append(x)
+                x += self.fingers[index].length
+        return regions, gates
+
+
+def orient(devices, order, outer="drain"):
+    """Fingers of devices sharing their source, in the given order of device indices: a region
+    between two devices is the source, one between two fingers of a device its drain."""
+    fingers, left = [], None
+    for index, which in enumerate(order):
+        device = devices[which]
+        drain, gate, source = device.nodes[:3]
+        if left is None:
+            left = drain if outer == "drain" else source
+        if left == drain:
+            right = source
+        elif left == source:
+            nxt = order[index + 1] if index + 1 < len(order) else which
+            right = drain if nxt == which else source
+            if right == source:
+                raise ValueError(f"{device.name}: a finger with its source on both sides")
+        else:
+            raise ValueError(f"{device.name} shares no region with its neighbour")
+        fingers.append(Finger(device.name, gate, left, right, nm(device.l)))
+        left = right
+    return fingers
+
+
+def matched_order(units):
+    """A B B A, repeated for more fingers (A B B A A B B A), or A B for one finger each."""
+    if units == 1:
+        return [0, 1]
+    if units % 2:
+        raise ValueError(f"a matched pair needs an even finger count, not {units}")
+    return [0, 1, 1, 0] * (units // 2)
+
+
+def ratio_order(few, many):
+    """Pairs of unit fingers, the fewer device's pairs spread symmetrically among the others'."""
+    total = few + many
+    places = {round((index + 0.5) * total / few - 0.5) for index in range(few)}
+    order = []
+    for place in range(total):
+        order += [0, 0] if place in places else [1, 1]
+    return order
+
+
+def finger_width(device):
+    return nm(device.w / device.nf)
+
+
+def check_units(*devices):
+    widths = {finger_width(device) for device in devices}
+    lengths = {nm(device.l) for device in devices}
+    kinds = {device.kind for device in devices}
+    if len(widths) > 1 or len(lengths) > 1 or len(kinds) > 1:
+        names = ", ".join(device.name for device in devices)
+        raise ValueError(f"{names} must be equal unit fingers to share a diffusion")
+
+
+def dummies(kind, width, length, count, rail, inner):
+    """count dummy gates on the rail, the innermost sharing the active end region."""
+    length = min(length, DUMMY_MAX_LENGTH)
+    regions = [rail] * count + [inner]
+    return [Finger(None, rail, regions[index], regions[index + 1], length) for index in range(count)]
+
+
+def ended(kind, width, fingers, rail, count=2):
+    left = dummies(kind, width, fingers[0].length, count, rail, fingers[0].left)
+    right = [Finger(None, f.gate, f.right, f.left, f.length)
+             for f in reversed(dummies(kind, width, fingers[-1].length, count, rail, fingers[-1].right))]
+    return Strip(kind, width, left + fingers + right)
+
+
+def pair_strip(table, a, b, rail):
+    one, two = table[a], table[b]
+    check_units(one, two)
+    if one.m != 1 or two.m != 1 or one.nf != two.nf or one.nodes[2] != two.nodes[2]:
+        raise ValueError(f"{a} and {b} must have one source, m=1 and the same nf")
+    units = one.nf
+    return ended(one.kind, finger_width(one), orient([one, two], matched_order(units)), rail)
+
+
+def plain_strip(table, name):
+    device = table[name]
+    units = device.nf * device.m
+    return Strip(device.kind, finger_width(device), orient([device], [0] * units))
+
+
+# rings
+
+@dataclass
+class Ring:
+    name: str
+    well: str                    # "p": nfets in the substrate, "n": pfets in an nwell
+    strips: list
+    above: list                  # source and drain nets, one met2 level each, upwards
+    below: list                  # gate nets, one met2 level each, downwards
+    gaps: list = None            # strip gaps, default STRIP_GAP
+    x: int = 0
+    pins: dict = field(default_factory=dict)      # (side, net) -> x of its stubs
+    reach: dict = field(default_factory=dict)     # (side, net) -> extra x the strap must reach
+
+    @property
+    def rail(self):
+        return "VSS" if self.well == "p" else "VDD"
+
+    def __post_init__(self):
+        sd = {net for strip in self.strips for net in strip.regions}
+        gates = {finger.gate for strip in self.strips for finger in strip.fingers}
+        for nets, levels, side in ((sd, self.above, "source and drain"), (gates, self.below, "gate")):
+            missing = nets - set(levels)
+            if missing:
+                raise ValueError(f"ring {self.name}: no {side} level for {', '.join(sorted(missing))}")
+        for levels in (self.above, self.below):
+            if self.rail not in levels:
+                raise ValueError(f"ring {self.name}: the rail needs a level on each side")
+
+    @property
+    def inner_width(self):
+        gaps = self.gaps or [STRIP_GAP] * (len(self.strips) - 1)
+        return 2 * MARGIN + sum(strip.length for strip in self.strips) + sum(gaps)
+
+    @property
+    def width(self):
+        return self.inner_width + 2 * RING
+
+    @property
+    def tallest(self):
+        return max(strip.width for strip in self.strips)
+
+    def level(self, side, net):
+        if side == "above":
+            return self.base + 250 + self.above.index(net) * PITCH
+        return self.base - GATE_CONTACT - 450 - self.below.index(net) * PITCH
+
+    def space_below(self):
+        return GATE_CONTACT + 450 + (len(self.below) - 1) * PITCH + WIRE // 2 + 400
+
+    def space_above(self):
+        return max(250 + (len(self.above) - 1) * PITCH + WIRE // 2, self.tallest + ENDCAP) + 400
+
+
+class Row:
+    """Rings side by side on one diffusion baseline, with one outer bottom and top."""
+
+    def __init__(self, rings):
+        self.rings = rings
+
+    def place(self, y):
+        self.bottom = y
+        below = max(ring.space_below() for ring in self.rings)
+        above = max(ring.space_above() for ring in self.rings)
+        self.base = y + RING + below
+        self.top = self.base + above + RING
+        for ring in self.rings:
+            ring.base = self.base
+            ring.y0, ring.y1 = self.bottom, self.top
 
 
 class Layout:
     def __init__(self):
         self.cell = gdstk.Cell("core")
+        self.fingers = []
+        self.drops = []
+        self.trunks = []
 
     def rect(self, layer, x0, y0, x1, y1):
-        for v in (x0, y0, x1, y1):
-            assert v % GRID == 0, (layer, x0, y0, x1, y1)
-        layer_number, datatype = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                                      layer=layer_number, datatype=datatype))
+        for value in (x0, y0, x1, y1):
+            if value % GRID:
+                raise ValueError(f"{layer} edge off grid: {(x0, y0, x1, y1)}")
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((min(x0, x1) / 1000, min(y0, y1) / 1000),
+                                      (max(x0, x1) / 1000, max(y0, y1) / 1000),
+                                      layer=number, datatype=datatype))
 
     def square(self, layer, x, y, size):
         self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
-    def label(self, text, x, y):
-        layer_number, datatype = LAYERS["met1.label"]
-        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer_number,
-                                  texttype=datatype))
+    def label(self, text, layer, x, y):
+        number, datatype = LABELS[layer]
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
 
-    def via(self, x, y):
+    def via1(self, x, y):
         self.square("via", x, y, VIA)
+        self.rect("met1", x - WIRE // 2, y - 160, x + WIRE // 2, y + 160)
+        self.rect("met2", x - 160, y - WIRE // 2, x + 160, y + WIRE // 2)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 200)
+        self.rect("met2", x - 185, y - 145, x + 185, y + 145)
+        self.rect("met3", x - DROP // 2, y - 190, x + DROP // 2, y + 190)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 200)
+        self.rect("met3", x - DROP // 2, y - 190, x + DROP // 2, y + 190)
+        self.rect("met4", x - 170, y - TRUNK // 2, x + 170, y + TRUNK // 2)
 
 
 def contact_column(y0, y1, pitch):
@@ -166,708 +444,484 @@ def contact_column(y0, y1, pitch):
     return [first + index * pitch for index in range(count)]
 
 
-# strips
+def draw_strip(layout, ring, strip, x0):
+    base, w = ring.base, strip.width
+    regions, gates = strip.layout()
+    x1 = x0 + strip.length
+    layout.rect("diff", x0, base, x1, base + w)
+    if strip.kind.endswith("_lvt"):
+        layout.rect("lvtn", x0 - 180, base - 180, x1 + 180, base + w + 180)
 
-@dataclass
-class Strip:
-    """One diffusion strip: len(gates) gates between len(gates) + 1 regions."""
-    kind: str
-    w: int
-    l: int
-    regions: list
-    gates: list
-
-    @property
-    def region(self):
-        """Source/drain width, wider where neighbouring gate heads would crowd."""
-        if len(self.gates) > 1:
-            return max(REGION, HEAD + 210 - self.l)
-        return REGION
-
-    @property
-    def width(self):
-        return len(self.regions) * self.region + len(self.gates) * self.l
-
-
-def chain(table, names):
-    """Devices of equal w and l in one strip, each sharing a region with the next."""
-    first = table[names[0]]
-    finger = nm(first.w / first.fingers)
-    regions = [first.s]
-    gates = []
-    for name in names:
-        device = table[name]
-        assert nm(device.w / device.fingers) == finger and device.l == first.l, name
-        if regions[-1] == device.s:
-            ends = [device.d, device.s]
-        elif regions[-1] == device.d:
-            ends = [device.s, device.d]
-        else:
-            raise ValueError(f"{name} shares no region with the strip")
-        for index in range(device.fingers * device.m):
-            gates.append(device.g)
-            regions.append(ends[index % 2])
-    return Strip(first.kind, finger, nm(first.l), regions, gates)
-
-
-def abba(table, a, b):
-    """Two devices as A B B A, sharing their source if they can."""
-    one, two = table[a], table[b]
-    if one.fingers == two.fingers == 1:
-        # Under twice the minimum width a device cannot be split, so the pair is only A B
-        # on its shared source, the dummies giving both gates the same surroundings.
-        assert one.m == two.m == 1 and one.s == two.s and (one.w, one.l) == (two.w, two.l)
-        return [Strip(one.kind, nm(one.w), nm(one.l), [one.d, one.s, two.d], [one.g, two.g])]
-    assert one.fingers == two.fingers == 2 and one.m == two.m == 1
-    finger = nm(one.w / 2)
-    if one.s == two.s:
-        return [Strip(one.kind, finger, nm(one.l), [one.d, one.s, two.d, one.s, one.d],
-                      [one.g, two.g, two.g, one.g])]
-    return [Strip(one.kind, finger, nm(one.l), [one.s, one.d], [one.g]),
-            Strip(two.kind, finger, nm(two.l), [two.d, two.s], [two.g]),
-            Strip(two.kind, finger, nm(two.l), [two.s, two.d], [two.g]),
-            Strip(one.kind, finger, nm(one.l), [one.d, one.s], [one.g])]
-
-
-def dummy(kind, w, l):
-    rail = "VSS" if kind == "nfet" else "VDD"
-    return Strip(kind, w, l, [rail, rail], [rail])
-
-
-def single(table, name):
-    return chain(table, [name])
-
-
-def with_dummies(strips):
-    first, last = strips[0], strips[-1]
-    return ([dummy(first.kind, first.w, first.l)] + strips
-            + [dummy(last.kind, last.w, last.l)])
-
-
-# rows
-
-@dataclass
-class Group:
-    well: str            # "p" for nfets in the substrate, "n" for pfets in an nwell
-    strips: list
-
-
-def ring_sides(x0, y0, x1, y1, width):
-    """The four sides of a ring of the given width inside the box."""
-    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-            (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)]
-
-
-class Row:
-    """Groups side by side, each in its own guard ring, with every diffusion bottom on one line."""
-
-    def __init__(self, groups, held=None, flush_right=False):
-        self.groups = groups
-        self.held = held
-        self.flush_right = flush_right
-        self.top_pins = []       # (x, net, y where the met1 stub starts upwards)
-        self.bottom_pins = []    # (x, net, y where the met1 stub starts downwards)
-        self.shield_pins = set() # (x, y where a VSS stub beside the held node starts upwards)
-        tallest = max(strip.w for group in groups for strip in group.strips)
-        self.inner_bottom = -(GATE_CONTACT + CONTACT // 2 + 80) - RING_MARGIN
-        self.inner_top = tallest + ENDCAP + RING_MARGIN
-        self.height = self.inner_top - self.inner_bottom + 2 * RING
-
-    @property
-    def width(self):
-        groups = [2 * (RING + RING_MARGIN) + sum(strip.width for strip in group.strips)
-                  + STRIP_GAP * (len(group.strips) - 1) for group in self.groups]
-        return sum(groups) + GROUP_GAP * (len(groups) - 1)
-
-    def draw(self, layout, x, y):
-        """Draw with the ring's outer bottom left corner at (x, y); return the right edge."""
-        self.base = y - self.inner_bottom + RING
-        self.gaps = []
-        for group in self.groups:
-            x = self.draw_group(layout, group, x) + GROUP_GAP
-            self.gaps.append((x - GROUP_GAP, x))
-        self.gaps.pop()
-        self.bottom = y
-        self.top = y + self.height
-        return x - GROUP_GAP
-
-    def draw_group(self, layout, group, x0):
-        base = self.base
-        inner_x0 = x0 + RING
-        x = inner_x0 + RING_MARGIN
-        low_threshold = []
-        for strip in group.strips:
-            self.draw_strip(layout, strip, x, base)
-            if strip.kind == "pfet_lvt":
-                if low_threshold and low_threshold[-1][1] == x - STRIP_GAP:
-                    low_threshold[-1][1] = x + strip.width
-                else:
-                    low_threshold.append([x, x + strip.width])
-            x += strip.width + STRIP_GAP
-
-        # one lvtn over neighbouring lvt strips, since the gap between them is under lvtn spacing
-        for lx0, lx1 in low_threshold:
-            layout.rect("lvtn", lx0 - 180, base + self.inner_bottom + RING_MARGIN - 180,
-                        lx1 + 180, base + max(s.w for s in group.strips) + ENDCAP + 180)
-        inner_x1 = x - STRIP_GAP + RING_MARGIN
-        inner_y0 = base + self.inner_bottom
-        inner_y1 = base + self.inner_top
-        x1 = inner_x1 + RING
-        y0, y1 = inner_y0 - RING, inner_y1 + RING
-
-        # implants and well
-        ring_implant, body_implant = ("psdm", "nsdm") if group.well == "p" else ("nsdm", "psdm")
-        for rx0, ry0, rx1, ry1 in ring_sides(x0 - 125, y0 - 125, x1 + 125, y1 + 125, RING + 250):
-            layout.rect(ring_implant, rx0, ry0, rx1, ry1)
-        layout.rect(body_implant, inner_x0 + 125, inner_y0 + 125, inner_x1 - 125, inner_y1 - 125)
-        if group.well == "n":
-            layout.rect("nwell", x0 - 180, y0 - 180, x1 + 180, y1 + 180)
-
-        # ring: tap, licons and li1 on each side
-        for rx0, ry0, rx1, ry1 in ring_sides(x0, y0, x1, y1, RING):
-            layout.rect("tap", rx0, ry0, rx1, ry1)
-            layout.rect("li", rx0, ry0, rx1, ry1)
-        centre = RING // 2
-        for cx in contact_column(x0 + RING + 120, x1 - RING - 120, LICON_PITCH):
-            layout.square("licon", cx, y0 + centre, CONTACT)
-            layout.square("licon", cx, y1 - centre, CONTACT)
-        for cy in contact_column(inner_y0 + 120, inner_y1 - 120, LICON_PITCH):
-            layout.square("licon", x0 + centre, cy, CONTACT)
-            layout.square("licon", x1 - centre, cy, CONTACT)
-
-        # ring tie: one mcon at the top left corner, stub upwards
-        tie_x = x0 + centre
-        layout.square("mcon", tie_x, y1 - centre, CONTACT)
-        self.top_pins.append((tie_x, "VSS" if group.well == "p" else "VDD", y1 - centre - 145))
-        return x1
-
-    def jog(self, strip, index):
-        """Sideways shift of a region's stub just above the diffusion, moving the held node's
-        stubs and their neighbours apart. Two held regions side by side share one stub
-        between them."""
-        regions = strip.regions
-        pitch = strip.region + strip.l
-        held = [other for other in (index - 1, index + 1)
-                if 0 <= other < len(regions) and regions[other] == self.held]
-        others = [other for other in (index - 1, index + 1)
-                  if 0 <= other < len(regions) and regions[other] != self.held]
-        if regions[index] == self.held:
-            if held:
-                return (held[0] - index) * pitch // 2
-            assert len(others) == 1
-            return (index - others[0]) * JOG
-        if held:
-            assert len(held) == 1
-            return (index - held[0]) * JOG
-        return 0
-
-    def draw_strip(self, layout, strip, x0, y0):
-        w, l = strip.w, strip.l
-        x1 = x0 + strip.width
-        layout.rect("diff", x0, y0, x1, y0 + w)
-
-        # source and drain regions
-        licons = contact_column(y0 + 60, y0 + w - 60, LICON_PITCH)
-        li_y0 = licons[0] - CONTACT // 2 - 85
-        li_y1 = licons[-1] + CONTACT // 2 + 85
-        mcons = contact_column(li_y0, li_y1, MCON_PITCH)
-        x = x0
-        gate_centres = []
-        for index, net in enumerate(strip.regions):
-            cx = x + strip.region // 2
-            for cy in licons:
-                layout.square("licon", cx, cy, CONTACT)
-            layout.rect("li", cx - CONTACT // 2, li_y0, cx + CONTACT // 2, li_y1)
-            for cy in mcons:
-                layout.square("mcon", cx, cy, CONTACT)
-            stub_y = mcons[0] - CONTACT // 2 - 60
-            shift = self.jog(strip, index)
-            if shift:
-                jog_y = mcons[-1] + 20
-                layout.rect("met1", cx - WIRE // 2, stub_y, cx + WIRE // 2, jog_y + WIRE // 2)
-                layout.rect("met1", min(cx, cx + shift) - WIRE // 2, jog_y - WIRE // 2,
-                            max(cx, cx + shift) + WIRE // 2, jog_y + WIRE // 2)
-                cx, stub_y = cx + shift, jog_y - WIRE // 2
-                if net == self.held:
-                    for side in (-SHIELD_OFFSET, SHIELD_OFFSET):
-                        self.shield_pins.add((cx + side, jog_y + WIRE // 2 + 200))
-            self.top_pins.append((cx, net, stub_y))
-            x += strip.region
-            if index < len(strip.gates):
-                gate_centres.append(x + l // 2)
-                x += l
-
-        # gates, each contacted below the diffusion
-        cy = y0 - GATE_CONTACT
-        head_half = max(l // 2, HEAD // 2)
-        for cx, net in zip(gate_centres, strip.gates):
-            layout.rect("poly", cx - l // 2, cy, cx + l // 2, y0 + w + ENDCAP)
-            layout.rect("poly", cx - head_half, cy - CONTACT // 2 - 80,
-                        cx + head_half, cy + CONTACT // 2 + 50)
+    # sources and drains: licons, li, mcons and a met1 stub up to the net's strap
+    licons = contact_column(base + 60, base + w - 60, LICON_PITCH)
+    li_y0, li_y1 = licons[0] - CONTACT // 2 - 85, licons[-1] + CONTACT // 2 + 85
+    mcons = contact_column(li_y0, li_y1, MCON_PITCH)
+    for centre, net in zip(regions, strip.regions):
+        cx = x0 + centre
+        for cy in licons:
             layout.square("licon", cx, cy, CONTACT)
-            layout.rect("li", cx - HEAD // 2, cy - 100, cx + HEAD // 2, cy + 100)
+        layout.rect("li", cx - CONTACT // 2, li_y0, cx + CONTACT // 2, li_y1)
+        for cy in mcons:
             layout.square("mcon", cx, cy, CONTACT)
-            self.bottom_pins.append((cx, net, cy + CONTACT // 2 + 60))
-        layout.rect("npc", gate_centres[0] - head_half - 100, cy - CONTACT // 2 - 100,
-                    gate_centres[-1] + head_half + 100, cy + CONTACT // 2 + 100)
+        strap = ring.level("above", net)
+        layout.rect("met1", cx - WIRE // 2, min(mcons[0] - 145, strap - 160),
+                    cx + WIRE // 2, max(mcons[-1] + 145, strap + 160))
+        layout.via1(cx, strap)
+        ring.pins.setdefault(("above", net), []).append(cx)
+
+    # gates, each contacted below the diffusion and stubbed down to its strap
+    cy = base - GATE_CONTACT
+    heads = []
+    for left, finger in zip(gates, strip.fingers):
+        l = finger.length
+        cx = x0 + left + l // 2
+        half = max(l, HEAD) // 2
+        layout.rect("poly", cx - l // 2, cy - 165, cx + l // 2, base + w + ENDCAP)
+        layout.rect("poly", cx - half, cy - 165, cx + half, cy + 135)
+        layout.square("licon", cx, cy, CONTACT)
+        layout.rect("li", cx - HEAD // 2, cy - 100, cx + HEAD // 2, cy + 100)
+        layout.square("mcon", cx, cy, CONTACT)
+        strap = ring.level("below", finger.gate)
+        layout.rect("met1", cx - WIRE // 2, strap - 160, cx + WIRE // 2, cy + 145)
+        layout.via1(cx, strap)
+        ring.pins.setdefault(("below", finger.gate), []).append(cx)
+        heads.append((cx, half))
+        if finger.device:
+            layout.fingers.append({"device": finger.device, "x": (x0 + left + l // 2) / 1000,
+                                   "y": (base + w // 2) / 1000})
+    layout.rect("npc", heads[0][0] - heads[0][1] - 100, cy - 185, heads[-1][0] + heads[-1][1] + 100, cy + 185)
 
 
-# halves
+def draw_ring(layout, ring):
+    x0, y0, x1, y1 = ring.x, ring.y0, ring.x + ring.width, ring.y1
+    ix0, iy0, ix1, iy1 = x0 + RING, y0 + RING, x1 - RING, y1 - RING
+    x = ix0 + MARGIN
+    gaps = (ring.gaps or [STRIP_GAP] * (len(ring.strips) - 1)) + [0]
+    for strip, gap in zip(ring.strips, gaps):
+        strip.x = x
+        draw_strip(layout, ring, strip, x)
+        x += strip.length + gap
 
-def local(half, net):
-    return net if net in PORTS else f"{half}.{net}"
+    # implants and well
+    sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
+    tap_implant, body_implant = ("psdm", "nsdm") if ring.well == "p" else ("nsdm", "psdm")
+    for sx0, sy0, sx1, sy1 in sides:
+        layout.rect(tap_implant, sx0 - 125, sy0 - 125, sx1 + 125, sy1 + 125)
+    layout.rect(body_implant, ix0 + 125, iy0 + 125, ix1 - 125, iy1 - 125)
+    if ring.well == "n":
+        layout.rect("nwell", x0 - 180, y0 - 180, x1 + 180, y1 + 180)
+
+    # tap, li and met1 all round, licons and mcons at pitch
+    for sx0, sy0, sx1, sy1 in sides:
+        for layer in ("tap", "li", "met1"):
+            layout.rect(layer, sx0, sy0, sx1, sy1)
+    half = RING // 2
+    for cx in contact_column(ix0 + 120, ix1 - 120, LICON_PITCH):
+        for cy in (y0 + half, y1 - half):
+            layout.square("licon", cx, cy, CONTACT)
+    for cy in contact_column(iy0 + 120, iy1 - 120, LICON_PITCH):
+        for cx in (x0 + half, x1 - half):
+            layout.square("licon", cx, cy, CONTACT)
+    for cx in contact_column(ix0 + 120, ix1 - 120, 2 * MCON_PITCH):
+        for cy in (y0 + half, y1 - half):
+            layout.square("mcon", cx, cy, CONTACT)
+    for cy in contact_column(iy0 + 120, iy1 - 120, 2 * MCON_PITCH):
+        for cx in (x0 + half, x1 - half):
+            layout.square("mcon", cx, cy, CONTACT)
+
+    # The rail's straps, and any shields named RAIL:N, reach both sides of the ring.
+    for side, levels in (("above", ring.above), ("below", ring.below)):
+        for net in levels:
+            if net.split(":")[0] == ring.rail:
+                ring.reach.setdefault((side, net), []).extend([x0 + half, x1 - half])
+                for cx in (x0 + half, x1 - half):
+                    layout.square("via", cx, ring.level(side, net), VIA)
 
 
-def conveyor():
-    table = CONVEYOR
-    pair = with_dummies(abba(table, "XPAIRBUS", "XPAIRVD"))
-    bias = [chain(table, ["XTAIL", "XSINK"])]
-    load = with_dummies(abba(table, "XLOADDIODE", "XLOADOUT"))
-    drive = [single(table, "XDRIVE"), single(table, "XPASS"), single(table, "XOFFGATE"),
-             single(table, "XOFFFIRST"), single(table, "XOFFBUS")]
-    rows = [Row([Group("p", pair), Group("p", bias)]),
-            Row([Group("n", load), Group("n", drive)])]
-    return "conveyor", table, rows
+def draw_straps(layout, ring):
+    for side, levels in (("above", ring.above), ("below", ring.below)):
+        for net in levels:
+            xs = ring.pins.get((side, net), []) + ring.reach.get((side, net), [])
+            if not xs:
+                continue
+            y = ring.level(side, net)
+            layout.rect("met2", min(xs) - 160, y - WIRE // 2, max(xs) + 160, y + WIRE // 2)
 
 
-def memory():
-    table = MEMORY
-    tail = [single(table, "XTAIL")]
-    load = [single(table, "XOFFLEFT")] + with_dummies(abba(table, "XLOADLEFT", "XLOADOUT"))
-    switch = switch_around_dummy(table, "XSWITCH", "XDUMMY")
-    # Without the dummy after the switch, AZ put 0.1 fF more than AZ_B onto the storage gate.
-    sense = (with_dummies(abba(table, "XSENSEC", "XSENSEREF")) + [single(table, "XPARK")]
-             + [switch, dummy(switch.kind, switch.w, switch.l)])
-    store = with_dummies([single(table, "XSTORE")])
-    storage = [single(table, "XCASCODE")] + store + [single(table, "XSTART")]
+# wiring: met2 straps in the rings, met3 risers up and down, met4 trunks across
 
-    # When the switch closes, the storage gate supplies the charge that lifts OUT about 0.2 V
-    # from the park level. The transconductor, its loads and both switches therefore share the
-    # top row, and OUT stays in the one channel above it, away from M and SOURCE. The switching
-    # gates come last in the row, so no quiet track runs over their stubs, and the storage row
-    # sits under the switch.
-    rows = [Row([Group("p", storage)], held="GATE", flush_right=True),
-            Row([Group("p", tail), Group("n", load), Group("p", sense)], held="GATE")]
-    return "memory", table, rows
+def riser(layout, net, x, stops):
+    """met3 at x through the given (ring, side) straps of one net and any trunk heights,
+    with a via2 on each strap and a via3 on each trunk."""
+    ys = []
+    for stop in stops:
+        if isinstance(stop, int):
+            layout.via3(x, stop)
+            ys.append(stop)
+            continue
+        ring, side = stop
+        y = ring.level(side, net)
+        ring.reach.setdefault((side, net), []).append(x)
+        layout.via2(x, y)
+        ys.append(y)
+    y0, y1 = min(ys) - 190, max(ys) + 190
+    if y1 - y0 < 720:
+        y1 = y0 + 720
+    layout.rect("met3", x - DROP // 2, y0, x + DROP // 2, y1)
+    layout.drops.append((net, x, y0, y1))
 
 
-def switch_around_dummy(table, switch_name, dummy_name):
-    """The switch's two fingers on either side of its dummy, all sharing the held node."""
-    switch, compensation = table[switch_name], table[dummy_name]
-    finger = nm(compensation.w)
-    assert switch.fingers == 2 and switch.m == 1 and nm(switch.w) == 2 * finger
-    assert switch.l == compensation.l and compensation.s == compensation.d == switch.d
-    return Strip(switch.kind, finger, nm(switch.l), [switch.s, switch.d, switch.d, switch.s],
-                 [switch.g, compensation.g, switch.g])
+def trunk(layout, net, y, xs):
+    layout.rect("met4", min(xs) - 170, y - TRUNK // 2, max(xs) + 170, y + TRUNK // 2)
+    layout.trunks.append((net, y, min(xs) - 170, max(xs) + 170))
+
+
+def check_wiring(layout):
+    """Risers of different nets must keep met3 spacing, trunks met4 spacing."""
+    for index, (net, x, y0, y1) in enumerate(layout.drops):
+        for other, ox, oy0, oy1 in layout.drops[index + 1:]:
+            if other != net and abs(ox - x) < DROP_PITCH and y0 < oy1 + 300 and oy0 < y1 + 300:
+                raise ValueError(f"risers of {net} and {other} collide at x = {x / 1000:g} and {ox / 1000:g} um")
+    for index, (net, y, x0, x1) in enumerate(layout.trunks):
+        for other, oy, ox0, ox1 in layout.trunks[index + 1:]:
+            if other != net and abs(oy - y) < TRUNK_PITCH and x0 < ox1 + 300 and ox0 < x1 + 300:
+                raise ValueError(f"trunks of {net} and {other} collide at y = {y / 1000:g} um")
 
 
 # passives
 
-def passive_nets():
-    nets = []
-    for device in CONVEYOR.values():
-        if isinstance(device, Mim):
-            nets += [local("conveyor", device.top), local("conveyor", device.bottom)]
-        elif isinstance(device, Res):
-            nets += [local("conveyor", device.a), local("conveyor", device.b)]
-    return unique(nets)
-
-
-class Bands:
-    """Free heights for passive links: inside the rows, where no met2 track runs."""
-
-    def __init__(self, bands):
-        self.free = [y for y0, y1 in bands for y in range(y0 - y0 % PITCH + PITCH, y1, PITCH)]
-
-    def claim(self, low, high, near):
-        candidates = [y for y in self.free if low <= y <= high]
-        if not candidates:
-            raise ValueError(f"no free link height between {low} and {high}")
-        y = min(candidates, key=lambda value: abs(value - near))
-        self.free = [value for value in self.free if abs(value - y) >= PITCH]
-        return y
-
-
-def link(layout, trunk_x, net, x, y, from_met1=True):
-    """met2 from (x, y) to the net's trunk, starting on a via from met1 unless told otherwise."""
-    if from_met1:
-        layout.via(x, y)
-        layout.rect("met1", x - WIRE // 2, y - 160, x + WIRE // 2, y + 160)
-    layout.via(trunk_x[net], y)
-    layout.rect("met2", x - 160, y - WIRE // 2, trunk_x[net] + 160, y + WIRE // 2)
-    return net, y
-
-
-def via2(layout, x, y):
-    layout.square("via2", x, y, 200)
-    layout.rect("met2", x - 185, y - 145, x + 185, y + 145)
-
-
 def resistor(layout, w, l, cx, y0):
-    """Vertical high-resistance poly segment, body from y0 up; returns its top and bottom ends."""
+    """Vertical high-resistance poly, body from y0 up; returns the centres of its two met1 ends."""
     y1 = y0 + l
-    half_width = w // 2
-    layout.rect("poly", cx - half_width, y0 - 2080, cx + half_width, y1 + 2080)
-    layout.rect("polyres", cx - half_width, y0, cx + half_width, y1)
-    layout.rect("psdm", cx - half_width - 110, y0 - 2190, cx + half_width + 110, y1 + 2190)
-    layout.rect("npc", cx - half_width - 95, y0 - 2175, cx + half_width + 95, y1 + 2175)
-    layout.rect("rpm", cx - half_width - 460, y0 - 2280, cx + half_width + 460, y1 + 2280)
+    half = w // 2
+    layout.rect("poly", cx - half, y0 - 2080, cx + half, y1 + 2080)
+    layout.rect("polyres", cx - half, y0, cx + half, y1)
+    layout.rect("psdm", cx - half - 110, y0 - 2190, cx + half + 110, y1 + 2190)
+    layout.rect("npc", cx - half - 95, y0 - 2175, cx + half + 95, y1 + 2175)
+    layout.rect("rpm", cx - half - 460, y0 - 2280, cx + half + 460, y1 + 2280)
     for end, sign in ((y1, 1), (y0, -1)):
         far = end + sign * 2000
         layout.rect("licon", cx - 95, min(end, far), cx + 95, max(end, far))
-        layout.rect("li", cx - half_width, min(end - sign * 80, far + sign * 80),
-                    cx + half_width, max(end - sign * 80, far + sign * 80))
+        layout.rect("li", cx - half, min(end - sign * 80, far + sign * 80), cx + half, max(end - sign * 80, far + sign * 80))
         for index in range(6):
             layout.square("mcon", cx, end + sign * (95 + index * 360), CONTACT)
-        layout.rect("met1", cx - 125, min(end - sign * 55, end + sign * 2050),
-                    cx + 125, max(end - sign * 55, end + sign * 2050))
-    return y1 + 1900, y0 - 1900
+        layout.rect("met1", cx - 125, min(end - sign * 55, end + sign * 2050), cx + 125, max(end - sign * 55, end + sign * 2050))
+    return (cx, y1 + 1000), (cx, y0 - 1000)
 
 
-def run_up(layout, cx, y, bands, high=10 ** 9):
-    """met1 on from a resistor end up to the next free link height."""
-    target = bands.claim(y + 200, high, y + 200)
-    layout.rect("met1", cx - WIRE // 2, y - 100, cx + WIRE // 2, target)
-    return target
+MAX_SEGMENT = 12000
+RESISTOR_PITCH = 3000
 
 
-def run_down(layout, cx, y, bands, low=-10 ** 9):
-    target = bands.claim(low, y - 200, y - 200)
-    layout.rect("met1", cx - WIRE // 2, target, cx + WIRE // 2, y + 100)
-    return target
+def resistor_columns(device):
+    return -(-nm(device.l) // MAX_SEGMENT)
 
 
-def capacitor(layout, device, x0, y0, y_top, y_bottom):
-    """MIM capacitor, capm corner at (x0, y0); both plates leave on the right, on met2
-    landings at the given heights. Returns the landings, top plate first."""
+def resistor_ends(layout, device, x, y_top):
+    """A resistor as equal vertical segments rightwards from x, their top ends at y_top and
+    joined alternately at the bottom and the top; netgen merges them in series. Returns the
+    met1 ends of its first and second terminals."""
+    count = resistor_columns(device)
+    length = nm(device.l) // count
+    if length * count != nm(device.l) or length % GRID:
+        raise ValueError(f"{device.name}: l={device.l} does not split into {count} segments on the grid")
+    y0 = y_top - 1000 - length
+    ends = [resistor(layout, nm(device.w), length, x + index * RESISTOR_PITCH, y0) for index in range(count)]
+    for index in range(count - 1):
+        y = ends[index][1][1] if index % 2 == 0 else ends[index][0][1]
+        layout.rect("met1", x + index * RESISTOR_PITCH - 125, y - 150, x + (index + 1) * RESISTOR_PITCH + 125, y + 150)
+    last = ends[-1][1] if count % 2 else ends[-1][0]
+    return ends[0][0], last
+
+
+def resistor_end(layout, x, y, layers):
+    """Two cuts at each via level from a resistor's met1 end up to the last of layers."""
+    for dy in (-350, 350):
+        layout.square("via", x, y + dy, VIA)
+    layout.rect("met1", x - 160, y - 560, x + 160, y + 560)
+    layout.rect("met2", x - 160, y - 560, x + 160, y + 560)
+    if "met3" in layers:
+        for dy in (-300, 300):
+            layout.square("via2", x, y + dy, 200)
+        layout.rect("met3", x - 200, y - 560, x + 200, y + 560)
+    if "met4" in layers:
+        for dy in (-300, 300):
+            layout.square("via3", x, y + dy, 200)
+        layout.rect("met4", x - 200, y - 560, x + 200, y + 560)
+
+
+def capacitor(layout, device, x0, y0, edge):
+    """MIM capacitor with its capm corner at (x0, y0): met3 bottom plate, capm, and one met4
+    column on via3 cuts along the top plate's left or right edge. Returns the capm box and
+    the column's x."""
     width, length = nm(device.w), nm(device.l)
     x1, y1 = x0 + width, y0 + length
     layout.rect("capm", x0, y0, x1, y1)
-    layout.rect("met3", x0 - 200, y0 - 200, x1 + 800, y1 + 200)
-    layout.rect("met4", x0 + 195, y0 + 195, x1 - 195, y1 - 195)
-    for cx in range(x0 + 500, x1 - 400, 400):
-        for cy in range(y0 + 500, y1 - 400, 400):
-            layout.square("via3", cx, cy, 200)
+    layout.rect("met3", x0 - 200, y0 - 200, x1 + 200, y1 + 200)
 
-    # top plate: met4 out to its own met3, 1.34 um clear of the capm
-    layout.rect("met4", x1 - 1000, y_top - 200, x1 + 1850, y_top + 200)
-    layout.rect("met3", x1 + 1400, y_top - 300, x1 + 2350, y_top + 300)
-    layout.square("via3", x1 + 1600, y_top, 200)
-    via2(layout, x1 + 2050, y_top)
-
-    # bottom plate: via2 on the met3 margin
-    via2(layout, x1 + 500, y_bottom)
-    return (x1 + 2050, y_top), (x1 + 500, y_bottom)
+    # Magic counts met4 over met3 across the capm (84 aF/um2 and 70 aF/um of edge) on top of
+    # the kit's model, where the plate shields them, so met4 covers only one edge.
+    cx = x0 + 500 if edge == "left" else x1 - 500
+    layout.rect("met4", cx - 170, y0 + 330, cx + 170, y1 - 330)
+    for cy in range(y0 + 500, y1 - 400, 400):
+        layout.square("via3", cx, cy, 200)
+    return (x0, y0, x1, y1), cx
 
 
-def resistor_chain(layout, device, half, x, top, trunk_x, bands):
-    """A resistor as equal vertical segments leftwards from x, joined alternately at the
-    bottom and the top; netgen merges them in series. Returns its links and left edge."""
-    count = -(-nm(device.l) // MAX_SEGMENT)
-    length = nm(device.l) // count
-    assert length * count == nm(device.l) and length % GRID == 0, device
-    y0 = (top - length) // 2
-    y0 -= y0 % GRID
-    columns = [x - index * RESISTOR_PITCH for index in range(count)]
-    ends = [resistor(layout, nm(device.w), length, cx, y0) for cx in columns]
-    for index in range(count - 1):
-        y = ends[index][1] if index % 2 == 0 else ends[index][0]
-        layout.rect("met1", columns[index + 1] - WIRE // 2, y - 150, columns[index] + WIRE // 2, y + 150)
-
-    first = link(layout, trunk_x, local(half, device.a), columns[0],
-                 run_up(layout, columns[0], ends[0][0], bands))
-    if count % 2:
-        y = run_down(layout, columns[-1], ends[-1][1], bands)
+def plate_landing(layout, x, y, up_to_met4):
+    """Two cuts from a capacitor's met3 bottom plate: via2 down to met2, or via3 up to met4."""
+    layer = "via3" if up_to_met4 else "via2"
+    for dx in (-250, 250):
+        layout.square(layer, x + dx, y, 200)
+    if up_to_met4:
+        layout.rect("met4", x - 450, y - 200, x + 450, y + 200)
     else:
-        y = run_up(layout, columns[-1], ends[-1][0], bands)
-    last = link(layout, trunk_x, local(half, device.b), columns[-1], y)
-    return [first, last], columns[-1] - RESISTOR_PITCH
+        layout.rect("met2", x - 450, y - 200, x + 450, y + 200)
 
 
-def passives(layout, trunk_x, bands, top):
-    """The conveyor's resistors in columns left of the trunks, then its capacitors stacked
-    further left."""
-    bands = Bands(bands)
-    links = []
-    devices = [("conveyor", device) for device in CONVEYOR.values()]
+# the core
 
-    x = -2500
-    for half, device in devices:
-        if isinstance(device, Res):
-            new_links, x = resistor_chain(layout, device, half, x, top, trunk_x, bands)
-            links += new_links
-
-    right, y, widest = x - 500, 1000, 0
-    for half, device in devices:
-        if isinstance(device, Mim):
-            width, length = nm(device.w), nm(device.l)
-            if y + length > top - 1000:
-                right -= widest + 2350 + 3000
-                y, widest = 1000, 0
-            x0 = right - width - 2350
-            y_top = bands.claim(y + 1000, y + length - 1000, y + length // 2)
-            y_bottom = bands.claim(y + 1000, y + length - 1000, y + 1000)
-            landings = capacitor(layout, device, x0, y, y_top, y_bottom)
-            for net, (lx, ly) in zip((device.top, device.bottom), landings):
-                links.append(link(layout, trunk_x, local(half, net), lx, ly, False))
-            y += length + 1800
-            widest = max(widest, width)
-    return links
+def offset(ring, index):
+    """x of a strip's left end from the ring's outer left edge."""
+    gaps = ring.gaps or [STRIP_GAP] * (len(ring.strips) - 1)
+    return RING + MARGIN + sum(strip.length for strip in ring.strips[:index]) + sum(gaps[:index])
 
 
-def hold(layout, spine_x, gate_y, shield_y):
-    """The memory's zero resistor and hold capacitor right of the spine. GATE joins the
-    resistor's top end at gate_y, STORE runs from its bottom end to the capacitor's top
-    plate, and the bottom plate lands on the VSS shield at shield_y. Returns how far right
-    that shield must reach."""
-    zero, store = MEMORY["XZERO"], MEMORY["XHOLD"]
-    assert (zero.a, zero.b, store.top, store.bottom) == ("GATE", "STORE", "STORE", "VSS")
-
-    # resistor, GATE end up
-    cx = spine_x + 1500
-    body = gate_y - 1000 - nm(zero.l)
-    _, store_y = resistor(layout, nm(zero.w), nm(zero.l), cx, body)
-    layout.via(cx, gate_y)
-    layout.rect("met1", cx - WIRE // 2, gate_y - 160, cx + WIRE // 2, gate_y + 160)
-    layout.rect("met2", spine_x - 160, gate_y - WIRE // 2, cx + 160, gate_y + WIRE // 2)
-
-    # capacitor, its met3 margin up to the shield's top edge
-    x0 = cx + 1500
-    y1 = shield_y + 300
-    y0 = y1 - nm(store.l)
-    assert y0 + 1000 <= store_y <= y1 - 1000
-    (top_x, _), (bottom_x, _) = capacitor(layout, store, x0, y0, store_y, shield_y)
-    layout.via(cx, store_y)
-    layout.rect("met1", cx - WIRE // 2, store_y - 160, cx + WIRE // 2, store_y + 160)
-    layout.rect("met2", cx - 160, store_y - WIRE // 2, top_x + 160, store_y + WIRE // 2)
-    return bottom_x + 185
+def pin(ring, side, net, which=0):
+    return sorted(ring.pins[(side, net)])[which]
 
 
-# routing: met1 stubs and trunks run vertically, met2 tracks horizontally
-
-def row_nets(half, row):
-    """Nets of a row's regions (top) and gates (bottom), in track order from the row out.
-    Regions beside the held node come first, so that their stubs alongside its own stay
-    short."""
-    beside, top, bottom = [], [], []
-    for group in row.groups:
-        top.append("VSS" if group.well == "p" else "VDD")
-        for strip in group.strips:
-            regions = [local(half, net) for net in strip.regions]
-            for index, net in enumerate(regions):
-                if net == HELD:
-                    beside += [regions[other] for other in (index - 1, index + 1)
-                               if 0 <= other < len(regions) and regions[other] != HELD]
-            top += regions
-            bottom += [local(half, net) for net in strip.gates]
-    return unique(beside + top), unique(bottom)
+def gate_x(strip, device_names, which=0):
+    """Centre of one gate of the named devices in a drawn strip."""
+    _, gates = strip.layout()
+    xs = [strip.x + left + finger.length // 2 for left, finger in zip(gates, strip.fingers)
+          if finger.device in device_names]
+    return sorted(xs)[which]
 
 
-def unique(items):
-    return list(dict.fromkeys(items))
+def region_x(strip, net, which=0):
+    regions, _ = strip.layout()
+    xs = [strip.x + centre for centre, name in zip(regions, strip.regions) if name == net]
+    return sorted(xs)[which]
 
 
-class Channel:
-    """Tracks between two rows: the lower row's drains and sources, then the upper row's gates.
-    The held node's track goes between the two, with a VSS shield track on either side, so
-    that no other net's stub crosses it."""
-
-    def __init__(self, lower, upper):
-        up = keys("up", [net for net in apart(lower, upper, above=False) if net != HELD])
-        down = keys("down", [net for net in apart(upper, lower, above=True) if net != HELD])
-        middle = []
-        if HELD in lower or HELD in upper:
-            assert not (HELD in lower and HELD in upper)
-            middle = [("shield", 0), ("up" if HELD in lower else "down", HELD), ("shield", 1)]
-        self.nets = up + middle + down
-        self.pins = {}
-        self.height = max(2000, PITCH * (len(self.nets) + 1))
-
-    def place(self, y):
-        self.y = y
-        self.track = {key: y + PITCH * (index + 1) for index, key in enumerate(self.nets)}
-
-
-def keys(side, nets):
-    """Track keys of one side; a repeated net, such as a second VSS track, gets a count."""
-    result = []
-    for net in nets:
-        count = sum(1 for key in result if key[1] == net)
-        result.append((side, net) if count == 0 else (side, net, count))
-    return result
-
-
-def apart(nets, facing, above):
-    """One side's nets in track order, bottom up. Where switching and quiet nets share the
-    side, the switching tracks go furthest from their row with a VSS track between them and
-    the rest, so the quiet nets' stubs stay short and cross no switching track. A stepping
-    net instead keeps the track nearest its row, with a VSS track beside it, and where all
-    three kinds share the side the quiet nets go between the other two. Where the quiet nets
-    are only on the facing side, a VSS track goes between the two sides."""
-    switching = [net for net in nets if net in SWITCHING]
-    stepping = [net for net in nets if net in STEPPING]
-    rest = [net for net in nets if net not in SWITCHING + STEPPING and net != "VSS"]
-    if any(net in QUIET for net in rest):
-        if stepping and switching:
-            order = guarded(stepping) + ["VSS"] + rest + ["VSS"] + switching
-            return order[::-1] if above else order
-        if stepping:
-            return guarded(rest + ["VSS"] + stepping if above else stepping + ["VSS"] + rest)
-        if switching:
-            return switching + ["VSS"] + rest if above else rest + ["VSS"] + switching
-    elif (switching or stepping) and any(net in QUIET for net in facing):
-        others = [net for net in nets if net != "VSS"]
-        return guarded(["VSS"] + others if above else others + ["VSS"])
-    elif stepping and not switching:
-        order = guarded(stepping) + ["VSS"] + rest
-        return order[::-1] if above else order
-    return nets
-
-
-def guarded(nets):
-    """A VSS track between two stepping nets. OUT and LEFT step apart when the park switch
-    opens, and LEFT, the loads' gate, carries any kick it takes into the output current."""
-    result = []
-    for net in nets:
-        if result and net in STEPPING and result[-1] in STEPPING:
-            result.append("VSS")
-        result.append(net)
-    return result
-
-
-def gap_crossing(row, lower, upper):
-    """Where a net crosses the row between its two tracks: the middle of the gap between
-    groups that adds the least track."""
-    def added(x):
-        return sum(max(0, x - max(xs)) + max(0, min(xs) - x) for xs in (lower, upper))
-    middles = [(x0 + x1) // (2 * GRID) * GRID for x0, x1 in row.gaps]
-    return min(middles, key=added)
+def join(layout, rings, side, net):
+    """One met2 strap through the same level of neighbouring rings."""
+    y = rings[0].level(side, net)
+    assert all(ring.level(side, net) == y for ring in rings)
+    xs = [x for ring in rings for x in ring.pins.get((side, net), []) + ring.reach.get((side, net), [])]
+    layout.rect("met2", min(xs) - 160, y - WIRE // 2, max(xs) + 160, y + WIRE // 2)
+    return y
 
 
 def draw():
+    conveyor, memory = Table("conveyor"), Table("memory")
     layout = Layout()
-    rows = []
-    for half, table, half_rows in (conveyor(), memory()):
-        rows += [(half, row) for row in half_rows]
 
-    nets = [row_nets(half, row) for half, row in rows]
-    channels = [Channel([], nets[0][1])]
-    channels += [Channel(nets[index][0], nets[index + 1][1]) for index in range(len(rows) - 1)]
-    channels.append(Channel(nets[-1][0], []))
+    # conveyor strips
+    pair = pair_strip(conveyor, "XPAIRBUS", "XPAIRVD", "VSS")
+    tail, sink = conveyor["XTAIL"], conveyor["XSINK"]
+    check_units(tail, sink)
+    units = [tail.nf * tail.m, sink.nf * sink.m]
+    if units[0] % 2 or units[1] % 2:
+        raise ValueError("XTAIL and XSINK need an even number of unit fingers")
+    bias = ended(tail.kind, finger_width(tail), orient([tail, sink], ratio_order(units[0] // 2, units[1] // 2), "source"), "VSS")
 
-    # nets that leave their channel get a trunk
-    seen = {}
-    for index, channel in enumerate(channels):
-        for kind, net, *_ in channel.nets:
-            if kind != "shield" and net != HELD:
-                seen.setdefault(net, set()).add(index)
-    passive = passive_nets()
-    crossing = {net: sorted(seen[net]) for net in GAP_CROSSING if len(seen.get(net, ())) > 1}
-    trunked = unique(PORTS + [net for net, where in seen.items()
-                              if len(where) > 1 and net not in GAP_CROSSING] + passive)
+    # The drive's unit pairs go either side of the loads' A B B A, a dummy between.
+    diode, out, drive = conveyor["XLOADDIODE"], conveyor["XLOADOUT"], conveyor["XDRIVE"]
+    check_units(diode, out, drive)
+    if diode.nf != out.nf or diode.m != 1 or out.m != 1:
+        raise ValueError("XLOADDIODE and XLOADOUT must have m=1 and the same nf")
+    drive_units = drive.nf * drive.m
+    if drive_units % 4:
+        raise ValueError("XDRIVE needs a multiple of four unit fingers, half on each side of the loads")
+    loads = orient([diode, out], matched_order(diode.nf))
+    side = orient([drive], [0] * (drive_units // 2), "source")
+    spacer = min(nm(diode.l), DUMMY_MAX_LENGTH)
+    load = ended(diode.kind, finger_width(diode),
+                 side + [Finger(None, "VDD", side[-1].right, loads[0].left, spacer)] + loads
+                 + [Finger(None, "VDD", loads[-1].right, side[0].left, spacer)] + side, "VDD")
+    passing = plain_strip(conveyor, "XPASS")
+    offs = []
+    for one, two in ((conveyor["XOFFGATE"], conveyor["XOFFFIRST"]), (conveyor["XOFFBUS"], memory["XOFFLEFT"])):
+        check_units(one, two)
+        offs.append(Strip(one.kind, finger_width(one), orient([one], [0]) + [flip(f) for f in orient([two], [0])]))
 
-    # The VSS trunk stands between the other ports' trunks and the switching ones, and the
-    # labels keep the port order, which Magic takes for the subcircuit's.
-    quiet_ports = [net for net in PORTS if net not in SWITCHING and net != "VSS"]
-    order = quiet_ports + ["VSS"] + SWITCHING + [net for net in trunked if net not in PORTS]
-    trunk_x = {net: order.index(net) * PITCH for net in trunked}
-    rows_x = len(trunked) * PITCH + 1500
+    # memory strips
+    sense = pair_strip(memory, "XSENSEC", "XSENSEREF", "VSS")
+    sense_loads = pair_strip(memory, "XLOADLEFT", "XLOADOUT", "VDD")
+    storage = memory["XSTORE"]
+    store = ended(storage.kind, finger_width(storage), orient([storage], [0] * storage.nf), "VSS")
+    cascode = plain_strip(memory, "XCASCODE")
+    memory_tail = plain_strip(memory, "XTAIL")
 
-    # rows and channels, bottom up
-    y = 0
-    right = rows_x
-    widest = max(row.width for _, row in rows)
-    for index, (half, row) in enumerate(rows):
-        channels[index].place(y)
-        y += channels[index].height
-        x = rows_x + widest - row.width if row.flush_right else rows_x
-        right = max(right, row.draw(layout, x, y))
-        y = row.top
-    channels[-1].place(y)
-    top = y + channels[-1].height
-    spine_x = right + 1000
+    # The switch's two fingers stand either side of its dummy, sharing the storage gate.
+    switch, dummy = memory["XSWITCH"], memory["XDUMMY"]
+    if switch.nf != 2 or switch.m != 1 or finger_width(switch) != nm(dummy.w) or switch.l != dummy.l:
+        raise ValueError("XSWITCH must be two fingers, each the width and length of XDUMMY")
+    gate_net, az, source = switch.nodes[:3]
+    l = nm(switch.l)
+    switches = Strip(switch.kind, finger_width(switch),
+                     [Finger(switch.name, az, source, gate_net, l), Finger(dummy.name, dummy.nodes[1], gate_net, gate_net, l),
+                      Finger(switch.name, az, gate_net, source, l)])
+    park, start = memory["XPARK"], memory["XSTART"]
+    park_strip = Strip(park.kind, nm(park.w), [flip(f) for f in orient([park], [0])])
+    start_strip = Strip(start.kind, nm(start.w), orient([start], [0]))
 
-    # stubs and tracks
-    reach = {net: [] for net in trunked}
-    for index, (half, row) in enumerate(rows):
-        above, below = channels[index + 1], channels[index]
-        for x, net, y0 in row.top_pins:
-            key = ("up", local(half, net))
-            track = above.track[key]
-            layout.rect("met1", x - WIRE // 2, y0, x + WIRE // 2, track + 160)
-            layout.via(x, track)
-            above.pins.setdefault(key, []).append(x)
-        for x, net, y0 in row.bottom_pins:
-            key = ("down", local(half, net))
-            track = below.track[key]
-            layout.rect("met1", x - WIRE // 2, track - 160, x + WIRE // 2, y0)
-            layout.via(x, track)
-            below.pins.setdefault(key, []).append(x)
-    for index, (half, row) in enumerate(rows):
-        for x, y0 in sorted(row.shield_pins):
-            track = channels[index + 1].track[("shield", 0)]
-            layout.rect("met1", x - WIRE // 2, y0, x + WIRE // 2, track + 160)
-            layout.via(x, track)
+    # rings: source and drain levels upwards, gate levels downwards
+    c, m = "conveyor.", "memory."
+    rings = {
+        "bias": Ring("bias", "p", [bias, memory_tail], ["VSS", c + "TAIL", c + "GATE", m + "TAIL"], ["VSS", "NB"]),
+        "pair": Ring("pair", "p", [pair], ["VSS", c + "MIRROR", c + "FIRST", c + "TAIL"], ["VSS", "BUS", "VD"]),
+        "sense": Ring("sense", "p", [sense], ["VSS", m + "LEFT", m + "OUT", m + "TAIL"], ["VSS", "C", "VREST"]),
+        "switch": Ring("switch", "p", [park_strip, switches, start_strip],
+                       ["VSS", m + "LEFT", m + "OUT", "VSS:3", m + "GATE", "VSS:5", "M"], ["VSS", "AZ", "AZ_B", "START"]),
+        "loads": Ring("loads", "n", [load], ["VDD", c + "MIRROR", c + "FIRST", c + "GATE"], ["VDD", c + "MIRROR", c + "FIRST"]),
+        "pass": Ring("pass", "n", [passing], ["VDD", "BUS", "M"], ["VDD", c + "GATE"]),
+        "off": Ring("off", "n", offs, ["VDD", m + "LEFT", "BUS", c + "FIRST", c + "GATE"], ["VDD", "PD_B"]),
+        "sense_loads": Ring("sense_loads", "n", [sense_loads], ["VDD", m + "LEFT", m + "OUT"], ["VDD", m + "LEFT"]),
+        "store": Ring("store", "p", [store, cascode], ["VSS", m + "SOURCE", "M"], ["NC", "VSS", m + "GATE"]),
+    }
+    strips = {"conveyor": [bias, pair, load, passing] + offs,
+              "memory": [sense, sense_loads, store, cascode, memory_tail, switches, park_strip, start_strip]}
+    comp, null = conveyor["XCOMP"], conveyor["XNULL"]
+    hold, zero = memory["XHOLD"], memory["XZERO"]
+    conveyor.check_dummies(strips["conveyor"])
+    memory.check_dummies(strips["memory"] + [offs[-1]])
 
-    # nets that cross a row in a gap between its groups
-    for net, where in crossing.items():
-        assert len(where) == 2 and where[1] == where[0] + 1, net
-        below, above = channels[where[0]], channels[where[1]]
-        low, high = [next(key for key in channel.nets if key[1] == net) for channel in (below, above)]
-        x = gap_crossing(rows[where[0]][1], below.pins[low], above.pins[high])
-        layout.rect("met1", x - WIRE // 2, below.track[low] - 160, x + WIRE // 2, above.track[high] + 160)
-        for channel, key in ((below, low), (above, high)):
-            layout.via(x, channel.track[key])
-            channel.pins[key].append(x)
+    # placement: the compensation capacitor and its resistor on the left, then the rings in
+    # three rows, then the storage resistor and capacitor on the right
+    R = rings
+    bottom = Row([R["bias"]])
+    middle = Row([R[name] for name in ("pair", "sense", "switch")])
+    top = Row([R[name] for name in ("loads", "pass", "off", "sense_loads", "store")])
+    bottom.place(0)
+    middle.place(bottom.top + RING_GAP)
+    y_gate = middle.top + 600
+    y_bus, y_first = y_gate + TRUNK_PITCH, y_gate + 2 * TRUNK_PITCH
+    top.place(y_first + 1000)
+    y_m = top.top + 600
 
-    held = []
-    for channel in channels:
-        separated = any(key[1] in SWITCHING + STEPPING for key in channel.nets)
-        for key in channel.nets:
-            net = key[1]
-            if key[0] == "shield":
-                continue
-            xs = channel.pins.get(key, [])
-            if net == "VSS" and separated:
-                xs = xs + [x for pins in channel.pins.values() for x in pins]
-            track = channel.track[key]
-            if net in trunk_x:
-                xs = xs + [trunk_x[net]]
-                layout.via(trunk_x[net], track)
-                reach[net].append(track)
-            if net == HELD:
-                xs = xs + [spine_x]
-                layout.via(spine_x, track)
-                held.append(track)
-            layout.rect("met2", min(xs) - 160, track - WIRE // 2, max(xs) + 160, track + WIRE // 2)
+    comp_x1 = nm(comp.w)
+    null_x = comp_x1 + 2400
+    x = null_x + RESISTOR_PITCH * (resistor_columns(null) - 1) + 2000
+    for ring in top.rings:
+        ring.x = x
+        x += ring.width + RING_GAP
 
-    # held node: spine right of the rows, then its resistor and capacitor
-    layout.rect("met1", spine_x - WIRE // 2, min(held) - 160, spine_x + WIRE // 2, max(held) + 160)
-    shields = [channel.track[key] for channel in channels for key in channel.track
-               if key[0] == "shield"]
-    outermost = max(shields)
-    plate_x = hold(layout, spine_x, max(held), outermost)
-    for track in shields:
-        end = plate_x if track == outermost else spine_x + 500
-        layout.via(trunk_x["VSS"], track)
-        layout.rect("met2", trunk_x["VSS"] - 160, track - WIRE // 2, end, track + WIRE // 2)
-        reach["VSS"].append(track)
+    def centre(ring, index=0):
+        return ring.x + offset(ring, index) + ring.strips[index].length // 2
 
-    # passives on the left, linked to their trunks inside the row bands
-    bands = [(row.bottom + 500, row.top - 500) for _, row in rows]
-    for net, y in passives(layout, trunk_x, bands, top):
-        reach[net].append(y)
+    R["pair"].x = max(R["loads"].x, centre(R["loads"]) - R["pair"].width // 2)
+    R["sense"].x = max(R["pair"].x + R["pair"].width + 2 * RING_GAP, centre(R["sense_loads"]) - R["sense"].width // 2)
+    R["switch"].x = centre(R["store"]) - offset(R["switch"], 1) - switches.length // 2
+    shift = R["sense"].x + R["sense"].width + RING_GAP - R["switch"].x
+    if shift > 0:
+        R["switch"].x += shift
+        R["store"].x += shift
+    R["bias"].x = max(R["loads"].x, centre(R["pair"]) - offset(R["bias"], 0) - bias.length // 2)
+    tail_left = centre(R["sense"]) - memory_tail.length // 2
+    R["bias"].gaps = [max(STRIP_GAP, tail_left - (R["bias"].x + offset(R["bias"], 0) + bias.length))]
+    for ring in rings.values():
+        draw_ring(layout, ring)
 
-    # trunks and port labels
-    for net, x in trunk_x.items():
-        ys = reach[net] or [top // 2]
-        y0, y1 = min(ys) - 160, max(max(ys) + 160, min(ys) + 2000)
-        if net in SWITCHING:
-            # a short switching trunk grows downwards, clear of the quiet tracks above it
-            y0, y1 = min(min(ys) - 160, max(ys) + 160 - 2000), max(ys) + 160
-        layout.rect("met1", x - WIRE // 2, y0, x + WIRE // 2, y1)
-        if net in PORTS:
-            layout.label(net, x, y1 - 200)
+    # conveyor: tail, mirror and first stage between the rows
+    riser(layout, c + "TAIL", region_x(pair, c + "TAIL"), [(R["bias"], "above"), (R["pair"], "above")])
+    riser(layout, c + "MIRROR", region_x(pair, c + "MIRROR"),
+          [(R["pair"], "above"), (R["loads"], "below"), (R["loads"], "above")])
+    first = [region_x(pair, c + "FIRST"), region_x(offs[0], c + "FIRST")]
+    riser(layout, c + "FIRST", first[0], [(R["pair"], "above"), y_first, (R["loads"], "below"), (R["loads"], "above")])
+    riser(layout, c + "FIRST", first[1], [(R["off"], "above"), y_first])
+
+    # conveyor: bus, from the pair's gates to the pass device and its pull-up
+    bus = [gate_x(pair, {"conveyor.XPAIRBUS"}, -1), region_x(passing, "BUS"), region_x(offs[1], "BUS")]
+    riser(layout, "BUS", bus[0], [(R["pair"], "below"), y_bus])
+    riser(layout, "BUS", bus[1], [(R["pass"], "above"), y_bus])
+    riser(layout, "BUS", bus[2], [(R["off"], "above"), y_bus])
+    trunk(layout, "BUS", y_bus, bus)
+
+    # conveyor: pass gate, from the sink through the gap between the pairs
+    gap = R["pair"].x + R["pair"].width + 600 + DROP // 2
+    gate = [gap, region_x(load, c + "GATE", -1), gate_x(passing, {"conveyor.XPASS"}, -1),
+            region_x(offs[0], c + "GATE")]
+    riser(layout, c + "GATE", gate[0], [(R["bias"], "above"), y_gate])
+    riser(layout, c + "GATE", gate[1], [(R["loads"], "above"), y_gate])
+    riser(layout, c + "GATE", gate[2], [(R["pass"], "below"), y_gate])
+    riser(layout, c + "GATE", gate[3], [(R["off"], "above"), y_gate])
+
+    # rails: one VDD strap through the top row's wells, one VSS strap through the middle row
+    riser(layout, "VSS", gap + DROP_PITCH + 60, [(R["bias"], "above"), (R["pair"], "below")])
+
+    # memory: tail, and the transconductor's outputs to its loads and the switches
+    riser(layout, m + "TAIL", region_x(sense, m + "TAIL"), [(R["bias"], "above"), (R["sense"], "above")])
+    riser(layout, m + "OUT", region_x(sense, m + "OUT"), [(R["sense"], "above"), (R["sense_loads"], "above")])
+    riser(layout, m + "LEFT", region_x(sense, m + "LEFT"),
+          [(R["sense"], "above"), (R["sense_loads"], "below"), (R["sense_loads"], "above")])
+    R["switch"].reach.setdefault(("above", m + "LEFT"), []).append(region_x(park_strip, m + "LEFT"))
+    R["sense"].reach.setdefault(("above", m + "OUT"), []).append(region_x(switches, m + "OUT", -1))
+
+    # memory: storage gate from the switch up to the storage device, and M past it to its trunk
+    riser(layout, m + "GATE", region_x(switches, m + "GATE"), [(R["switch"], "above"), (R["store"], "below")])
+    held = [region_x(start_strip, "M"), region_x(passing, "M")]
+    riser(layout, "M", held[0], [(R["switch"], "above"), (R["store"], "above"), y_m])
+    riser(layout, "M", held[1], [(R["pass"], "above"), y_m])
+    trunk(layout, "M", y_m, held)
+
+    # compensation: capacitor, then the nulling resistor folded beside it, its GATE end on the trunk
+    capm, column = capacitor(layout, comp, 0, y_first + 1200 - nm(comp.l), "right")
+    top_end, bottom_end = resistor_ends(layout, null, null_x, y_gate)
+    if null.nodes[:2] != [c + "ZERO", c + "GATE"] or comp.nodes != [c + "FIRST", c + "ZERO"]:
+        raise ValueError("XCOMP and XNULL must run FIRST, ZERO, GATE")
+    layout.rect("met3", capm[2] + 200, capm[1] - 200, capm[2] + 1400, capm[3] + 200)
+    landing = (capm[2] + 900, top_end[1] if top_end[1] < capm[3] - 1000 else capm[3] - 1000)
+    plate_landing(layout, *landing, False)
+    resistor_end(layout, *top_end, [])
+    layout.rect("met2", landing[0], landing[1] - 200, top_end[0] + 160, landing[1] + 200)
+    if top_end[1] != landing[1]:
+        layout.rect("met2", top_end[0] - 160, min(top_end[1], landing[1]) - 200, top_end[0] + 160, max(top_end[1], landing[1]) + 200)
+    resistor_end(layout, *bottom_end, ["met3", "met4"])
+    gate.append(bottom_end[0])
+    trunk(layout, c + "GATE", y_gate, gate)
+    first.append(column)
+    trunk(layout, c + "FIRST", y_first, first)
+
+    # storage: zero resistor down from the switch's GATE strap, capacitor on the right
+    zero_x = R["switch"].x + R["switch"].width + 1500
+    y_held = R["switch"].level("above", m + "GATE")
+    if zero.nodes[:2] != [m + "GATE", m + "STORE"] or hold.nodes != [m + "STORE", "VSS"]:
+        raise ValueError("XZERO and XHOLD must run GATE, STORE, VSS")
+    gate_end, store_end = resistor_ends(layout, zero, zero_x, y_held)
+    resistor_end(layout, *gate_end, [])
+    R["switch"].reach.setdefault(("above", m + "GATE"), []).append(gate_end[0])
+    resistor_end(layout, *store_end, ["met3", "met4"])
+    hold_x0 = max(zero_x + RESISTOR_PITCH * (resistor_columns(zero) - 1) + 2400, R["store"].x + R["store"].width + 2700)
+    plate, column = capacitor(layout, hold, hold_x0, store_end[1] - 1500, "left")
+    layout.rect("met4", store_end[0] - 200, store_end[1] - 200, column + 170, store_end[1] + 200)
+    layout.rect("met3", hold_x0 - 1200, plate[1] - 200, hold_x0 - 200, plate[3] + 200)
+    for ring, side in ((R["switch"], "below"), (R["store"], "above")):
+        plate_landing(layout, hold_x0 - 700, ring.level(side, "VSS"), False)
+        ring.reach.setdefault((side, "VSS"), []).append(hold_x0 - 700)
+
+    # straps, the joins between neighbouring rings, and the ports' labels
+    for ring in rings.values():
+        draw_straps(layout, ring)
+    vdd = join(layout, top.rings[:4], "above", "VDD")
+    vss = join(layout, middle.rings, "below", "VSS")
+    join(layout, [R["sense"], R["switch"]], "above", m + "LEFT")
+    join(layout, [R["sense"], R["switch"]], "above", m + "OUT")
+    join(layout, [R["off"], R["sense_loads"]], "above", m + "LEFT")
+    layout.label("VDD", "met2", R["loads"].x + 600, vdd)
+    layout.label("VSS", "met2", R["pair"].x + 600, vss)
+    layout.label("BUS", "met4", bus[0], y_bus)
+    layout.label("M", "met4", held[0], y_m)
+    for net, ring in (("NB", "bias"), ("VD", "pair"), ("C", "sense"), ("VREST", "sense"), ("AZ", "switch"),
+                      ("AZ_B", "switch"), ("START", "switch"), ("NC", "store"), ("PD_B", "off")):
+        layout.label(net, "met2", pin(R[ring], "below", net), R[ring].level("below", net))
+    for index, net in enumerate(("PB", "PD")):
+        x = R["bias"].x + 600 + 1500 * index
+        layout.rect("met2", x - 400, bottom.top + 750, x + 400, bottom.top + 1050)
+        layout.label(net, "met2", x, bottom.top + 900)
+    check_wiring(layout)
     return layout
 
 
@@ -878,9 +932,12 @@ def main():
     layout = draw()
     library = gdstk.Library("hakion", unit=1e-6, precision=1e-9)
     library.add(layout.cell)
+    (x0, y0), (x1, y1) = layout.cell.bounding_box()
+    print(f"core: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
+    out.with_name(out.stem + "_fingers.json").write_text(json.dumps(layout.fingers, indent=1) + "\n")
 
 
 if __name__ == "__main__":
