@@ -49,5 +49,7 @@ XENDSENSE LEFT VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 XENDLEFT LEFT VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=1
 XENDOUT OUT VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=1
 XENDSTORE SOURCE VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
+* beside the LEFT pull-up, LEFT on both sides so that they leak nothing
+XENDPULLUP LEFT VDD LEFT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1638 as=0.1638 pd=1.62 ps=1.62 nf=1 m=2
 
 .ends

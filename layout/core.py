@@ -63,16 +63,12 @@ def up(value, step=10):
 @dataclass
 class Device:
     name: str
-    model: str
+    kind: str
     nodes: list
     w: float
     l: float
     nf: int = 1
     m: int = 1
-
-    @property
-    def kind(self):
-        return self.model.removeprefix("sky130_fd_pr__")
 
 
 MODELS = {"nfet_01v8": 4, "pfet_01v8": 4, "pfet_01v8_lvt": 4, "res_high_po": 3, "cap_mim_m3_1": 2}
@@ -147,7 +143,7 @@ class Table:
             raise ValueError(f"{name} drawn twice")
         self.used.add(name)
         device = self.devices[name]
-        return Device(f"{self.cell}.{name}", device.model, device.nodes, device.w, device.l, device.nf, device.m)
+        return Device(f"{self.cell}.{name}", device.kind, device.nodes, device.w, device.l, device.nf, device.m)
 
     def check_dummies(self, strips):
         """The schematic must list each drawn dummy that is not shorted (XEND..., by terminals
@@ -169,14 +165,17 @@ class Table:
                 drain, gate, source, bulk = device.nodes
                 key = (device.kind, *sorted((drain, source)), gate, bulk, nm(device.w / device.nf), nm(device.l))
                 listed[key] = listed.get(key, 0) + device.m * device.nf
+        wrong = []
         for key in sorted(set(drawn) | set(listed)):
             if drawn.get(key, 0) != listed.get(key, 0):
                 kind, source, drain, gate, bulk, w, l = key
                 if drain == bulk:
                     source, drain = drain, source
                 nets = " ".join(net.removeprefix(self.cell + ".") for net in (drain, gate, source, bulk))
-                raise ValueError(f"{self.path}: {drawn.get(key, 0)} drawn and {listed.get(key, 0)} listed dummies "
-                                 f"XEND... {nets} sky130_fd_pr__{kind} w={w / 1000:g} l={l / 1000:g}")
+                wrong.append(f"{drawn.get(key, 0)} drawn and {listed.get(key, 0)} listed: "
+                             f"XEND... {nets} sky130_fd_pr__{kind} w={w / 1000:g} l={l / 1000:g}")
+        if wrong:
+            raise ValueError(f"{self.path}: dummies differ from the drawing\n  " + "\n  ".join(wrong))
         missing = set(self.devices) - self.used
         if missing:
             raise ValueError(f"{self.path}: {', '.join(sorted(missing))} not drawn")
@@ -265,7 +264,9 @@ def orient(devices, order, outer="drain"):
 
 
 def matched_order(units):
-    """A B B A, repeated for more fingers (A B B A A B B A), or A B for one finger each."""
+    """A B B A, repeated for more fingers (A B B A A B B A), or A B for one finger each.
+    A B B A B A A B cannot share one diffusion: its fourth finger would have the common
+    source on both sides."""
     if units == 1:
         return [0, 1]
     if units % 2:
@@ -296,7 +297,7 @@ def check_units(*devices):
         raise ValueError(f"{names} must be equal unit fingers to share a diffusion")
 
 
-def dummies(kind, width, length, count, rail, inner):
+def dummies(length, count, rail, inner):
     """count dummy gates on the rail, the innermost sharing the active end region."""
     length = min(length, DUMMY_MAX_LENGTH)
     regions = [rail] * count + [inner]
@@ -304,19 +305,18 @@ def dummies(kind, width, length, count, rail, inner):
 
 
 def ended(kind, width, fingers, rail, count=2):
-    left = dummies(kind, width, fingers[0].length, count, rail, fingers[0].left)
-    right = [Finger(None, f.gate, f.right, f.left, f.length)
-             for f in reversed(dummies(kind, width, fingers[-1].length, count, rail, fingers[-1].right))]
+    left = dummies(fingers[0].length, count, rail, fingers[0].left)
+    right = [flip(finger) for finger in reversed(dummies(fingers[-1].length, count, rail, fingers[-1].right))]
     return Strip(kind, width, left + fingers + right)
 
 
-def pair_strip(table, a, b, rail):
+def pair_strip(table, a, b, rail, count=2):
     one, two = table[a], table[b]
     check_units(one, two)
     if one.m != 1 or two.m != 1 or one.nf != two.nf or one.nodes[2] != two.nodes[2]:
         raise ValueError(f"{a} and {b} must have one source, m=1 and the same nf")
     units = one.nf
-    return ended(one.kind, finger_width(one), orient([one, two], matched_order(units)), rail)
+    return ended(one.kind, finger_width(one), orient([one, two], matched_order(units)), rail, count)
 
 
 def plain_strip(table, name):
@@ -742,13 +742,27 @@ def draw():
                  side + [Finger(None, "VDD", side[-1].right, loads[0].left, spacer)] + loads
                  + [Finger(None, "VDD", loads[-1].right, side[0].left, spacer)] + side, "VDD")
     passing = plain_strip(conveyor, "XPASS")
-    offs = []
-    for one, two in ((conveyor["XOFFGATE"], conveyor["XOFFFIRST"]), (conveyor["XOFFBUS"], memory["XOFFLEFT"])):
-        check_units(one, two)
-        offs.append(Strip(one.kind, finger_width(one), orient([one], [0]) + [flip(f) for f in orient([two], [0])]))
+    gate_off, first_off, bus_off, left_off = (conveyor["XOFFGATE"], conveyor["XOFFFIRST"], conveyor["XOFFBUS"],
+                                              memory["XOFFLEFT"])
+    check_units(gate_off, first_off, bus_off, left_off)
+    offs = [Strip(gate_off.kind, finger_width(gate_off), orient([gate_off], [0]) + [flip(f) for f in orient([first_off], [0])]),
+            Strip(bus_off.kind, finger_width(bus_off), orient([bus_off], [0]))]
+
+    # The LEFT pull-up leaks into the transconductor's diode at ff and 70 C, and near a
+    # diffusion end its stress doubled that (0.25 to 0.51 mV of input offset, core_stress
+    # bench). It stands between dummies, those on its LEFT side with LEFT on both sides so
+    # that they leak nothing.
+    left_finger = orient([left_off], [0])[0]
+    length = left_finger.length
+    inner = [Finger(None, "VDD", left_finger.left, left_finger.left, length) for _ in range(2)]
+    outer = [Finger(None, "VDD", left_finger.right, left_finger.right, length) for _ in range(2)]
+    offs.append(Strip(left_off.kind, finger_width(left_off), inner + [left_finger] + outer))
 
     # memory strips
-    sense = pair_strip(memory, "XSENSEC", "XSENSEREF", "VSS")
+    # The transconductor's pair gets four dummies at each end. With two, the A fingers sit
+    # nearer the diffusion's ends than the B fingers, and the input offset read 0.50 mV at ff
+    # (core_stress bench) against 0.31 mV with four.
+    sense = pair_strip(memory, "XSENSEC", "XSENSEREF", "VSS", 4)
     sense_loads = pair_strip(memory, "XLOADLEFT", "XLOADOUT", "VDD")
     storage = memory["XSTORE"]
     store = ended(storage.kind, finger_width(storage), orient([storage], [0] * storage.nf), "VSS")
@@ -774,8 +788,9 @@ def draw():
         "bias": Ring("bias", "p", [bias, memory_tail], ["VSS", c + "TAIL", c + "GATE", m + "TAIL"], ["VSS", "NB"]),
         "pair": Ring("pair", "p", [pair], ["VSS", c + "MIRROR", c + "FIRST", c + "TAIL"], ["VSS", "BUS", "VD"]),
         "sense": Ring("sense", "p", [sense], ["VSS", m + "LEFT", m + "OUT", m + "TAIL"], ["VSS", "C", "VREST"]),
+        # M's strap is the lowest, so that its stub beside the start switch's GATE stays short.
         "switch": Ring("switch", "p", [park_strip, switches, start_strip],
-                       ["VSS", m + "LEFT", m + "OUT", "VSS:3", m + "GATE", "VSS:5", "M"], ["VSS", "AZ", "AZ_B", "START"]),
+                       ["M", m + "LEFT", m + "OUT", "VSS", m + "GATE", "VSS:5"], ["VSS", "AZ", "AZ_B", "START"]),
         "loads": Ring("loads", "n", [load], ["VDD", c + "MIRROR", c + "FIRST", c + "GATE"], ["VDD", c + "MIRROR", c + "FIRST"]),
         "pass": Ring("pass", "n", [passing], ["VDD", "BUS", "M"], ["VDD", c + "GATE"]),
         "off": Ring("off", "n", offs, ["VDD", m + "LEFT", "BUS", c + "FIRST", c + "GATE"], ["VDD", "PD_B"]),
@@ -783,11 +798,11 @@ def draw():
         "store": Ring("store", "p", [store, cascode], ["VSS", m + "SOURCE", "M"], ["NC", "VSS", m + "GATE"]),
     }
     strips = {"conveyor": [bias, pair, load, passing] + offs,
-              "memory": [sense, sense_loads, store, cascode, memory_tail, switches, park_strip, start_strip]}
+              "memory": [sense, sense_loads, store, cascode, memory_tail, switches, park_strip, start_strip, offs[2]]}
     comp, null = conveyor["XCOMP"], conveyor["XNULL"]
     hold, zero = memory["XHOLD"], memory["XZERO"]
     conveyor.check_dummies(strips["conveyor"])
-    memory.check_dummies(strips["memory"] + [offs[-1]])
+    memory.check_dummies(strips["memory"])
 
     # placement: the compensation capacitor and its resistor on the left, then the rings in
     # three rows, then the storage resistor and capacitor on the right
