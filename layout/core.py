@@ -719,7 +719,9 @@ def draw():
     layout = Layout()
 
     # conveyor strips
-    pair = pair_strip(conveyor, "XPAIRBUS", "XPAIRVD", "VSS")
+    # Four dummies at each end put the pair's A and B fingers nearer the same stress, and
+    # the wider strip still fits under the loads' ring.
+    pair = pair_strip(conveyor, "XPAIRBUS", "XPAIRVD", "VSS", 4)
     tail, sink = conveyor["XTAIL"], conveyor["XSINK"]
     check_units(tail, sink)
     units = [tail.nf * tail.m, sink.nf * sink.m]
