@@ -545,6 +545,167 @@ Offset with mismatch (offset_sigma, third attempt)
 Drawn core
 ----------
 
+layout/core.py draws the core from the sizes in cells/conveyor.spice and
+cells/memory.spice. It reads w, l, nf and m (or mult) of every device and
+stops with a message on a device it does not draw, a size it cannot read,
+devices that should be equal unit fingers but are not, and a drawn dummy
+that the schematic does not list (the message gives the line to write). A
+device with nf fingers is drawn as nf gates of w/nf, so a new width, length
+or finger count needs no change to the script. Every device sits in a guard
+ring of tap, li and metal 1 with licons and mcons at pitch all round. Nine
+rings stand in three rows, the compensation capacitor and its nulling
+resistor on the left and the storage resistor and capacitor on the right.
+
+========  ===========  ==========================================================
+Row       Ring         Strips, left to right (A and B are the matched halves)
+========  ===========  ==========================================================
+bottom    bias         conveyor tail and sink as unit pairs, sink tail sink sink
+                       tail sink, two dummies at each end; memory tail
+middle    pair         XPAIRBUS (A) and XPAIRVD (B), A B B A, four dummies at
+                       each end
+middle    sense        XSENSEC (A) and XSENSEREF (B), A B B A, four dummies at
+                       each end
+middle    switch       park switch; AZ switch, its dummy, AZ switch; start switch
+top       loads        two drive unit pairs, a dummy, XLOADDIODE (A) and XLOADOUT
+                       (B) as A B B A, a dummy, two drive unit pairs, two dummies
+                       at each end
+top       pass         XPASS, four fingers
+top       off          pull-ups of GATE and FIRST; of BUS; of LEFT, between two
+                       dummies at each side
+top       sense_loads  XLOADLEFT (A) and XLOADOUT (B), A B, two dummies at each
+                       end
+top       store        XSTORE, two dummies at each end; XCASCODE, two fingers
+========  ===========  ==========================================================
+
+A matched group is one continuous diffusion. Its dummies are gates on the
+rail at the group's own length (at most 2 um), and the one next to an active
+end region is listed in the schematic under its XEND name. With two or more
+fingers a device the order is A B B A, repeated as A B B A A B B A. The
+order A B B A B A A B cannot share one diffusion, since its fourth finger
+would have the common source on both sides. The memory's loads have one
+finger each, so they are drawn A B. That pair is mirror-symmetric on its
+diffusion, so both fingers see the same stress, but it is not common-centroid
+until the loads get two fingers each, which the script then draws A B B A.
+
+Each net is wired explicitly. Inside a ring every source and drain rises on
+a metal-1 stub to its net's metal-2 strap, and every gate falls to its net's
+strap below the diffusion. Each ring lists its nets' strap levels, and a
+strap spans only its own pins. Where a net continues into the next ring at
+the same level the straps are joined (VDD through the top row, VSS through
+the middle row, LEFT and OUT from the transconductor to the switches, LEFT
+to its pull-up). Between rows a net rises on metal 3 at one of its own pins.
+Three metal-4 trunks between the middle and the top row carry FIRST, the
+conveyor's GATE and BUS, and M runs above the top row. The script stops if
+two nets' risers or trunks come closer than their spacing.
+
+The storage gate leaves the AZ switch's strip on a strap between two VSS
+straps, rises straight to the storage device's gate strap and ends on XZERO
+beside the switch ring. AZ and AZ_B are strapped below the switch strip, on
+the other side of the diffusion, and put 0.016 and 0.015 fF onto GATE. M and
+OUT put 0.39 and 0.45 fF onto it, each from a region beside one of GATE's,
+in the start switch and in the AZ switch's own strip (in the first drawing
+each of them put under 0.16 fF onto GATE). OUT and LEFT stay in the sense,
+switch and load rings, couple 0.02 and 0.03 fF to M and nothing to SOURCE.
+Both capacitors have one metal-4 column on via3 cuts over their top plate,
+and two cuts at every via level between each plate and its wiring.
+
+layout/stress.py reads the drawn GDS and prints each finger's sa and sb
+(make layout runs it), and the core_stress bench puts them on the core's
+schematic with every finger as its own device under the kit's models. The
+matched fingers sit as follows (um, left finger first):
+
+==========================  ==============  ==============
+Device                      sa, sb          sa, sb
+==========================  ==============  ==============
+conveyor XPAIRBUS (A)       5.45, 9.32      9.32, 5.45
+conveyor XPAIRVD (B)        6.74, 8.03      8.03, 6.74
+conveyor XLOADDIODE (A)     9.32, 13.19     13.19, 9.32
+conveyor XLOADOUT (B)       10.61, 11.90    11.90, 10.61
+memory XSENSEC (A)          9.45, 16.32     16.32, 9.45
+memory XSENSEREF (B)        11.74, 14.03    14.03, 11.74
+memory XLOADLEFT (A)        4.87, 9.16
+memory XLOADOUT (B)         9.16, 4.87
+memory XSTORE               4.87, 4.87
+==========================  ==============  ==============
+
+The figures of the redrawn core (commit 7326877, working runs; core_stress
+is the schematic with the drawn sa and sb, the others the extracted core):
+
+===================================  ======================  ========================
+Figure                               Value                   Run
+===================================  ======================  ========================
+core area                            4990 um2 (141.0 x       signoff run core.toml
+                                     35.4 um)
+DRC (Magic full rules, KLayout)      0 errors                signoff run core.toml
+LVS                                  match                   signoff run core.toml
+largest wiring on an inner net       23.2 fF (conveyor       signoff extract
+                                     GATE), FIRST 22.1 fF
+bus error with stress                0.38 / 0.37 / 0.56 mV   core_stress, tt / ss / ff
+bus error, stress off                0.21 / 0.20 / 0.41 mV   core_stress, tt / ss / ff
+transconductor offset with stress    0.08 / 0.08 / 0.31 mV   core_stress, tt / ss / ff
+transconductor offset, stress off    0.003 / 0.001 / 0.25    core_stress, tt / ss / ff
+                                     mV
+loop margin (minimum, auto-zero)     64.5 degrees            loops, tt
+removal in one window                0.68                    memory, tt
+droop over a conversion              0.009 LSB (tt),         memory, tt and ff
+                                     0.012 LSB (ff)
+bus error of the extracted core      0.21 / 0.20 / 0.41 mV   signoff run core.toml,
+                                                             tt / ss / ff
+===================================  ======================  ========================
+
+The first drawing had 64.4 degrees, 0.69 and 0.025 LSB at tt, an area of
+7336 um2, and 33.1 fF on GATE and 52.3 fF on FIRST, 25.8 fF of it the
+double-counted capacitor below (signoff extract of baa182b).
+
+Dummies on separate diffusion
+  The first drawing put each matched group's dummies on diffusion of their
+  own, so the A fingers sat 0.29 um from a diffusion end and the B fingers
+  1.6 to 2.9 um in. The kit's stress model then gave 6.5 mV across the
+  conveyor's pair, 7.9 mV across its loads, 4.0 mV across the
+  transconductor's pair and 10.5 mV of bus error at tt, and no bench saw it,
+  since Magic's extraction writes no sa or sb. Every group is now one
+  diffusion with its dummies on it, and the core_stress bench prints the bus
+  error and the transconductor's offset with the drawn values.
+
+Transconductor offset from the A fingers' ends
+  With two dummies at each end the transconductor's A fingers sit 4.87 um
+  from their near end and the B fingers 7.16 um, and the input offset read
+  0.50 mV at ff, the row's limit being 0.5 mV (core_stress bench, stress on
+  every finger). Four dummies at each end bring it to 0.31 mV. The
+  conveyor's pair got four as well, which took the bus error with stress
+  from 0.91 to 0.56 mV at ff at no cost in area, since its ring stands
+  under the wider loads' ring.
+
+LEFT's pull-up leaks into the transconductor
+  The stress-free netlist already reads 0.25 mV of offset at ff, and without
+  XOFFLEFT it reads 0.00 mV. That L=0.15 pfet leaks into the load diode at
+  ff and 70 C. Drawn 0.29 um from a diffusion end its stress raised the leak
+  further, and the offset read 0.59 mV. It now stands between two dummies on
+  each side. Those on its LEFT side have LEFT on both sides, so they leak
+  nothing, and sa and sb are both 1.37 um. The 0.25 mV that remains is the
+  schematic's.
+
+Double-counted capacitance across the MIM capacitors
+  The first extraction added 25.8 fF between FIRST and ZERO across the
+  17 x 17 um capacitor and 99.7 fF between STORE and VSS across the
+  32 x 32 um one, on top of the devices. The kit's model already holds the
+  whole plate capacitance (2 fF/um2 and 0.19 fF/um of edge, 591 fF for the
+  smaller one). The extra comes from Magic's sky130A.tech, which counts
+  metal 4 over metal 3 (84.03 aF/um2 and 70.52 aF/um of metal-4 edge)
+  wherever the top plate's metal 4 covers the capacitor, where capm shields
+  metal 3 in silicon. Metal-4 stripes at 3 um pitch cut it only to 18.1 and
+  63.0 fF, since each stripe adds two edges. One metal-4 column along one
+  edge of each top plate leaves 2.8 fF and 7.8 fF (the latter with the real
+  crossing of the STORE strap over the plate's margin), so the loops were
+  checked with at most 0.5% of the smaller capacitor still counted twice.
+
+Via1 on the resistors' ends
+  A via pair on a resistor's 0.25 um metal-1 end failed Magic's via.5a
+  enclosure. The ends now carry a 0.32 um metal-1 pad under their vias.
+
+The notes below come from the first drawing, whose tracks were assigned
+from net classes. Their lessons still hold.
+
 Storage gate coupled to the switch's drive
   In the first drawing of the redesigned memory the storage gate's wires ran
   beside the others on the routing grid. The extraction put 4.06 fF from AZ
