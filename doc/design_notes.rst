@@ -645,10 +645,13 @@ bus error, stress off                0.21 / 0.20 / 0.41 mV   core_stress, tt / s
 transconductor offset with stress    0.08 / 0.08 / 0.31 mV   core_stress, tt / ss / ff
 transconductor offset, stress off    0.003 / 0.001 / 0.25    core_stress, tt / ss / ff
                                      mV
-loop margin (minimum, auto-zero)     64.5 degrees            loops, tt
-removal in one window                0.68                    memory, tt
-droop over a conversion              0.009 LSB (tt),         memory, tt and ff
-                                     0.012 LSB (ff)
+loop margin, minimum of three loops  64.5 / 60.4 / 63.7      loops, tt / ss / ff
+                                     degrees
+auto-zero loop margin                64.5 / 62.5 / 63.7      loops, tt / ss / ff
+                                     degrees
+removal in one window                0.68 / 0.85 / 0.89      memory, tt / ss / ff
+droop over a conversion              0.009 / 0.004 / 0.012   memory, tt / ss / ff
+                                     LSB
 bus error of the extracted core      0.21 / 0.20 / 0.41 mV   signoff run core.toml,
                                                              tt / ss / ff
 ===================================  ======================  ========================
