@@ -45,6 +45,8 @@ DROP_PITCH = 640
 TRUNK = 340
 TRUNK_PITCH = 700
 DUMMY_MAX_LENGTH = 2000
+MAX_SEGMENT = 12000
+RESISTOR_PITCH = 3000
 
 
 def nm(value_um):
@@ -609,10 +611,6 @@ def resistor(layout, w, l, cx, y0):
     return (cx, y1 + 1000), (cx, y0 - 1000)
 
 
-MAX_SEGMENT = 12000
-RESISTOR_PITCH = 3000
-
-
 def resistor_columns(device):
     return -(-nm(device.l) // MAX_SEGMENT)
 
@@ -668,15 +666,11 @@ def capacitor(layout, device, x0, y0, edge):
     return (x0, y0, x1, y1), cx
 
 
-def plate_landing(layout, x, y, up_to_met4):
-    """Two cuts from a capacitor's met3 bottom plate: via2 down to met2, or via3 up to met4."""
-    layer = "via3" if up_to_met4 else "via2"
+def plate_landing(layout, x, y):
+    """Two via2 cuts from a capacitor's met3 bottom plate down to a met2 pad."""
     for dx in (-250, 250):
-        layout.square(layer, x + dx, y, 200)
-    if up_to_met4:
-        layout.rect("met4", x - 450, y - 200, x + 450, y + 200)
-    else:
-        layout.rect("met2", x - 450, y - 200, x + 450, y + 200)
+        layout.square("via2", x + dx, y, 200)
+    layout.rect("met2", x - 450, y - 200, x + 450, y + 200)
 
 
 # the core
@@ -866,7 +860,7 @@ def draw():
     riser(layout, c + "GATE", gate[2], [(R["pass"], "below"), y_gate])
     riser(layout, c + "GATE", gate[3], [(R["off"], "above"), y_gate])
 
-    # rails: one VDD strap through the top row's wells, one VSS strap through the middle row
+    # rails: the bias ring's VSS up to the middle row's VSS strap
     riser(layout, "VSS", gap + DROP_PITCH + 60, [(R["bias"], "above"), (R["pair"], "below")])
 
     # memory: tail, and the transconductor's outputs to its loads and the switches
@@ -886,18 +880,18 @@ def draw():
 
     # compensation: capacitor, then the nulling resistor folded beside it, its GATE end on the trunk
     capm, column = capacitor(layout, comp, 0, y_first + 1200 - nm(comp.l), "right")
-    top_end, bottom_end = resistor_ends(layout, null, null_x, y_gate)
+    zero_end, gate_end = resistor_ends(layout, null, null_x, y_gate)
     if null.nodes[:2] != [c + "ZERO", c + "GATE"] or comp.nodes != [c + "FIRST", c + "ZERO"]:
         raise ValueError("XCOMP and XNULL must run FIRST, ZERO, GATE")
     layout.rect("met3", capm[2] + 200, capm[1] - 200, capm[2] + 1400, capm[3] + 200)
-    landing = (capm[2] + 900, top_end[1] if top_end[1] < capm[3] - 1000 else capm[3] - 1000)
-    plate_landing(layout, *landing, False)
-    resistor_end(layout, *top_end, [])
-    layout.rect("met2", landing[0], landing[1] - 200, top_end[0] + 160, landing[1] + 200)
-    if top_end[1] != landing[1]:
-        layout.rect("met2", top_end[0] - 160, min(top_end[1], landing[1]) - 200, top_end[0] + 160, max(top_end[1], landing[1]) + 200)
-    resistor_end(layout, *bottom_end, ["met3", "met4"])
-    gate.append(bottom_end[0])
+    landing = (capm[2] + 900, min(zero_end[1], capm[3] - 1000))
+    plate_landing(layout, *landing)
+    resistor_end(layout, *zero_end, [])
+    layout.rect("met2", landing[0], landing[1] - 200, zero_end[0] + 160, landing[1] + 200)
+    if zero_end[1] != landing[1]:
+        layout.rect("met2", zero_end[0] - 160, min(zero_end[1], landing[1]) - 200, zero_end[0] + 160, max(zero_end[1], landing[1]) + 200)
+    resistor_end(layout, *gate_end, ["met3", "met4"])
+    gate.append(gate_end[0])
     trunk(layout, c + "GATE", y_gate, gate)
     first.append(column)
     trunk(layout, c + "FIRST", y_first, first)
@@ -907,16 +901,16 @@ def draw():
     y_held = R["switch"].level("above", m + "GATE")
     if zero.nodes[:2] != [m + "GATE", m + "STORE"] or hold.nodes != [m + "STORE", "VSS"]:
         raise ValueError("XZERO and XHOLD must run GATE, STORE, VSS")
-    gate_end, store_end = resistor_ends(layout, zero, zero_x, y_held)
-    resistor_end(layout, *gate_end, [])
-    R["switch"].reach.setdefault(("above", m + "GATE"), []).append(gate_end[0])
+    held_end, store_end = resistor_ends(layout, zero, zero_x, y_held)
+    resistor_end(layout, *held_end, [])
+    R["switch"].reach.setdefault(("above", m + "GATE"), []).append(held_end[0])
     resistor_end(layout, *store_end, ["met3", "met4"])
     hold_x0 = max(zero_x + RESISTOR_PITCH * (resistor_columns(zero) - 1) + 2400, R["store"].x + R["store"].width + 2700)
     plate, column = capacitor(layout, hold, hold_x0, store_end[1] - 1500, "left")
     layout.rect("met4", store_end[0] - 200, store_end[1] - 200, column + 170, store_end[1] + 200)
     layout.rect("met3", hold_x0 - 1200, plate[1] - 200, hold_x0 - 200, plate[3] + 200)
     for ring, side in ((R["switch"], "below"), (R["store"], "above")):
-        plate_landing(layout, hold_x0 - 700, ring.level(side, "VSS"), False)
+        plate_landing(layout, hold_x0 - 700, ring.level(side, "VSS"))
         ring.reach.setdefault((side, "VSS"), []).append(hold_x0 - 700)
 
     # straps, the joins between neighbouring rings, and the ports' labels
