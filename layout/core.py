@@ -148,16 +148,14 @@ class Table:
         return Device(f"{self.cell}.{name}", device.kind, device.nodes, device.w, device.l, device.nf, device.m)
 
     def check_dummies(self, strips):
-        """The schematic must list each drawn dummy that is not shorted (XEND..., by terminals
-        and size), and every other device must be drawn."""
+        """The schematic must list each dummy drawn in the cell's strips that is not shorted
+        (XEND..., by terminals and size), and every other device must be drawn."""
         drawn, listed = {}, {}
         for strip in strips:
             bulk = "VSS" if strip.kind.startswith("nfet") else "VDD"
             for finger in strip.fingers:
                 nets = {finger.gate, finger.left, finger.right, bulk}
                 if finger.device or len(nets) == 1:
-                    continue
-                if not any(net.startswith(self.cell + ".") for net in nets):
                     continue
                 key = (strip.kind, *sorted((finger.left, finger.right)), finger.gate, bulk, strip.width, finger.length)
                 drawn[key] = drawn.get(key, 0) + 1
@@ -793,7 +791,7 @@ def draw():
         "sense_loads": Ring("sense_loads", "n", [sense_loads], ["VDD", m + "LEFT", m + "OUT"], ["VDD", m + "LEFT"]),
         "store": Ring("store", "p", [store, cascode], ["VSS", m + "SOURCE", "M"], ["NC", "VSS", m + "GATE"]),
     }
-    strips = {"conveyor": [bias, pair, load, passing] + offs,
+    strips = {"conveyor": [bias, pair, load, passing] + offs[:2],
               "memory": [sense, sense_loads, store, cascode, memory_tail, switches, park_strip, start_strip, offs[2]]}
     comp, null = conveyor["XCOMP"], conveyor["XNULL"]
     hold, zero = memory["XHOLD"], memory["XZERO"]

@@ -51,3 +51,40 @@ def test_the_core_draws_from_the_cells():
     layout = core.draw()
     names = {finger["device"] for finger in layout.fingers}
     assert {"conveyor.XPAIRBUS", "conveyor.XPAIRVD", "memory.XSENSEC", "memory.XSTORE"} <= names
+
+
+PAIR = """* pair
+.subckt pair A B T IN VSS
+XONE A IN T VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 m=1
+XTWO B IN T VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 m=1
+{dummies}.ends
+"""
+
+
+def pair_table(tmp_path, monkeypatch, dummies):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "pair.spice").write_text(PAIR.format(dummies=dummies))
+    monkeypatch.setattr(core, "PORTS", ["A", "B", "T", "IN", "VSS"])
+    monkeypatch.setattr(core, "ROOT", tmp_path)
+    table = core.Table("pair")
+    return table, core.pair_strip(table, "XONE", "XTWO", "VSS")
+
+
+def test_the_pair_is_abba_with_its_dummies_listed(tmp_path, monkeypatch):
+    table, strip = pair_table(tmp_path, monkeypatch, "XENDONE A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2\n")
+    assert [finger.device for finger in strip.fingers] == [None, None, "pair.XONE", "pair.XTWO", "pair.XTWO",
+                                                           "pair.XONE", None, None]
+    assert strip.regions == ["VSS", "VSS", "A", "T", "B", "T", "A", "VSS", "VSS"]
+    table.check_dummies([strip])
+
+
+def test_an_unlisted_or_wrong_dummy_fails(tmp_path, monkeypatch):
+    table, strip = pair_table(tmp_path, monkeypatch, "")
+    with pytest.raises(ValueError, match="XEND... A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1"):
+        table.check_dummies([strip])
+
+
+def test_a_wrongly_sized_dummy_fails(tmp_path, monkeypatch):
+    table, strip = pair_table(tmp_path, monkeypatch, "XENDONE A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=2\n")
+    with pytest.raises(ValueError, match="dummies differ"):
+        table.check_dummies([strip])
