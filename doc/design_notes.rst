@@ -704,9 +704,10 @@ Double-counted capacitance across the MIM capacitors
 
 M beside the storage gate in the start switch
   The start switch has GATE and M in neighbouring regions. With M's strap at
-  the top of the switch ring, its stub rose 3.25 um beside GATE's, and M put
-  0.51 fF onto GATE (signoff extract). M's strap is now the lowest in that
-  ring, and M rises on metal 3 from there, which leaves 0.39 fF.
+  the top of the switch ring, M's stub ran beside GATE's the whole 2.25 um up
+  to GATE's strap, and M put 0.51 fF onto GATE (signoff extract). M's strap
+  is now the lowest in that ring, and M rises on metal 3 from there, which
+  leaves 0.39 fF.
 
 Via1 on the resistors' ends
   A via pair on a resistor's 0.25 um metal-1 end failed Magic's via.5a
