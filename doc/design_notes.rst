@@ -52,6 +52,37 @@ Auto-zero loop with 10 degrees of margin
   79 degrees at tt, ss and ff, and also lowers the memory's kT/C noise at
   the pixel.
 
+Gain spread through the mirror and the hold
+  The mirror's units were 0.5 x 1 um and the hold's main devices 8 x 1 um,
+  so with mismatch the gain from the bus current to the held current spread
+  by 3.69% sigma over 16 samples at tt (front-end bench, schematic, DC sweep
+  of 0.9 to 2.7 uA with the hold tracking), 3.4% of it from the mirror, and
+  the model's INL with DAC and block mismatch read 1.2 to 3.0 LSB. Tried at
+  tt over the same 16 samples, with the auto-zero loop's margin from the
+  loops bench (schematic core, 63.3 degrees before):
+
+  ==================  ===============  ============  ==============
+  mirror unit (um)    hold device      gain sigma    loop margin
+  ==================  ===============  ============  ==============
+  1 x 4               12 x 1.5         1.83%         (not run)
+  2 x 2               12 x 1.5         1.90%         (not run)
+  2 x 2               16 x 2           1.72%         (not run)
+  2 x 4               16 x 2           1.19%         43.9 degrees
+  2 x 3               16 x 2           1.31%         (not run)
+  1.5 x 3             16 x 2           1.30%         50.1 degrees
+  1.5 x 3             20 x 2.5         1.17%         46.8 degrees
+  1.5 x 3             24 x 3           1.09%         43.1 degrees
+  ==================  ===============  ============  ==============
+
+  The 1 x 4 um unit also bent the mirror to 0.20% of span at ss, over its
+  0.12% row. The mirror's input pole and the hold's input node both sit
+  inside the auto-zero loop, so the units are 1.5 x 3 um and the hold's
+  devices 16 x 2 um, which leaves 1.30% sigma (mirror_gain_spread, at most
+  1.5%) and costs the loop about 13 degrees at tt. Curvature and headroom
+  hold at every corner and crossing (at most 0.077% and 0.22% at ss). The
+  model's INL with mismatch now reads 0.50 to 1.05 LSB and its SNDR 46.0
+  to 48.5 dB over 4 samples at tt (model_dnl bench), DNL 0.19 to 0.41 LSB.
+
 Back end
 --------
 
