@@ -6,6 +6,10 @@
 * KLU, the sparse solver: half the CPU time of the default, with the same codes
 .option klu
 
+* The floating gate sees ngspice's gmin across each junction, a picoampere leak at the
+* default 1e-12 S, so it is set well below the kit's own leakage.
+.option gmin=1e-15
+
 .include top/row.spice
 .param vrst=0.3
 .param tclk=83.3333n

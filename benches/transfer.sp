@@ -1,4 +1,4 @@
-* hakion transfer: reset from a trapped-charge offset, then nine pH inputs from 2 to 12
+* hakion transfer: reset from a trapped-charge offset, then nine pH inputs from 2 to 12 out of order
 
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
@@ -7,6 +7,10 @@
 * the DAC's and the hold's currents into C. KLU, the sparse solver, and a 5 ns print step,
 * which no longer caps the time step at 1 ns, halve the CPU time with the same codes.
 .option klu method=gear
+
+* The floating gate sees ngspice's gmin across each junction, a picoampere leak at the
+* default 1e-12 S, so it is set well below the kit's own leakage.
+.option gmin=1e-15
 
 .include top/row.spice
 .include top/channel.spice
@@ -27,7 +31,9 @@ VRSTB RSTBS 0 PWL(0 0 2.38333u 0 2.68333u {vdd})
 RRSTB RSTBS RST_B 1k
 
 * solution: 16.7 mV/pH, pH 7 during reset, then the nine inputs, one a conversion
-.param ph1=2 ph2=3.25 ph3=4.5 ph4=5.75 ph5=7 ph6=8.25 ph7=9.5 ph8=10.75 ph9=12
+* The inputs interleave low and high pH, so that a drift of the floating gate in time shows
+* as error from the best-fit line rather than as gain.
+.param ph1=7 ph2=2 ph3=10.75 ph4=4.5 ph5=12 ph6=3.25 ph7=9.5 ph8=5.75 ph9=8.25
 .param volts_per_ph=16.7m
 VSOL SOLS 0 PWL(0 0 3010.333n 0 3030.333n {(7-ph1)*volts_per_ph} 4010.333n {(7-ph1)*volts_per_ph} 4030.333n {(7-ph2)*volts_per_ph}
 + 5010.333n {(7-ph2)*volts_per_ph} 5030.333n {(7-ph3)*volts_per_ph} 6010.333n {(7-ph3)*volts_per_ph} 6030.333n {(7-ph4)*volts_per_ph}

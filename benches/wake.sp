@@ -1,5 +1,10 @@
 * hakion wake: PD held with the clock running, then released; logic as kit cells at transistor level
 
+* The storage gate floats between auto-zero windows, and ngspice's gmin across each
+* junction is a picoampere leak at the default 1e-12 S, so it is set well below the kit's
+* own leakage.
+.option gmin=1e-15
+
 .include top/row.spice
 .include top/channel.spice
 .include build/logic/sar_ctrl.spice
@@ -22,10 +27,10 @@ XCHAN VDD VSS BUS IREF PD SELREF_B SELSIG_B SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L
 * The row's own cells, with the signal pixel held in reset 35 mV below the reference
 * pixel's gate, near full scale. A floating gate set before release would follow its
 * drain and the bus as they rise at wake-up, and land well past full scale.
-XSIGNAL VDD VSS BUS FGSIG VRSTSIG RST RST_B SELSIG_B pixel
+XSIGNAL VDD VSS BUS FGSIG VRSTSIG RST SELSIG_B pixel
 XMEMBRANE FGSIG SOL membrane
-XIDLE VDD VSS BUS VRST VRST VSS VDD VDD pixel m=126
-XREFERENCE VDD VSS BUS VRST VRST VSS VDD SELREF_B pixel
+XIDLE VDD VSS BUS VRST VRST VSS VDD pixel m=126
+XREFERENCE VDD VSS BUS VRST VRST VSS SELREF_B pixel
 CWIRE BUS VSS 150f
 
 * output loads
@@ -60,7 +65,6 @@ RVRST VRSTS VRST 1k
 VVRSTSIG VRSTSIGS 0 {vrst-0.035}
 RVRSTSIG VRSTSIGS VRSTSIG 1k
 VRST RST 0 {vdd}
-VRSTB RST_B 0 0
 VSOL SOL 0 0
 
 * storage gate at 0 V, as after a long power-down: a bench nfet holds it there while PD is

@@ -5,6 +5,209 @@ Each design failure met on the way, with its cause and fix. Figures name the
 bench and corner that gave them, and whether they come from the schematic, the
 extracted core or the model.
 
+Pixel
+-----
+
+The pixel contains three transistors. The sensing device is a 1 um x 1 um
+pfet_01v8 with its source and well on VDD and its gate on the floating node
+FG. The select switch joins its drain to the row bus, which the conveyor
+holds at VD, so the sensing device runs in triode at VSD 0.3 V with a gain
+of 16.7 to 20.0 uS over the corners (pixel bench). The reset switch is the
+smallest nfet_01v8 and ties FG to VRST while RST is high. The gate is reset
+once in a pH-7 solution and then floats, with the membrane (6.65 fF to the
+solution) and the sensing device's gate making up about 14 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - W/L (um)
+     - Connection
+   * - XSENSE
+     - pfet_01v8
+     - 1/1
+     - gate FG, source and well VDD, drain to the select
+   * - XSELECT
+     - pfet_01v8
+     - 2 x 9/0.18
+     - BUS on the shared drain, gate SEL_B
+   * - XRESET
+     - nfet_01v8
+     - 0.42/0.15
+     - FG to VRST, gate RST, body VSS
+
+RST falls with a slow edge (300 ns in the benches) while the signal pixel is
+selected, so the switch's channel charge flows back to VRST. What the edge
+cannot return is the overlap charge that arrives after the switch has turned
+off, and that sets the pedestal. The row keeps its RST_B port for the decks
+that drive it, but nothing in the pixel uses it.
+
+The floating gate's only leakage path in the kit's models is the reset
+switch's drain junction to the substrate, which takes current out of FG, so
+the gate falls slowly between resets. The sensing device's gate carries no
+current in the models. ngspice's gmin (1e-12 S by default) would add a
+picoampere across that junction, so every bench with a floating node
+(transfer, reset, wake and pixel) runs at gmin=1e-15.
+
+Compensated reset removed
+  The first cut had four transistors, with a 1.68 um pfet on RST_B beside
+  the reset nfet to cancel its overlap charge. That met the pedestal
+  (at most 0.41 mV) but broke the specification's three transistors, and
+  the pfet's drain junction to its n-well was most of the gate's leakage
+  (about 70 fA at tt and 180 fA net at ff, 70 C, at gmin=1e-15). The pfet
+  is gone and the pixel port RST_B with it.
+
+Reset pedestal of a single switch (reset_pedestal, not met)
+  The row asks for at most 3 mV at either end of the reset window. No
+  single 1.8 V nfet reaches it on this gate.
+
+  1. nfet_01v8 0.42/0.15, 300 ns edge (this design). Reset bench, schematic
+     pixel and extracted core, working runs of this design: -8.19, -8.85
+     and -7.64 mV at tt, ss and ff, the same within 0.01 mV at both ends of
+     the window. The transfer bench reads -8.17 and -8.84 mV at tt and ss.
+  2. Size, on a working deck of the pixel alone (bus held at VD, membrane
+     included, gmin=1e-15, not in the tree), tt: 0.84 um wide gives
+     -15.0 mV, and L of 0.3, 0.5 and 1 um give -9.7, -13.0 and -22.3 mV,
+     because a longer channel holds more charge and shuts off sooner.
+  3. Edge and threshold, same deck: a 500 ns edge gives -7.9, -8.6 and
+     -7.3 mV at tt, ss and ff. nfet_01v8_lvt gives -7.6, -8.2 and -7.0 mV
+     at 300 ns, -7.3, -7.9 and -6.6 mV at 500 ns, and -6.5 mV at tt even
+     with a 2 us edge, which no longer fits the window. None is kept,
+     since 1 mV does not change the verdict and the lvt switch leaks more
+     at the ends of the signal range.
+
+  The same deck shows where the charge arrives (tt, 300 ns). FG is within
+  0.33 mV of VRST until RST has fallen to 1.0 V, and the rest comes as RST
+  falls further: -2.0 mV at 0.8 V, -3.7 mV at 0.6 V, -5.2 mV at 0.4 V and
+  -8.2 mV at 0 V. Below about 0.9 V (VRST plus the switch's threshold with
+  body effect) the switch is off, and the gate follows RST through the
+  overlap capacitance alone, 0.245 fF/um (cgdo) x 0.42 um = 0.10 fF on
+  about 14 fF, or 7.3 mV per volt. A slower edge only moves the point where
+  the switch lets go by a few tens of millivolts. Meeting 3 mV would need
+  under 0.04 fF of overlap, a switch about 0.17 um wide, which is below the
+  kit's 0.42 um minimum. What would meet it lies outside the three
+  transistors: a compensating device (the removed pfet), a drawn coupling
+  of about 0.1 fF from RST_B to FG, or a smaller RST swing.
+
+  The pedestal moves every code of the signal pixel up by about 23 codes
+  (pH 7 reads 151 at tt and 153 at ss), and pH 12 then clips at 255. See
+  Transfer in an interleaved order below.
+
+Floating-gate drift (pixel_drift, not met at ff)
+  The pixel bench holds FG at its level with a source through 1 ohm and
+  reads the net current into it with the pixel selected and deselected,
+  and the gate's capacitance from a 1 kHz AC run in both states. Each
+  state's current over its capacitance is weighted by the select's duty
+  (10 of 12 cycles selected). It repeats this at pH 12, 7 and 2
+  (0.2625, 0.3 and 0.3375 V on the gate) and keeps the worst. A transient of
+  the floating gate over 32 conversions in the select's own pattern checks
+  the figure. Working runs of this design, schematic:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss
+       - ff
+     * - net current into FG at pH 7, selected and deselected (fA)
+       - -0.94
+       - -0.28
+       - -71.4
+     * - gate capacitance, selected and deselected (fF)
+       - 13.96, 14.58
+       - 13.44, 14.51
+       - 14.27, 14.61
+     * - pixel gain (uS) and one LSB at the gate (uV)
+       - 18.95, 371
+       - 20.03, 351
+       - 16.73, 420
+     * - drift, worst of pH 2, 7 and 12 (uV/us)
+       - -0.068
+       - -0.021
+       - -5.01
+     * - drift over 127 conversions (LSB), row at most 0.5
+       - 0.023
+       - 0.0075
+       - 1.51
+     * - conversions until the drift reaches 0.5 LSB
+       - 2740
+       - 8494
+       - 42
+     * - transient over 30 us (uV/us)
+       - -0.20
+       - -0.16
+       - -5.07
+
+  At ff the transient agrees with the operating points within 1.2%. At tt
+  and ss it reads about 0.15 uV/us more than they do, which is the
+  transient's resolution (about 4.5 uV over 30 us) rather than a leak.
+  The current hardly depends on the gate's level or the select, so it is
+  the junction's saturation current. At ff, 70 C the drain junction's
+  perimeter carries about 65 of the 71 fA (same deck, perimeter set to
+  zero). The diffusion is already the smallest contacted one, so the
+  junction cannot shrink further. The old four-transistor pixel put about
+  180 fA net into the gate at ff, so the drift is 2.5 times lower, but the
+  aim of 0.5 LSB over 127 conversions at ff, 70 C is missed by three
+  times. At ff, 70 C a pixel must be reset at least every 42 conversions to
+  stay within 0.5 LSB, so every 32 with a reset period of 2^5.
+
+gmin=1e-15 and convergence
+  The transfer, reset, wake and pixel benches run at gmin=1e-15 and
+  converge at tt, ss and ff. No run has a failed operating point or a time
+  step too small. In the transfer runs the dynamic gmin stepping gives up
+  once and true gmin stepping completes the operating point. The wake runs
+  strobe the same codes as in the sign-off run of 2407515 (at tt 222, 223
+  and 223).
+
+Transfer in an interleaved order (transfer_unclipped and transfer_corners at ss, not met)
+  The transfer bench now applies pH 7, 2, 10.75, 4.5, 12, 3.25, 9.5, 5.75
+  and 8.25, one a conversion, so a drift of the gate in time shows as error
+  from the best-fit line rather than as gain. hakion.post reads each pH
+  from the solution's level and needs no change. Working runs of this
+  design (extracted core, other blocks on their schematics, gmin=1e-15):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - tt
+       - ss
+       - ff
+     * - fit_error_lsb (nine codes)
+       - 1.44
+       - 6.11
+       - 0.69
+     * - the same without the clipped code (eight codes)
+       - 0.63
+       - 1.12
+       - 0.69
+     * - hold_fit_error_pct
+       - 0.33
+       - 0.42
+       - 0.29
+     * - clipped_codes
+       - 1
+       - 1
+       - 0
+     * - codes at pH 2, 7 and 12
+       - 43, 151, 255
+       - 40, 153, 255
+       - 49, 147, 243
+     * - reset pedestal (mV)
+       - -8.17
+       - -8.84
+       - -7.64
+
+  The interleaved order itself costs little: without the clipped code the
+  fit is within the rows at every corner, and the held current, which does
+  not clip, stays within 0.42% of span. The clip comes from the pedestal,
+  which puts pH 7 about 23 codes above 128, so that pH 12 would read about
+  257 at tt and 265 at ss. transfer_unclipped is missed at tt and ss and
+  transfer_corners at ss, and they stay missed until the pedestal is back
+  within its row.
+
 Front end
 ---------
 

@@ -24,8 +24,14 @@ def finish(figure, axes, label, output, legend=True):
     figure.savefig(output)
 
 
+def by_input(inputs, *columns):
+    """The points in order of their pH, since the bench applies them out of order."""
+    rows = sorted(zip(inputs, *columns))
+    return [list(column) for column in zip(*rows)]
+
+
 def transfer_plot(table, output, label):
-    inputs, codes, holds = post.transfer_points(post.read_table(table), 1)
+    inputs, codes, holds = by_input(*post.transfer_points(post.read_table(table), 1))
     holds = [hold * 1e6 for hold in holds]
     slope, intercept = fit.best_fit(inputs, codes)
     residual = fit.residuals(inputs, codes)
@@ -58,7 +64,7 @@ def corner_tables(folder, bench, table, runs=("tt", "ss", "ff")):
 def transfer_corners_plot(tables, output, label):
     figure, axes = new_figure(1, 2, (8, 3.2))
     for corner, table in tables.items():
-        inputs, codes, _ = post.transfer_points(post.read_table(table), 1)
+        inputs, codes, _ = by_input(*post.transfer_points(post.read_table(table), 1))
         axes[0].plot(inputs, codes, "o-", ms=3, lw=0.8, label=corner)
         axes[1].plot(inputs, fit.residuals(inputs, codes), "o-", ms=3, lw=0.8, label=corner)
     axes[0].set_xlabel("pH")

@@ -7,13 +7,16 @@ CMEMBRANE SOL FG 6.65f
 
 .subckt row VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL
 
-XSIGNAL VDD VSS BUS FGSIG VRST RST RST_B SELSIG_B pixel
+* RST_B has no load here, since the pixel's reset is a single nfet. The port stays so that
+* the channel's reset driver and the benches keep one row interface.
+
+XSIGNAL VDD VSS BUS FGSIG VRST RST SELSIG_B pixel
 XMEMBRANE FGSIG SOL membrane
 
 * Idle pixels share one instance, since they carry no signal and their fixed pattern is excluded.
-XIDLE VDD VSS BUS VRST VRST VSS VDD VDD pixel m=126
+XIDLE VDD VSS BUS VRST VRST VSS VDD pixel m=126
 
-XREFERENCE VDD VSS BUS VRST VRST VSS VDD SELREF_B pixel
+XREFERENCE VDD VSS BUS VRST VRST VSS SELREF_B pixel
 
 * wire estimate, 1.5 mm of met2 at 0.1 fF/um
 CWIRE BUS VSS 150f
