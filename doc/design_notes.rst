@@ -43,7 +43,7 @@ cannot return is the overlap charge that arrives after the switch has turned
 off, and that sets the pedestal. The row keeps its RST_B port for the decks
 that drive it, but nothing in the pixel uses it.
 
-The floating gate's only leakage path in the kit's models is the reset
+The floating gate's main leakage path in the kit's models is the reset
 switch's drain junction to the substrate, which takes current out of FG, so
 the gate falls slowly between resets. The sensing device's gate carries no
 current in the models. ngspice's gmin (1e-12 S by default) would add a
@@ -54,8 +54,8 @@ Compensated reset removed
   The first cut had four transistors, with a 1.68 um pfet on RST_B beside
   the reset nfet to cancel its overlap charge. That met the pedestal
   (at most 0.41 mV) but broke the specification's three transistors, and
-  the pfet's drain junction to its n-well was most of the gate's leakage
-  (about 70 fA at tt and 180 fA net at ff, 70 C, at gmin=1e-15). The pfet
+  the pfet's drain junction to its n-well carried most of the gate's leakage
+  (in all about 70 fA at tt and 180 fA net at ff, 70 C, at gmin=1e-15). The pfet
   is gone and the pixel port RST_B with it.
 
 Reset pedestal of a single switch (reset_pedestal, not met)
@@ -67,7 +67,8 @@ Reset pedestal of a single switch (reset_pedestal, not met)
      and -7.64 mV at tt, ss and ff, the same within 0.01 mV at both ends of
      the window. The transfer bench reads -8.17 and -8.84 mV at tt and ss.
   2. Size, on a working deck of the pixel alone (bus held at VD, membrane
-     included, gmin=1e-15, not in the tree), tt: 0.84 um wide gives
+     included, gmin=1e-15, not in the tree), which gives -8.17 mV at tt for
+     this design against the reset bench's -8.19 mV. At tt 0.84 um wide gives
      -15.0 mV, and L of 0.3, 0.5 and 1 um give -9.7, -13.0 and -22.3 mV,
      because a longer channel holds more charge and shuts off sooner.
   3. Edge and threshold, same deck: a 500 ns edge gives -7.9, -8.6 and
@@ -153,13 +154,40 @@ Floating-gate drift (pixel_drift, not met at ff)
   times. At ff, 70 C a pixel must be reset at least every 42 conversions to
   stay within 0.5 LSB, so every 32 with a reset period of 2^5.
 
+Pixel bench transient stopped at the select edges
+  With abstol=1e-18 and chgtol=1e-22 the floating-gate transient stopped
+  with a time step too small at the first select edge (0.2 ns edges into
+  100 ohm), because the select source's current could not meet the
+  absolute tolerance. The transient now runs at abstol=1e-12 with 1 ns
+  select edges, and the gate's microvolts come from vntol=1e-9 and
+  reltol=1e-6. It agrees with the operating points within 1.2% at ff.
+
 gmin=1e-15 and convergence
-  The transfer, reset, wake and pixel benches run at gmin=1e-15 and
-  converge at tt, ss and ff. No run has a failed operating point or a time
-  step too small. In the transfer runs the dynamic gmin stepping gives up
-  once and true gmin stepping completes the operating point. The wake runs
-  strobe the same codes as in the sign-off run of 2407515 (at tt 222, 223
-  and 223).
+  The transfer, reset, wake and pixel benches run at gmin=1e-15 at tt, ss
+  and ff. No run has a failed operating point or a time step too small. In
+  the transfer runs at tt and ss the dynamic gmin stepping gives up once and
+  true gmin stepping completes the operating point, and the codes follow pH
+  at every corner (table below). The wake runs at tt and ss strobe 222, 223,
+  223 and 225, 225, 225, as in the sign-off run of 2407515, and the model
+  bench at tt gives the transistors' nine codes exactly (model_agreement
+  0 LSB). The wake run at ff does not: see the next note.
+
+Wake at ff: one SAR decision lost at the strobe (wake_up at ff, not met)
+  The wake run at ff strobes 214, 127 and 214, so the post finds no settled
+  code and wake_up has no figure at ff. Run again, it gives the same codes.
+  Copies of its deck under signoff's own ngspice set-up (hsa mode) strobe
+  215, 215, 215 at gmin=1e-12, 214, 214, 214 with the four-transistor pixel
+  at gmin=1e-15, and 214, 214, 214 at gmin=1e-16. A copy that also saves the
+  comparator and the logic repeats 214, 127, 214 and shows the cause. When
+  the clock falls at the end of the MSB's cycle, RSTC_L falls with it, and
+  the comparator's output COMP drops for about 1.7 ns (from 0.3 to 2.0 ns
+  after the clock edge) before its latch settles high again. The MSB
+  register takes COMP within that dip. In the first conversion DAC7 sags to
+  1.84 V at the same moment and recovers, and in the second it falls to 0,
+  which leaves 127. This is a race at ff between the comparator's reset
+  release and the SAR register, which any small change of the run can tip,
+  and it lies in the comparator and the logic rather than the pixel. It is
+  not mended here, and gmin=1e-16 is not used to hide it.
 
 Transfer in an interleaved order (transfer_unclipped and transfer_corners at ss, not met)
   The transfer bench now applies pH 7, 2, 10.75, 4.5, 12, 3.25, 9.5, 5.75

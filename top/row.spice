@@ -8,7 +8,7 @@ CMEMBRANE SOL FG 6.65f
 .subckt row VDD VSS BUS VRST RST RST_B SELSIG_B SELREF_B FGSIG SOL
 
 * RST_B has no load here, since the pixel's reset is a single nfet. The port stays so that
-* the channel's reset driver and the benches keep one row interface.
+* every deck that drives the row keeps one interface.
 
 XSIGNAL VDD VSS BUS FGSIG VRST RST SELSIG_B pixel
 XMEMBRANE FGSIG SOL membrane
