@@ -8,7 +8,11 @@ to R17), and the revised plan was reviewed again (R18 to R22). The cases that
 the review of the first cut raised beside those findings are N4 to N8, and
 reading the sign-off run of the drawn core raised N9 to N11. Each
 finding below is kept with the test or run that covers it. Severity is what
-the fault would have done to the signed-off rows had it gone into the design.
+the fault would have done to the signed-off rows had it gone into the design. The specification as built
+was reviewed again from its netlists, drawn core, benches and records (R23 to
+R27, R32, R35, R36, R42 and R43 are the findings that bear on the channel and
+the core; R28 to R31, R33, R34 and R37 to R41 bear on later parts and are not
+yet built).
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +290,89 @@ the fault would have done to the signed-off rows had it gone into the design.
      - The signal pixel is held in reset 35 mV below the reference pixel's
        gate through the run.
      - wake bench (wake_up, codes near 220 at every corner)
+   * - R23
+     - The offset budget took the memory transconductor's input offset from
+       the threshold term alone (2.1 mV sigma). With the kit's whole
+       mismatch it is 4.9 mV sigma, so the weak clamp's share was 1.37 LSB
+       and offset_sigma read 1.55 LSB.
+     - blocks offset_sigma
+     - Clamp of at most 4 uS, a larger transconductor with long loads, and
+       the auto-zero loop recompensated for C's lower pole.
+     - offset bench (offset_sigma, 16 samples); offset_terms bench
+       (transconductor offset, 16 samples); loops and memory benches at the
+       corners and the four crossings (design notes)
+   * - R24
+     - The hold's held gate carried about 50 fF, so its switch pedestal was
+       0.67 LSB sigma and its kT/C alone 0.29 to 0.38 mV at the pixel gate.
+     - blocks offset_sigma and gate_noise
+     - A 12 x 12 um MIM (about 0.3 pF) on the held gate, and main devices of
+       16 x 2 um.
+     - offset_terms bench (hold pedestal, 16 samples); offset bench; noise
+       bench (gate_noise)
+   * - R25
+     - The drawn pairs had their dummies on separate diffusion, so A and B
+       fingers saw different sa and sb. With the kit's stress model this was
+       6.5 to 7.9 mV across the conveyor's pair and loads, 4.0 mV across the
+       transconductor's pair and 10.5 mV of bus error at tt, which Magic's
+       extraction cannot show.
+     - blocks bus_error and the offset in silicon
+     - Every matched group common-centroid on one continuous diffusion with
+       end dummies on it; layout/stress.py reads each finger's sa and sb
+       from the drawing.
+     - core_stress bench (core_stress_bus_error, core_stress_sense_offset)
+   * - R26
+     - The memory's load mirror was drawn A B, the tail and sink had no
+       dummies, the drive and its load used unequal fingers, each guard ring
+       hung on one contact through local interconnect, the AZ switches shared
+       the sense pair's ring and the storage plate hung on single vias.
+     - risks offset and the loop in silicon
+     - Loads in fingers drawn A B B A, ratioed devices as equal interleaved
+       units with end dummies, rings strapped in metal 1 with contacts at
+       pitch, the switches in a ring of their own, two cuts or more at every
+       via level of the capacitor plates.
+     - LVS and DRC of the redrawn core (core.toml); the core's rows
+   * - R27
+     - layout/core.py carried a track assigner, whose full-width tracks put
+       42 to 52 fF on internal nodes and made the core 7336 um2.
+     - risks the loop margins
+     - Compact rows wired net by net, sizes read from the cells.
+     - layout/core.py itself; core.area_um2 printed by signoff
+   * - R32
+     - The offset bench read only the first conversion after the warm phase,
+       and read the DAC and the sink 16.7 ns after the code returned to 128.
+     - risks offset_sigma
+     - The bench also reads a conversion that follows a full-scale input
+       with one cycle-1 window since, and reads the DAC and the sink after
+       the code has stood at 128 for a cycle.
+     - offset bench (offset_sigma, and the agreement of the two
+       conversions)
+   * - R35
+     - The mirror's units were 0.5 x 1 um, so the gain through the mirror and
+       the hold spread by 3.7% sigma and the model's INL with mismatch read
+       1.2 to 3.0 LSB.
+     - risks the code range and INL
+     - Mirror units of 1.5 x 3 um and hold devices of 16 x 2 um.
+     - front-end bench (mirror_gain_spread, 16 samples); model_dnl with
+       mismatch (design notes)
+   * - R36
+     - Magic's extraction added about 0.1 fF/um2 of metal 4 over metal 3
+       across each MIM, which the kit's MIM model already holds.
+     - risks loop margins
+     - The top plates are strapped by one metal-4 column along one edge, so
+       almost no metal 4 lies over the plates.
+     - extraction of the redrawn core (design notes); loops bench on it
+   * - R42
+     - ngspice's default gmin of 1e-12 S sat across the floating gate's
+       junctions, so the gate drifted 87 uV/us and a drift in time passed
+       for gain in the transfer bench's rising inputs.
+     - blocks frontend_linearity and the transfer rows in use
+     - Benches with a floating node run at gmin=1e-15; the transfer bench's
+       inputs are interleaved; the kit's own leakage is a printed drift.
+     - pixel bench (pixel_drift, every corner); transfer bench's input
+       order
+   * - R43
+     - The pixel had four transistors, against the specification's three.
+     - blocks the specification
+     - Three transistors: the sensing device, one nfet reset switch and the
+       select switch.
+     - tests/test_pixel.py; reset bench (reset_pedestal); transfer rows
