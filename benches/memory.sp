@@ -3,8 +3,10 @@
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
-* Gear integration, because trapezoidal steps ring in the probe current
-.option method=gear
+* Gear integration, because trapezoidal steps ring in the probe current. The storage gate
+* floats once AZ falls, and the default gmin of 1e-12 S across each of its junctions would
+* leak into it.
+.option method=gear gmin=1e-15
 
 .include top/row.spice
 .include top/channel.spice

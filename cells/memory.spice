@@ -21,14 +21,15 @@ XDUMMY GATE AZ_B GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * transconductor, C on the diode side so that C up drives GATE up
 * The stored error is the clamp's conductance times this stage's input offset. One tail, so
-* tail mismatch does not reach the input. About 0.14 uA a side: the pair in weak inversion,
-* gm near 4 uS. The loads are long and narrow for a low gm/ID, which halves their share of
-* the input offset against 1 x 1 um loads, and small enough to keep their pole above 10 MHz.
-XSENSEC LEFT C TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
-XSENSEREF OUT VREST TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=1
+* tail mismatch does not reach the input. About 0.15 uA a side: the pair in weak inversion,
+* gm near 3.6 uS. Pair and loads are two fingers each, drawn ABBA. The loads are long and
+* narrow for a low gm/ID. Larger loads would cut the offset further, but their pole (near
+* 6 MHz here) sits inside the auto-zero loop.
+XSENSEC LEFT C TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nf=2 m=1
+XSENSEREF OUT VREST TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nf=2 m=1
 XTAIL TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=1
-XLOADLEFT LEFT LEFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=1
-XLOADOUT OUT LEFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 m=1
+XLOADLEFT LEFT LEFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 nf=2 m=1
+XLOADOUT OUT LEFT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 nf=2 m=1
 
 * While AZ is low, OUT is parked on the load diode, so it never rails.
 XPARK OUT AZ_B LEFT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1

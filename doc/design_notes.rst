@@ -542,6 +542,102 @@ Offset with mismatch (offset_sigma, third attempt)
   2407515), which is a new draw of the same spread, not an attempt. It stays
   pending after these three attempts until the whole specification is built.
 
+Transconductor offset measured in the closed loop
+  The offset_terms bench closes the auto-zero loop at its cycle-1 operating
+  point, as the loops bench does, and reads C less VREST. The transconductor's
+  output current settles to zero there, so that difference is its input offset
+  as the loop sees it, systematic part included. The models that signoff puts
+  in every deck (libs.tech/combined/continuous in the PDK) carry one mismatch
+  term for these devices, a threshold shift of 3.356 mV um (nfet_01v8) and
+  5.856 mV um (pfet_01v8) a device over sqrt(W L mult); no subthreshold term is
+  drawn in them. With these models the transconductor of the third attempt
+  (pair 4/2 um, loads 0.5/4 um) reads 2.61 mV sigma over 16 samples at tt
+  (schematic), with 1.5 mV of systematic offset, and not the 4.9 mV that the
+  review found with the kit's whole mismatch. About 60% of the variance is the
+  loads', which run at gm/ID 9.3 against the pair's 24.
+
+Even finger counts cost loop margin
+  The drawn core puts the pair and the loads in interdigitated fingers, so
+  each now has two. A load finger can't be narrower than 0.42 um, so the
+  loads grew from 0.5/4 um to 0.84/4 um, and their pole on LEFT fell from
+  about 8 to 6 MHz. With the pair at 8/2 um as well (1.2 mV of the offset's
+  budget), the auto-zero loop lost about 10 degrees at every corner. The kept
+  pair is 6/2 um, which takes back half of that (see Crossings).
+
+Clamp of at most 4 uS against the start phase
+  A 300 um res_high_po clamp with 0.84 um switches gives 2.9 to 3.8 uS over
+  the corners and crossings (offset_terms), but halving the clamp doubles the
+  loop gain and halves C's pole, now near 5 MHz with the larger pair on C.
+  Keeping one window's removal then needs the same integrator speed with half
+  the clamp, so the transconductor's gm over the storage capacitance halves,
+  and with it the slew rate that brings the storage gate from where the start
+  phase leaves it. The start phase lands the gate 85 mV low at tt and about
+  150 mV low at ss (gate traced in a copy of the offset deck), because the
+  mirror's input diode shares M with the diode-connected storage device. The
+  candidates tried, all on the schematic, with the loop margin also read with
+  190 fF added at the mirror's input (a pole near 15 MHz):
+
+  ==========================  ===========  ==================  ================  ==================  =================
+  Storage C, Rz, tail         f_u tt, MHz  AZ margin tt/ss/ff  with 15 MHz pole  removal tt/ss/ff    offset at ss
+  ==========================  ===========  ==================  ================  ==================  =================
+  4.1 pF, 8.7 kOhm, 0.3 uA    5.3          51.8 / 58.3 / 49.5  not run           0.95 / - / -        warm up to 15 LSB
+  3.5 pF, 8.7 kOhm, 0.3 uA    5.4          50.1 / 56.6 / 47.5  32.1 to 46.4      1.04 / 0.99 / 1.02  474 LSB
+  2 pF, 23 kOhm, 0.15 uA      4.7          50.7 / 59.6 / 48.1  34.3 to 47.7      0.85 / 0.85 / 0.75  294 LSB
+  2 pF, 19 kOhm, 0.2 uA       6.6          39.4 / 46.2 / 37.6  not run           not run             205 LSB
+  2 pF, 4 to 11 kOhm, 0.3 uA  6.1 to 7.3   12.7 to 37.0        not run           not run             not run
+  ==========================  ===========  ==================  ================  ==================  =================
+
+  The first row is the fifth attempt below; its warm conversion is read at tt
+  over 16 samples. The offset at ss is the nominal offset bench, where the
+  storage gate is still slewing at the end of the run. No candidate keeps the
+  margin, the removal and the warm phase together, so the clamp stays at
+  130 kOhm (6.9 uS at tt, 8.0 uS at ff) and the clamp_conductance row is
+  missed. A 4 uS clamp needs the storage gate brought nearer its level by the
+  start phase, a longer start or warm phase, or a transconductor that slews
+  faster than its small-signal gm allows.
+
+Offset with mismatch (offset_sigma, fourth attempt)
+  The hold's held gate got a 0.3 pF MIM (12 x 12 um). The offset bench gives
+  0.743 LSB sigma over 16 samples at tt and code_offset_lsb 0.655 LSB sigma
+  (schematic, commit 1eeaa48). The bench then became the one described in
+  the offset bench note below; on the same design it gives 0.709 LSB (steady
+  state) and 0.677 LSB (first conversion after the warm phase), codes 0.704
+  and 0.655 LSB sigma. offset_terms gives 2.61 mV sigma for the
+  transconductor and 0.144 LSB sigma for the hold's pedestal.
+
+Offset with mismatch (offset_sigma, fifth attempt)
+  Clamp 330 um with 0.84 um switches (3.0 uS at tt, 3.4 uS at most), pair
+  8/2 um and loads 0.84/4 um in two fingers, storage capacitor 45 x 45 um
+  (4.1 pF) with an 8.7 kOhm zero resistor. The steady-state offset is 0.302
+  LSB sigma and the code offset 0.403 LSB sigma over 16 samples at tt, but
+  the first conversion after the warm phase reads up to 15.4 LSB, and 8 of
+  the 16 samples miss offset_steady_state, since the larger capacitor
+  leaves the storage gate short after the start phase. Not kept (see the
+  clamp note above).
+
+Offset with mismatch (offset_sigma, sixth attempt)
+  Clamp back at 130 kOhm, storage back at 2 pF and 6.9 kOhm, pair 8/2 um and
+  loads 0.84/4 um in two fingers. The offset is 0.563 LSB sigma and the code
+  offset 0.544 LSB sigma over 16 samples at tt, 0.548 LSB for the first
+  conversion after the warm phase, and the two agree within 0.253 LSB in
+  every sample. The transconductor reads 2.1 mV sigma. The auto-zero loop
+  keeps 51.2 to 53.6 degrees at the corners, but only 37.6 to 40.2 with the
+  15 MHz mirror pole, so the pair was made smaller.
+
+Offset with mismatch (offset_sigma, seventh attempt)
+  As the sixth, with the pair at 6/2 um (two 3 um fingers). The offset is
+  0.592 LSB sigma (mean +0.58 LSB) and the code
+  offset 0.544 LSB sigma (mean -0.19 LSB) over 16 samples at tt. The first
+  conversion after the warm phase reads 0.577 LSB sigma, and the two agree
+  within 0.256 LSB in every sample. offset_terms gives the transconductor
+  2.26 mV sigma (mean 1.33 mV), the clamp's share 0.55 LSB sigma and the
+  hold's pedestal 0.144 LSB sigma (mean +0.056 LSB) at tt. At ff the pedestal
+  reads 0.164 LSB sigma, over its 0.15 LSB line. All of these come from the
+  schematic, in working runs of the commit that brought these sizes. The
+  row is met on the schematic, and the clamp's share is still the largest
+  term. The extracted core has not been run with these sizes, since the
+  drawing is being redone. Kept.
+
 Drawn core
 ----------
 
@@ -657,6 +753,38 @@ at ss with low passives the reference loop now sets the minimum (auto-zero
 loop 57.2 degrees), 1.6 degrees over the row. The comparator, front-end and
 reset benches were not run again. The removal and the reference loop's
 margin at the crossings are listed.
+
+With the memory of the seventh offset attempt (pair 6/2 um and loads 0.84/4
+um in two fingers, clamp and storage as before), the loops and memory benches
+ran at the three corners and the four crossings on the schematic, in working
+runs of the commit that brought these sizes (``signoff sim`` with
+``--schematic``, crossings/crossings.toml for the crossings). The mirror-pole
+line comes from a copy of the loops deck with 190 fF added at the mirror's
+input, which puts its pole near 15 MHz, as the larger mirror units are
+expected to.
+
+=========================  ======  ======  ======  ============  ==========  ===============  ================
+Figure                     tt      ss      ff      ss_cold_high  ff_hot_low  ss_passives_low  ff_passives_high
+=========================  ======  ======  ======  ============  ==========  ===============  ================
+auto-zero crossing, MHz    4.28    4.13    4.43    4.14          4.28        5.00             2.71
+auto-zero margin, degrees  57.3    55.8    57.4    57.1          58.6        51.3             68.4
+same, 15 MHz mirror pole   43.6    42.1    43.9    43.4          45.3        36.8             58.3
+conveyor crossing, MHz     8.66    6.78    10.98   7.38          10.07       10.17            6.82
+conveyor margin, degrees   78.0    74.6    77.4    85.7          69.2        60.8             89.3
+reference crossing, MHz    0.98    0.96    0.89    1.10          0.89        1.10             0.76
+reference margin, degrees  71.1    60.4    69.2    74.0          66.3        46.6             80.6
+min_phase_margin_deg       57.3    55.8    57.4    57.1          58.6        46.6             68.4
+removal in one window      1.08    1.20    1.05    1.02          1.09        1.52             0.70
+droop, LSB a conversion    0.0002  0.0007  0.0011  0.0026        0.0023      0.0003           0.0023
+=========================  ======  ======  ======  ============  ==========  ===============  ================
+
+Every window removes at least 0.6 of the error, but at ss with low passives
+it overshoots by 52%, which leaves more than the 40% that the removal row
+allows on the other side. The auto-zero loop keeps 51 degrees or more at the
+crossings, against the 50 that the plan asks, and 55.8 to 57.4 degrees at the
+corners, short of the 60. With the larger mirror's pole it would fall to 42 to
+44 degrees at the corners, under loop_stability's 45, so the mirror's input
+pole and the loop must be settled together. The droop stays under 0.003 LSB.
 
 Behavioural model
 -----------------
@@ -948,6 +1076,29 @@ Offset bench read the wrong cycle
   The offset bench read the held current at 2.19 to 2.24 us, which after the
   logic's timing was settled is cycle 1 of the next conversion (DAC codes up
   to 255, VALID low at the strobe). It now reads cycle 12, 2.10 to 2.16 us.
+
+Offset read in steady state
+  The offset bench read only the first conversion after the warm phase, with
+  the loop closed for 15 cycles before it, and read the DAC and the sink
+  16.7 ns after the code had returned to 128. In use, a conversion has one
+  cycle-1 window since the conversion before, which may have held a
+  full-scale input. The bench now runs three conversions after the warm
+  phase. The second takes 0.9 uA into the bus in its cycles 2 to 11, from a
+  current source with 100 MOhm to the bus's own level, and the third is the
+  one that offset_lsb reports. The first is printed as offset_warm_lsb, each
+  with its code offset, and offset_shift_lsb is their difference, which the
+  offset_steady_state row holds to the offset budget's total of 0.5 LSB in
+  every sample. The DAC and the sink are read in cycle 1 of the next
+  conversion, 10 to 40 ns after it starts, where the code has stood at 128
+  for a whole cycle and PRESET is over. The run is 5.045 us long instead of
+  3.04 us and takes about 65 CPU-s a sample on the schematic (16 samples at
+  tt in 17 CPU-min, three in parallel), against about 53 CPU-s before.
+
+gmin on the benches with a held node
+  The offset, memory and offset_terms benches hold a floating storage gate
+  or held gate, so they run with gmin at 1e-15 S. Each converges at tt, ss
+  and ff (dynamic gmin stepping completes and no run reports an error); the
+  memory bench now takes about 18 CPU-s a corner.
 
 One reset inverter a register
   The first synthesis gave 40 inverters on PD, one for each register's
