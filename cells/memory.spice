@@ -9,7 +9,7 @@ XCASCODE M NC SOURCE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17
 XSTORE SOURCE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
 * The resistor in series with the hold capacitor puts a zero on C's own pole (the weak
 * clamp on C's capacitance). Both resistors are res_high_po, so the pair tracks over corners.
-* 12 um (about 24 kOhm) also offsets the mirror's input pole and the hold's input node, which
+* 12 um (about 12 kOhm) also offsets the mirror's input pole and the hold's input node, which
 * sit inside the loop near 20 MHz; the drawing takes it in one straight segment.
 XZERO GATE STORE VSS sky130_fd_pr__res_high_po w=0.35 l=12
 * 32 x 32 um MIM, about 2 pF: with the storage and transconductor gm it sets the loop near 4 MHz
