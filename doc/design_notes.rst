@@ -1219,6 +1219,50 @@ corners, short of the 60. With the larger mirror's pole it would fall to 42 to
 44 degrees at the corners, under loop_stability's 45, so the mirror's input
 pole and the loop must be settled together. The droop stays under 0.003 LSB.
 
+Loop margin with the larger mirror and hold
+  The mirror's units of 1.5 x 3 um and the hold's devices of 16 x 2 um (see
+  the gain spread note under Front end) put two poles near 20 MHz into the
+  auto-zero loop. With the seventh attempt's memory on the redrawn core the
+  loop kept 41.3, 38.1 and 41.6 degrees at tt, ss and ff (loops bench,
+  extracted core, working runs), under loop_stability's 45. Three ways back
+  were tried on the same runs:
+
+  1. Storage device 1/3 um and 1/4 um, for a lower crossing: 51.9 and 55.8
+     degrees at tt, but still 42.1 and 40.0 at ss, and one window no longer
+     removes the error (removal -0.27 and -2.09 at tt). Not kept.
+  2. Zero resistor of 9 um: 46.9, 43.9 and 46.6 degrees, removal 1.05 to
+     1.12, but 38.5 degrees at ss with low passives. Not kept.
+  3. Zero resistor of 12 um, the longest that the drawing takes in one
+     straight segment: 51.3, 48.0 and 50.9 degrees. Kept. (A 12 x 1.5 um hold
+     added 2.6 degrees more but spread the gain by 1.55%, over its row.)
+
+  Figures of the kept design, extracted core and schematic blocks, working
+  runs of the commit that set the 12 um resistor:
+
+  =========================  ======  ======  ======  ============  ==========  ===============  ================
+  Figure                     tt      ss      ff      ss_cold_high  ff_hot_low  ss_passives_low  ff_passives_high
+  =========================  ======  ======  ======  ============  ==========  ===============  ================
+  auto-zero crossing, MHz    4.09    4.04    4.15    3.99          4.03        4.64             2.67
+  auto-zero margin, degrees  51.3    48.0    50.9    50.8          51.9        42.7             64.9
+  conveyor crossing, MHz     8.39    6.57    10.66   7.11          9.81        9.86             6.67
+  conveyor margin, degrees   78.2    74.4    78.1    85.4          69.8        61.2             89.5
+  reference crossing, MHz    0.98    0.96    0.89    1.10          0.89        1.10             0.76
+  reference margin, degrees  71.1    60.4    69.2    74.0          66.3        46.6             80.6
+  min_phase_margin_deg       51.3    48.0    50.9    50.8          51.9        42.7             64.9
+  removal in one window      1.10    1.32    1.08    0.94          1.15        2.56             0.51
+  droop, LSB a conversion    0.023   0.045   0.0025  0.043         0.0026      0.014            0.0074
+  =========================  ======  ======  ======  ============  ==========  ===============  ================
+
+  loop_stability holds at the three corners, short of the 60 degrees that
+  the plan asks there. At ss with low passives the auto-zero loop has 42.7
+  degrees and the window rings to 2.56, and at ff with high passives one
+  window removes only 0.51 of the error, so both crossings miss the plan's
+  50 degrees and 0.6, and are listed. The loop's crossing spreads from 2.7
+  to 4.6 MHz with the passives, because the clamp's and the zero's
+  res_high_po and the storage MIM move it in the same direction; a storage
+  gm or a transconductor bias that follows the passives would be the next
+  step.
+
 Behavioural model
 -----------------
 
