@@ -1263,6 +1263,25 @@ Loop margin with the larger mirror and hold
   gm or a transconductor bias that follows the passives would be the next
   step.
 
+Held current remembers the previous input at ss
+  With the inputs interleaved, the nine held currents lie 0.40, 0.71 and
+  0.31% of span from their line at tt, ss and ff (transfer bench, extracted
+  core, sign-off run of 4050e6b), so frontend_linearity is missed at ss. The
+  largest residual is pH 2, the input after pH 7. A fit of the held currents
+  with a constant, pH, pH squared and the step from the previous input's pH
+  leaves 0.028, 0.064 and 0.040% of span, with a history term of -0.030,
+  -0.115 and -0.010% of span per pH of step. The same design with the inputs
+  in rising order gives 0.36% at ss (working run), where the history passes
+  as gain. The model does not carry it, so at ss its codes lead the
+  transistors' by two codes after the two largest steps (model_agreement, 2
+  LSB). The history is what one cycle-1 window leaves of the previous
+  conversion's disturbance: the window overshoots to 1.32 of an error at ss
+  (memory bench), against 1.10 and 1.08 at tt and ff. Two working runs at ss
+  bear on it: with the hold's MIM cut to 2 x 2 um the fit reads 0.54%, and
+  with the 6 um zero resistor 0.79%. A transconductor tail of 2/14 um raised
+  the margin to 55 to 57 degrees but cut one window's removal to 0.46, 0.31
+  and 0.93 (memory bench, tt, ss, ff). Listed, with model_agreement at ss.
+
 Behavioural model
 -----------------
 

@@ -376,3 +376,25 @@ yet built).
      - Three transistors: the sensing device, one nfet reset switch and the
        select switch.
      - tests/test_pixel.py; reset bench (reset_pedestal); transfer rows
+   * - N12
+     - A single nfet reset switch of the kit's smallest width leaves -7.6 to
+       -8.9 mV on the floating gate, against the 3 mV that R43's fix
+       assumed: below about 0.9 V on RST the switch is off and the gate
+       follows RST through 0.10 fF of overlap on 14 fF. Every signal code
+       moves up by about 23, and pH 12 clips at tt and ss.
+     - blocks reset_pedestal, transfer_unclipped and transfer_corners
+     - None inside the three transistors: the sizes, edges and thresholds
+       tried are in the design notes. It needs a change to the plan.
+     - reset bench (reset_pedestal); transfer bench (transfer_unclipped,
+       transfer_corners), listed in signoff/pending
+   * - N13
+     - With the transfer bench's inputs interleaved, the held current at ss
+       keeps -0.115% of span per pH of the previous input's step, because one
+       cycle-1 window overshoots to 1.32 of an error there. The held currents
+       lie 0.71% of span from their line.
+     - blocks frontend_linearity and model_agreement at ss
+     - Not fixed: the auto-zero loop's removal must come near 1 at every
+       corner, which the loop's spread over the corners and passives does
+       not allow yet.
+     - transfer bench (frontend_linearity); model bench (model_agreement),
+       listed in signoff/pending
