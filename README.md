@@ -29,58 +29,82 @@ simulates its extraction.
 
 ## Results
 
-All figures below come from the sign-off run of commit 2407515 (`.ci/run` on a
+All figures below come from the sign-off run of commit 4050e6b (`.ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` on signoff/core.toml
-and signoff/hakion.toml whole). The core (conveyor and memory) is simulated as
-its Magic extraction; every other block is simulated on its schematic. The run
-ended SIGNOFF PASS for the core and SIGNOFF OPEN for the channel, with only
-offset_sigma failing, and all three of the channel's planted faults caught.
+and signoff/hakion.toml whole); the commits after it change records only. The
+core (conveyor and memory) is simulated as its Magic extraction, every other
+block on its schematic, and the wake bench runs the logic as kit cells at
+transistor level. The run ended SIGNOFF PASS for the core and SIGNOFF OPEN for
+the channel: every row that failed is in signoff/pending, and all three of the
+channel's planted faults and the core's layout fault were caught.
 
-| Row | Limit | Figure | Corner | Source | Status |
-|---|---|---|---|---|---|
-| transfer_typical | at most 1.5 LSB | 0.62 LSB | tt | extracted core | met |
-| transfer_corners | at most 2 LSB | 0.62 / 0.68 / 0.56 LSB | tt / ss / ff | extracted core | met |
-| frontend_linearity | at most 0.5% of span | 0.28 / 0.24 / 0.25% | tt / ss / ff | extracted core | met |
-| offset_sigma | at most 1 LSB sigma | 1.55 LSB (16 samples) | tt | extracted core | not met, pending |
-| wake_up | at most 3 us | 2.86 / 2.86 / 2.86 us | tt / ss / ff | extracted core, logic as kit cells | met |
-| power | at most 0.75 mW | 0.326 mW | tt | extracted core, logic as kit cells | met |
-| powerdown_current | at most 1000 nA | 291 nA | ff | extracted core, logic as kit cells | met |
-| loop_stability | at least 45 degrees | 64.4 / 60.4 / 63.9 degrees | tt / ss / ff | extracted core | met |
-| model_agreement | at most 1 LSB | 1 / 1 / 1 LSB | tt / ss / ff | model against extracted core | met |
-| logic_bench | 0 failures | 0 of 573 checks | no corner | Icarus, RTL around the model | met |
-| logic_reset | 0 unknown outputs | 0 | no corner | Icarus, RTL and kit-cell netlist | met |
-| logic_setup_slack | at least 0 ns | 0.294 ns | slow and fast, 5% derate | stock OpenROAD flow | met |
-| logic_hold_slack | at least 0 ns | 0.084 ns | slow and fast, 5% derate | stock OpenROAD flow | met |
-| logic_route | 0 violations | 0 | | stock OpenROAD flow | met |
-| model_dnl (stretch) | at most 0.7 LSB | 0.41 LSB, worst of 4 samples | tt | model, DAC bits from a block run | printed, met |
-| gate_noise (stretch) | at most 0.3 mV | 0.38 / 0.34 / 0.46 mV | tt / ss / ff | extracted core, .noise plus kT/C | printed, missed |
+Rows of the specification:
 
-The project's own rows all hold at tt, ss and ff: the comparator resolves
-+14 nA and -14 nA in the half cycle after a -3.6 uA and a +3.6 uA trial, and an
-error current into C raises the storage gate. The pixel's reset pedestal is at
-most 0.41 mV with the reset released at either end of its window (limit 3 mV),
-the mirror's curvature at most 0.11% of span (0.12%), the held current moves
-at most 0.26% of span over C's swing (0.5%), and no code clips over pH 2 to 12
-(codes 22 to 233). The fast bias path settles in at most 0.44 us (0.5 us), the
-DAC unit moves at most 0.10% and the sink under 0.001% over the conversion
-that counts (0.4%), one auto-zero window removes 0.69, 0.97 and 0.85 of an
-error (at least 0.6), the memory droops 0.024 LSB over a conversion at ff
-(0.1 LSB), and the wake run strobes three codes at every corner. The drawn
-core passes its own sign-off (SIGNOFF PASS: Magic and KLayout DRC, LVS,
-extraction, its bus-error row and the planted layout fault). The planted
-conveyor fault is caught by loop_stability.
+| Row | Limit | Figure, tt / ss / ff | Source | Status |
+|---|---|---|---|---|
+| transfer_typical | at most 1.5 LSB, tt | 0.82 LSB | extracted core | met |
+| transfer_corners | at most 2 LSB | 0.82 / 4.04 / 0.49 LSB | extracted core | missed at ss, pending |
+| frontend_linearity | at most 0.5% of span | 0.40 / 0.71 / 0.31% | extracted core | missed at ss, pending |
+| offset_sigma | at most 1 LSB sigma | 0.53 LSB, 16 samples at tt | extracted core | met |
+| wake_up | at most 3 us | 2.86 / 2.86 us / no figure | extracted core, logic as kit cells | missed at ff, pending |
+| power | at most 0.75 mW, tt | 0.327 mW | extracted core, logic as kit cells | met |
+| powerdown_current | at most 1000 nA, ff | 288 nA | extracted core, logic as kit cells | met |
+| loop_stability | at least 45 degrees | 51.3 / 48.0 / 50.9 degrees | extracted core | met |
+| model_agreement | at most 1 LSB | 0 / 2 / 1 LSB | model against extracted core | missed at ss, pending |
+| logic_bench | 0 failures | 0 of 573 checks | Icarus, RTL around the model | met |
+| logic_reset | 0 unknown outputs | 0 of 530 checks, RTL and kit-cell netlist | Icarus | met |
+| logic_setup_slack | at least 0 ns | 0.294 ns, slow and fast, 5% derate | stock OpenROAD flow | met |
+| logic_hold_slack | at least 0 ns | 0.084 ns | stock OpenROAD flow | met |
+| logic_route | 0 violations | 0 | stock OpenROAD flow | met |
+| model_dnl (stretch) | at most 0.7 LSB | 0.41 LSB, worst of 4 samples at tt | model, DAC bits from a block run | printed, met |
+| gate_noise (stretch) | at most 0.3 mV | 0.20 / 0.17 / 0.26 mV | extracted core, .noise plus kT/C | printed, met |
 
-The model's DNL with nominal devices is 0.031, 0.063 and 0.031 LSB at tt, ss
-and ff (project row, at most 0.25 LSB); a DAC bit with one unit missing reads
-1.00 LSB and is caught. The run took 1378 s of wall time for build, tests and
-sign-off on 8 cores (about 24 minutes with the package installation), and its
-simulations 147 CPU-minutes. The longest runs are the three wake runs, about
-15 to 16 minutes each with the logic as kit cells at transistor level.
+The project's own rows:
+
+| Row | Bench | Limit | Figure, tt / ss / ff | Status |
+|---|---|---|---|---|
+| bus_error (core.toml) | core | at most 5 mV | 0.21 / 0.20 / 0.41 mV, extracted core | met |
+| core_stress_bus_error | core_stress | at most 5 mV | 0.38 / 0.37 / 0.56 mV | met |
+| core_stress_sense_offset | core_stress | at most 0.5 mV | 0.52 / 0.49 / 0.76 mV | missed, pending |
+| comparator rows (four) | comparator | +-14 nA read right after a -+3.6 uA trial | all read right | met |
+| autozero_polarity | loops | error into C raises the storage gate | yes | met |
+| reset_pedestal | reset | at most 3 mV | 8.18 / 8.85 / 7.64 mV | missed, pending |
+| pixel_drift | pixel | at most 0.5 LSB over 127 conversions | 0.023 / 0.0075 / 1.51 LSB | missed at ff, pending |
+| mirror_curvature | frontend | at most 0.12% of span | 0.028 / 0.077 / 0.004% | met |
+| mirror_gain_spread | frontend | at most 1.5% sigma, 16 samples | 1.30%, tt | met |
+| hold_headroom | frontend | at most 0.5% of span | 0.08 / 0.22 / 0.03% | met |
+| transfer_unclipped | transfer | 0 clipped codes | 1 / 1 / 0 | missed at tt and ss, pending |
+| bias_fast_settle | bias | at most 0.5 us | 0.43 / 0.43 / 0.40 us | met |
+| bias_fast_start | bias | at least 2 uA | 3.62 / 2.88 / 4.86 uA | met |
+| bias_dac_error, bias_dac_move | bias | at most 1%, 0.4% | 0.10%, 0.10% at worst | met |
+| bias_sink_move, bias_vd_move, bias_lines | bias | at most 0.4%, 0.3 mV, 2% | under 0.0001%, 0.001 mV, 0.003% | met |
+| memory_droop | memory | at most 0.1 LSB, ff | 0.0025 LSB | met |
+| autozero_removal | memory | at least 0.6 | 1.10 / 1.32 / 1.08 | met |
+| wake_conversions | wake | at least 3 codes | 3 / 3 / 3 | met |
+| model_nominal_dnl | model_dnl | at most 0.25 LSB | 0.031 / 0.031 / 0 LSB | met |
+| offset_steady_state | offset | at most 0.5 LSB in every sample | 0.46 LSB at worst, 16 samples at tt | met |
+| clamp_conductance | offset_terms | at most 4 uS | 6.91 / 4.77 / 8.01 uS | missed, pending |
+| transconductor_offset | offset_terms | at most 2.5 mV sigma, 16 samples | 2.57 mV, tt | missed, pending |
+| hold_pedestal | offset_terms | at most 0.15 LSB sigma, 16 samples | 0.146 LSB, tt | met |
+
+The pixel now has the specification's three transistors. Its single reset
+switch leaves a pedestal of about -8 mV, which no size or edge inside the
+signal window removes, and that moves every signal code up by about 23, so
+pH 12 clips at tt and ss. With the transfer bench's inputs interleaved in
+time, the held current at ss also keeps a share of the previous conversion's
+input, which is why frontend_linearity and model_agreement miss there. Both
+are explained in doc/design_notes.rst and listed in signoff/pending. The
+drawn core is 4807 um2 (148.4 x 32.4 um), with every matched group
+common-centroid on one diffusion.
+
+The run took 767 s of wall time for build, tests and sign-off on 8 cores, and
+its simulations about 80 CPU-minutes; the longest are the three wake runs,
+about 450 s each.
 
 ![transfer at tt](doc/transfer_tt.png)
 
 The crossings (ss cold at 1.89 V, ff hot at 1.71 V, and passives against the
-transistors) were run once outside CI with `make crossings`; their results and
+transistors) are run outside CI with `make crossings`; their results and
 misses are in doc/design_notes.rst and signoff/pending.
 
 Rows not met, and parts not built, are listed in signoff/pending with their
@@ -126,7 +150,9 @@ routed block and prints its slack and routing figures. CI runs `.ci/run`.
 Ports, operating conditions, the conversion sequence and the rule for the
 pixel's reset are in doc/datasheet.rst. The pixel's reset switch is driven by
 the chip, and RST must fall while SELSIG_B is low, with its whole edge inside
-that window.
+that window. The floating gate leaks through the reset switch's drain junction,
+so a pixel must be reset at least every 42 conversions at ff and 70 C to stay
+within 0.5 LSB (every 2.7 ms at tt).
 
 ## Repository
 
