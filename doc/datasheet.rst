@@ -146,20 +146,30 @@ clock phase, and a new code follows every 1 us. With PD high the bias is off,
 both selects are open, CODE and VALID are low and the clock is gated off at
 the logic's input.
 
-The pixel's reset switch is driven by the chip. RST must fall while SELSIG_B
-is low (cycles 2 to 11), with its whole edge inside that window and the
-channel running. A release while the signal pixel is deselected lets its
-drain's return to the bus couple onto the floating gate. The reset bench
-releases RST with a 300 ns edge that ends 5 ns before the window closes, and
-one that starts 5 ns after it opens, and reads the gate's pedestal while the
-pixel is selected.
+The pixel has three transistors: the 1 x 1 um sensing pfet, an nfet reset
+switch on RST (0.42/0.15 um) and the two-finger select switch. Its reset is
+driven by the chip. RST must fall while SELSIG_B is low (cycles 2 to 11), with
+its whole edge inside that window and the channel running. A release while the
+signal pixel is deselected lets its drain's return to the bus couple onto the
+floating gate. The reset bench releases RST with a 300 ns edge that ends 5 ns
+before the window closes, and one that starts 5 ns after it opens, and reads
+the gate's pedestal while the pixel is selected. The single switch leaves
+about -8 mV on the gate (-7.6 to -8.9 mV over the corners), which moves every
+signal code up by about 23. RST_B is not used by the pixel.
+
+Between resets the floating gate leaks through the reset switch's drain
+junction, and falls by 5.0 uV/us at ff and 70 C, 0.07 uV/us at tt and 0.02
+uV/us at ss (pixel bench, schematic). A pixel must therefore be reset at least
+every 42 conversions at ff and 70 C to stay within 0.5 LSB (every 32 with a
+power-of-two period), and every 2.7 ms at tt.
 
 Electrical characteristics
 --------------------------
 
-Figures of the sign-off run of commit 2407515 (``.ci/run`` on a clean clone),
+Figures of the sign-off run of commit 4050e6b (``.ci/run`` on a clean clone),
 at tt (1.8 V, 27 C), ss (1.71 V, 0 C) and ff (1.89 V, 70 C). Where one
-corner is given, the limit is judged there. Mismatch figures are at tt.
+corner is given, the limit is judged there. Mismatch figures are at tt. Rows
+not met are listed with their causes in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -172,63 +182,63 @@ corner is given, the limit is judged there. Mismatch figures are at tt.
      - Source
    * - Transfer, nine codes from their best-fit line (LSB)
      - at most 1.5 at tt, 2 at each corner
-     - 0.62
-     - 0.68
-     - 0.56
-     - extracted core
+     - 0.82
+     - 4.04
+     - 0.49
+     - extracted core, not met at ss
    * - Front-end linearity, held current from its best-fit line (% of span)
      - at most 0.5
-     - 0.28
-     - 0.24
-     - 0.25
-     - extracted core
+     - 0.40
+     - 0.71
+     - 0.31
+     - extracted core, not met at ss
    * - Codes at pH 2, 7 and 12
      - no clipped code
-     - 26, 128, 229
-     - 22, 128, 233
-     - 35, 128, 219
-     - extracted core
+     - 42, 150, 255
+     - 39, 152, 255
+     - 49, 146, 243
+     - extracted core, not met at tt and ss
    * - Offset with mismatch, sigma of 16 samples (LSB)
      - at most 1
-     - 1.55
+     - 0.53
      - 
      - 
-     - extracted core, not met
+     - extracted core
    * - Wake-up, PD release to a settled code (us)
      - at most 3
      - 2.86
      - 2.86
-     - 2.86
-     - extracted core, logic as kit cells
+     - none
+     - extracted core, logic as kit cells, not met at ff
    * - Power at 1 MS/s (mW)
      - at most 0.75 at tt
-     - 0.326
+     - 0.327
      - 0.261
-     - 0.435
+     - 0.433
      - extracted core, logic as kit cells
    * - Power-down current (nA)
      - at most 1000 at ff
-     - 113
-     - 94
-     - 291
+     - 110
+     - 91
+     - 288
      - extracted core, logic as kit cells
    * - Least phase margin of the feedback loops (degrees)
      - at least 45
-     - 64.4
-     - 60.4
-     - 63.9
+     - 51.3
+     - 48.0
+     - 50.9
      - extracted core
    * - Model codes against transistor codes, nine inputs (LSB)
      - at most 1
+     - 0
+     - 2
      - 1
-     - 1
-     - 1
-     - model against extracted core
+     - model against extracted core, not met at ss
    * - Model DNL, nominal devices (LSB)
      - at most 0.25 (project row)
      - 0.031
-     - 0.063
      - 0.031
+     - 0
      - model
    * - Model DNL with DAC unit mismatch, 4 samples (LSB)
      - at most 0.7 (stretch)
@@ -238,22 +248,34 @@ corner is given, the limit is judged there. Mismatch figures are at tt.
      - model
    * - Model INL, nominal devices, and with mismatch (LSB)
      - none
-     - 0.16; 1.2 to 3.0
-     - 0.49
-     - 0.03
+     - 0.13; 0.50 to 1.05
+     - 0.34
+     - 0
      - model
    * - Model SNDR, sine 0.5 dB under full scale (dB)
      - none
-     - 49.3; 38.6 to 45.3
-     - 48.4
+     - 49.3; 46.0 to 48.5
+     - 48.8
      - 49.4
      - model
    * - Gate-referred noise, 1 kHz to 500 kHz (mV rms)
      - at most 0.3 (stretch)
-     - 0.38
-     - 0.34
-     - 0.46
+     - 0.20
+     - 0.17
+     - 0.26
      - extracted core, .noise plus kT/C estimate
+   * - Floating-gate drift over 127 conversions (LSB)
+     - at most 0.5 (project row)
+     - 0.023
+     - 0.0075
+     - 1.51
+     - schematic pixel, not met at ff
+   * - Reset pedestal at either end of the window (mV)
+     - at most 3 (project row)
+     - 8.18
+     - 8.85
+     - 7.64
+     - schematic pixel, not met
 
 The logic of the conversion, rtl/sar_ctrl.sv, passes its self-checking bench
 around the model (573 checks, no failure) and its Icarus reset test (no
@@ -266,12 +288,12 @@ derate.
 
 DNL and INL of the model over all 256 codes, with the DAC bit currents, sink
 and mirror of four mismatch samples at tt (model_dnl bench, figures from the
-model, sign-off run of 2407515, made by ``python3 -m hakion.plots``).
+model, sign-off run of 4050e6b, made by ``python3 -m hakion.plots``).
 
 Run log
 -------
 
-Figures of the sign-off run of commit 2407515 (``.ci/run`` on a clean clone).
+Figures of the sign-off run of commit 4050e6b (``.ci/run`` on a clean clone).
 The core is simulated as its Magic extraction, every other block on its
 schematic, and the wake bench runs the logic as kit cells at transistor level.
 
@@ -283,41 +305,41 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - ss
      - ff
    * - transfer: fit_error_lsb
-     - 0.62
-     - 0.68
-     - 0.56
+     - 0.82
+     - 4.04
+     - 0.49
    * - transfer: hold_fit_error_pct
-     - 0.28
-     - 0.24
-     - 0.25
+     - 0.40
+     - 0.71
+     - 0.31
    * - transfer: code slope (codes a pH)
-     - 20.3
-     - 21.1
-     - 18.4
+     - 21.3
+     - 21.7
+     - 19.4
    * - transfer: codes at pH 2, 7 and 12
-     - 26, 128, 229
-     - 22, 128, 233
-     - 35, 128, 219
+     - 42, 150, 255
+     - 39, 152, 255
+     - 49, 146, 243
    * - transfer: reset pedestal (mV)
-     - -0.25
-     - -0.07
-     - -0.44
+     - -8.17
+     - -8.84
+     - -7.63
    * - loops: conveyor UGB (MHz) and margin (degrees)
-     - 8.2, 76.1
-     - 6.4, 73.2
-     - 10.3, 74.9
+     - 8.4, 78.2
+     - 6.6, 74.4
+     - 10.7, 78.1
    * - loops: auto-zero UGB (MHz) and margin (degrees)
-     - 3.8, 64.4
-     - 3.7, 61.9
-     - 3.9, 63.9
+     - 4.1, 51.3
+     - 4.0, 48.0
+     - 4.2, 50.9
    * - loops: DAC reference loop UGB (MHz) and margin (degrees)
      - 0.98, 71.1
      - 0.96, 60.4
      - 0.89, 69.2
    * - loops: bus error (mV)
-     - -0.04
-     - -0.01
-     - -0.09
+     - 0.20
+     - 0.19
+     - 0.36
    * - comparator: threshold (nA), rest level (V)
      - 5.2, 0.879
      - 5.7, 0.881
@@ -336,51 +358,64 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 40.9
    * - bias: fast path settled (us), DAC unit move over the conversion (%)
      - 0.43, 0.08
-     - 0.44, 0.10
+     - 0.43, 0.10
      - 0.40, 0.02
    * - memory: droop over a conversion (LSB), removal in one window
-     - 0.025, 0.69
-     - 0.021, 0.97
-     - 0.024, 0.85
+     - 0.023, 1.10
+     - 0.045, 1.32
+     - 0.0025, 1.08
    * - reset: worst pedestal at either end of the window (mV)
-     - 0.23
-     - 0.05
-     - 0.41
+     - 8.18
+     - 8.85
+     - 7.64
+   * - pixel: drift over 127 conversions (LSB)
+     - 0.023
+     - 0.0075
+     - 1.51
    * - frontend: mirror curvature (%), held current over C's swing (%)
-     - 0.036, 0.11
-     - 0.109, 0.26
-     - 0.008, 0.05
-   * - noise: gate-referred (mV rms, estimate)
-     - 0.38
-     - 0.34
-     - 0.46
+     - 0.028, 0.08
+     - 0.077, 0.22
+     - 0.004, 0.03
+   * - noise: gate-referred (mV rms, estimate), hold's kT/C (mV)
+     - 0.20, 0.098
+     - 0.17, 0.087
+     - 0.26, 0.121
+   * - core_stress: bus error and transconductor offset with the drawn stress (mV)
+     - 0.38, 0.52
+     - 0.37, 0.49
+     - 0.56, 0.76
    * - wake: codes after release in 5.6 us
-     - 222, 223, 223
-     - 225, 225, 225
-     - 214, 215, 215
+     - 222, 222, 222
+     - 223, 224, 224
+     - 214, 127, 214
    * - wake: wake-up time (us)
      - 2.86
      - 2.86
-     - 2.86
+     - none
    * - wake: power (mW)
-     - 0.326
+     - 0.327
      - 0.261
-     - 0.435
+     - 0.433
    * - wake: power-down current (nA)
-     - 113
-     - 94
-     - 291
+     - 110
+     - 91
+     - 288
 
-The offset bench gives 1.55 LSB sigma over 16 samples at tt (code offset
-1.60 LSB sigma). The noise figure is
-an estimate from .noise of the front end in its sampling state plus the kT/C
-of the storage and hold capacitances, since ngspice has no periodic noise
-analysis. The memory droop row is judged at ff, 1.89 V and 70 C, where leakage
-is worst; tt and ss are printed.
+The offset bench gives 0.53 LSB sigma over 16 samples at tt for the
+conversion that follows a full-scale input, and its two conversions agree
+within 0.46 LSB in every sample. The offset_terms bench gives the memory
+transconductor's input offset as 2.57 mV sigma and the hold's pedestal as
+0.146 LSB sigma over 16 samples at tt, and the clamp 6.9, 4.8 and 8.0 uS at tt,
+ss and ff. The gain from the bus to the held current spreads by 1.30% sigma
+over 16 samples (front-end bench). The noise figure is an estimate from
+.noise of the front end in its sampling state plus the kT/C of the storage
+and hold capacitances, since ngspice has no periodic noise analysis. The
+memory droop row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt
+and ss are printed.
 
 Each ngspice run is one thread. Time of each run in the sign-off run of
-2407515, from the start and end of each run's log, on 8 cores with nothing
-else running:
+4050e6b, from the first file that signoff wrote into the run's folder to the
+last log, on 8 cores with the runs sharing them:
 
 .. list-table::
    :header-rows: 1
@@ -389,71 +424,81 @@ else running:
      - Runs
      - Seconds a run
      - Seconds in all
-   * - transfer
-     - 3 corners
-     - 590 to 599
-     - 1786
-   * - model
-     - 3 corners, each with its own transfer
-     - 594 to 604
-     - 1795
    * - wake
      - 3 corners
-     - 884 to 966
-     - 2737
+     - 448 to 462
+     - 1368
    * - offset
      - 16 samples at tt
-     - 98 to 117
-     - 1719
+     - 71 to 116
+     - 1374
+   * - model
+     - 3 corners, each with its own transfer
+     - 246 to 258
+     - 753
+   * - transfer
+     - 3 corners
+     - 242 to 253
+     - 738
    * - flow
      - once, two threads
-     - 208 (wall)
-     - 208 (wall)
+     - 85 (wall)
+     - 85 (wall)
+   * - offset_terms
+     - 3 corners and 16 samples
+     - 3 to 5
+     - 76
    * - comparator
      - 3 corners
-     - 51 to 56
-     - 160
+     - 23 to 24
+     - 71
    * - memory
      - 3 corners
-     - 41 to 44
-     - 127
+     - 20
+     - 60
+   * - core_stress
+     - 3 corners
+     - 9 to 25
+     - 51
    * - model_dnl
      - 3 corners and 4 samples
-     - 10 to 17
-     - 92
+     - 5 to 8
+     - 44
+   * - frontend
+     - 3 corners and 16 samples
+     - 1 to 3
+     - 39
    * - reset
      - 3 corners
-     - 20 to 25
-     - 67
-   * - noise
-     - 3 corners
-     - 20 to 22
-     - 63
+     - 12 to 14
+     - 39
    * - bias
      - 3 corners
-     - 15 to 17
-     - 48
+     - 9 to 11
+     - 30
+   * - noise
+     - 3 corners
+     - 8 to 10
+     - 27
    * - loops
      - 3 corners
-     - 10 to 11
-     - 30
-   * - frontend
+     - 4 to 5
+     - 13
+   * - pixel
      - 3 corners
-     - 2 to 4
-     - 10
+     - 1
+     - 3
    * - logic
      - once
-     - 1
-     - 1
+     - under 1
+     - under 1
 
-Build, tests and both sign-off runs took 1378 s of wall time, about 24
-minutes with the package installation, and the simulations 147 CPU-minutes.
-The wake runs are the longest, since the logic runs there as kit cells at
-transistor level under Gear at trtol=2, and signoff starts them after the 16
-offset samples, about 6 minutes in, so they end last.
+Build, tests and both sign-off runs took 767 s of wall time, and the
+simulations about 80 CPU-minutes. The wake runs are the longest, since the
+logic runs there as kit cells at transistor level under Gear at trtol=2.
 
 Plots, each made by ``python3 -m hakion.plots`` from the bench tables of the
-sign-off run of 2407515 unless named otherwise:
+sign-off run of 4050e6b unless named otherwise:
 
 .. image:: transfer_corners.png
 
@@ -471,5 +516,8 @@ bench, extracted core, logic as kit cells at transistor level).
 
 .. image:: core_layout.png
 
-The drawn core (made by layout/picture.py). doc/tables_gmid.png holds the
+The drawn core, 148.4 x 32.4 um (4807 um2), made by layout/picture.py from
+the drawing of 4050e6b: the conveyor's and the memory's matched groups each
+common-centroid on one diffusion with end dummies in rings of their own, the
+compensation capacitor on the left and the storage capacitor on the right. doc/tables_gmid.png holds the
 gm/ID and fT tables at tt (made by hakion.tables).
