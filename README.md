@@ -136,7 +136,8 @@ plots under doc/), `make wake` (power-down and wake-up bench), `make logic`
 (the logic's vvp for d_cosim and its kit-cell netlist), `make signoff` (the
 whole sign-off of both configurations), `make crossings` (each block's
 shortest bench at the crossings of the specification's ranges, run outside
-CI). `make layout` draws the core (build/layout/core.gds) and
+CI). `make layout` draws the core (build/layout/core.gds), prints its area and
+each matched finger's sa and sb, and
 runs Magic DRC with the full rules, netgen LVS against cells/core.spice and
 Magic's capacitance extraction; `signoff run signoff/core.toml` checks the
 drawn core alone (doc/core_layout.png). `make model CORNER=ss` fits the
@@ -165,8 +166,8 @@ within 0.5 LSB (every 2.7 ms at tt).
 | tb/ | the logic's self-checking testbench around the model and its Icarus reset test |
 | flow/ | configuration, constraints and script of the stock OpenROAD flow for the logic |
 | benches/ | ngspice decks registered in signoff/hakion.toml |
-| hakion/ | Python: device tables, best-fit line, wake-up finder, bench post-processing, INL, DNL and SNDR, the model's fit, the logic and flow benches, kit-cell netlister, datasheet plots |
-| layout/ | the core's gdstk script, its Magic and netgen checks and the picture |
+| hakion/ | Python: device tables, best-fit line, wake-up finder, bench post-processing, INL, DNL and SNDR, the model's fit, the logic and flow benches, the core's stress bench, kit-cell netlister, datasheet plots |
+| layout/ | the core's gdstk script (sizes read from cells/conveyor.spice and cells/memory.spice), the reader of each drawn finger's sa and sb, its Magic and netgen checks and the picture |
 | scripts/ | Yosys synthesis script of the logic |
 | signoff/ | sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | crossings/ | configuration of the crossing runs |
