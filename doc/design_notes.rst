@@ -930,8 +930,8 @@ top       loads        two drive unit pairs, a dummy, XLOADDIODE (A) and XLOADOU
 top       pass         XPASS, four fingers
 top       off          pull-ups of GATE and FIRST; of BUS; of LEFT, between two
                        dummies at each side
-top       sense_loads  XLOADLEFT (A) and XLOADOUT (B), A B, two dummies at each
-                       end
+top       sense_loads  XLOADLEFT (A) and XLOADOUT (B), A B B A, four dummies at
+                       each end
 top       store        XSTORE, two dummies at each end; XCASCODE, two fingers
 ========  ===========  ==========================================================
 
@@ -940,10 +940,8 @@ rail at the group's own length (at most 2 um), and the one next to an active
 end region is listed in the schematic under its XEND name. With two or more
 fingers a device the order is A B B A, repeated as A B B A A B B A. The
 order A B B A B A A B cannot share one diffusion, since its fourth finger
-would have the common source on both sides. The memory's loads have one
-finger each, so they are drawn A B. That pair is mirror-symmetric on its
-diffusion, so both fingers see the same stress, but it is not common-centroid
-until the loads get two fingers each, which the script then draws A B B A.
+would have the common source on both sides. The memory's loads have two
+fingers each and are drawn A B B A like the pair.
 
 Each net is wired explicitly. Inside a ring every source and drain rises on
 a metal-1 stub to its net's metal-2 strap, and every gate falls to its net's
@@ -1155,6 +1153,17 @@ Initial conditions in the extracted core
   the sign-off run of f8fdd8e). Those benches now name the gate both ways,
   and a copy of the wake deck with the gate saved shows it at 0 V until
   release (tt and ss).
+
+Transconductor's loads nearer their diffusion's ends
+  With the transconductor resized (pair 6/2 um and loads 0.84/4 um, two
+  fingers each) and two dummies at each end of the loads' strip, the A
+  fingers of the loads sat 4.87 um from a diffusion end and the B fingers
+  9.16 um, and the input offset with the drawn sa and sb read 0.52, 0.49
+  and 0.76 mV at tt, ss and ff against 0.5 mV (core_stress bench, sign-off
+  run of 4050e6b). Four dummies at each end move them to 9.45 and 13.74 um,
+  and the offset reads 0.24, 0.23 and 0.46 mV (working runs), of which
+  0.23 mV at ff is the schematic's own, from the LEFT pull-up's leakage.
+  The core grows from 4807 to 5104 um2.
 
 Crossings
 ---------

@@ -757,7 +757,8 @@ def draw():
     # nearer the diffusion's ends than the B fingers, and the input offset read 0.50 mV at ff
     # (core_stress bench) against 0.31 mV with four.
     sense = pair_strip(memory, "XSENSEC", "XSENSEREF", "VSS", 4)
-    sense_loads = pair_strip(memory, "XLOADLEFT", "XLOADOUT", "VDD")
+    # The loads get four as well: with two, their stress alone gave 0.52 mV at tt.
+    sense_loads = pair_strip(memory, "XLOADLEFT", "XLOADOUT", "VDD", 4)
     storage = memory["XSTORE"]
     store = ended(storage.kind, finger_width(storage), orient([storage], [0] * storage.nf), "VSS")
     cascode = plain_strip(memory, "XCASCODE")
