@@ -166,7 +166,7 @@ power-of-two period), and every 2.7 ms at tt.
 Electrical characteristics
 --------------------------
 
-Figures of the sign-off run of commit 4050e6b (``.ci/run`` on a clean clone),
+Figures of the sign-off run of commit 1ecdd0d (``.ci/run`` on a clean clone),
 at tt (1.8 V, 27 C), ss (1.71 V, 0 C) and ff (1.89 V, 70 C). Where one
 corner is given, the limit is judged there. Mismatch figures are at tt. Rows
 not met are listed with their causes in signoff/pending.
@@ -183,13 +183,13 @@ not met are listed with their causes in signoff/pending.
    * - Transfer, nine codes from their best-fit line (LSB)
      - at most 1.5 at tt, 2 at each corner
      - 0.82
-     - 4.04
+     - 4.29
      - 0.49
      - extracted core, not met at ss
    * - Front-end linearity, held current from its best-fit line (% of span)
      - at most 0.5
      - 0.40
-     - 0.71
+     - 0.70
      - 0.31
      - extracted core, not met at ss
    * - Codes at pH 2, 7 and 12
@@ -200,7 +200,7 @@ not met are listed with their causes in signoff/pending.
      - extracted core, not met at tt and ss
    * - Offset with mismatch, sigma of 16 samples (LSB)
      - at most 1
-     - 0.53
+     - 0.66
      - 
      - 
      - extracted core
@@ -224,9 +224,9 @@ not met are listed with their causes in signoff/pending.
      - extracted core, logic as kit cells
    * - Least phase margin of the feedback loops (degrees)
      - at least 45
-     - 51.3
-     - 48.0
-     - 50.9
+     - 51.2
+     - 47.8
+     - 50.7
      - extracted core
    * - Model codes against transistor codes, nine inputs (LSB)
      - at most 1
@@ -288,12 +288,12 @@ derate.
 
 DNL and INL of the model over all 256 codes, with the DAC bit currents, sink
 and mirror of four mismatch samples at tt (model_dnl bench, figures from the
-model, sign-off run of 4050e6b, made by ``python3 -m hakion.plots``).
+model, sign-off run of 1ecdd0d, made by ``python3 -m hakion.plots``).
 
 Run log
 -------
 
-Figures of the sign-off run of commit 4050e6b (``.ci/run`` on a clean clone).
+Figures of the sign-off run of commit 1ecdd0d (``.ci/run`` on a clean clone).
 The core is simulated as its Magic extraction, every other block on its
 schematic, and the wake bench runs the logic as kit cells at transistor level.
 
@@ -306,11 +306,11 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - ff
    * - transfer: fit_error_lsb
      - 0.82
-     - 4.04
+     - 4.29
      - 0.49
    * - transfer: hold_fit_error_pct
      - 0.40
-     - 0.71
+     - 0.70
      - 0.31
    * - transfer: code slope (codes a pH)
      - 21.3
@@ -329,9 +329,9 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 6.6, 74.4
      - 10.7, 78.1
    * - loops: auto-zero UGB (MHz) and margin (degrees)
-     - 4.1, 51.3
-     - 4.0, 48.0
-     - 4.2, 50.9
+     - 4.1, 51.2
+     - 4.0, 47.8
+     - 4.1, 50.7
    * - loops: DAC reference loop UGB (MHz) and margin (degrees)
      - 0.98, 71.1
      - 0.96, 60.4
@@ -361,9 +361,9 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 0.43, 0.10
      - 0.40, 0.02
    * - memory: droop over a conversion (LSB), removal in one window
-     - 0.023, 1.10
-     - 0.045, 1.32
-     - 0.0025, 1.08
+     - 0.023, 1.08
+     - 0.044, 1.22
+     - 0.0025, 1.07
    * - reset: worst pedestal at either end of the window (mV)
      - 8.18
      - 8.85
@@ -381,9 +381,9 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 0.17, 0.087
      - 0.26, 0.121
    * - core_stress: bus error and transconductor offset with the drawn stress (mV)
-     - 0.38, 0.52
-     - 0.37, 0.49
-     - 0.56, 0.76
+     - 0.38, 0.24
+     - 0.37, 0.23
+     - 0.56, 0.46
    * - wake: codes after release in 5.6 us
      - 222, 222, 222
      - 223, 224, 224
@@ -401,11 +401,15 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 91
      - 288
 
-The offset bench gives 0.53 LSB sigma over 16 samples at tt for the
+The offset bench gives 0.66 LSB sigma over 16 samples at tt for the
 conversion that follows a full-scale input, and its two conversions agree
-within 0.46 LSB in every sample. The offset_terms bench gives the memory
-transconductor's input offset as 2.57 mV sigma and the hold's pedestal as
-0.146 LSB sigma over 16 samples at tt, and the clamp 6.9, 4.8 and 8.0 uS at tt,
+within 0.5 LSB in 15 of the 16 samples (0.59 LSB in the other). The
+offset_terms bench gives the memory transconductor's input offset as 2.08 mV
+sigma and the hold's pedestal as 0.151 LSB sigma over 16 samples at tt. The
+sign-off run of 4050e6b, whose drawn core had two end dummies fewer on the
+transconductor's loads and so drew other mismatch for its extracted devices,
+gave 0.53 LSB, 0.46 LSB, 2.57 mV and 0.146 LSB. The clamp
+reads 6.9, 4.8 and 8.0 uS at tt,
 ss and ff. The gain from the bus to the held current spreads by 1.30% sigma
 over 16 samples (front-end bench). The noise figure is an estimate from
 .noise of the front end in its sampling state plus the kT/C of the storage
@@ -414,7 +418,7 @@ memory droop row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt
 and ss are printed.
 
 Each ngspice run is one thread. Time of each run in the sign-off run of
-4050e6b, from the first file that signoff wrote into the run's folder to the
+1ecdd0d, from the first file that signoff wrote into the run's folder to the
 last log, on 8 cores with the runs sharing them:
 
 .. list-table::
@@ -426,59 +430,59 @@ last log, on 8 cores with the runs sharing them:
      - Seconds in all
    * - wake
      - 3 corners
-     - 448 to 462
-     - 1368
+     - 424 to 458
+     - 1325
    * - offset
      - 16 samples at tt
-     - 71 to 116
-     - 1374
+     - 68 to 78
+     - 1182
    * - model
      - 3 corners, each with its own transfer
-     - 246 to 258
-     - 753
+     - 249 to 259
+     - 760
    * - transfer
      - 3 corners
-     - 242 to 253
-     - 738
+     - 207 to 213
+     - 632
    * - flow
      - once, two threads
-     - 85 (wall)
-     - 85 (wall)
+     - 90 (wall)
+     - 90 (wall)
    * - offset_terms
      - 3 corners and 16 samples
      - 3 to 5
-     - 76
+     - 77
    * - comparator
      - 3 corners
-     - 23 to 24
-     - 71
+     - 25
+     - 75
    * - memory
      - 3 corners
      - 20
      - 60
    * - core_stress
      - 3 corners
-     - 9 to 25
-     - 51
+     - 9 to 24
+     - 50
    * - model_dnl
      - 3 corners and 4 samples
-     - 5 to 8
+     - 6 to 7
      - 44
-   * - frontend
-     - 3 corners and 16 samples
-     - 1 to 3
-     - 39
    * - reset
      - 3 corners
      - 12 to 14
-     - 39
-   * - bias
-     - 3 corners
-     - 9 to 11
-     - 30
+     - 40
+   * - frontend
+     - 3 corners and 16 samples
+     - 1 to 2
+     - 35
    * - noise
      - 3 corners
-     - 8 to 10
+     - 9 to 10
+     - 29
+   * - bias
+     - 3 corners
+     - 9
      - 27
    * - loops
      - 3 corners
@@ -493,12 +497,12 @@ last log, on 8 cores with the runs sharing them:
      - under 1
      - under 1
 
-Build, tests and both sign-off runs took 767 s of wall time, and the
-simulations about 80 CPU-minutes. The wake runs are the longest, since the
+Build, tests and both sign-off runs took 722 s of wall time, and the
+simulations about 74 CPU-minutes. The wake runs are the longest, since the
 logic runs there as kit cells at transistor level under Gear at trtol=2.
 
 Plots, each made by ``python3 -m hakion.plots`` from the bench tables of the
-sign-off run of 4050e6b unless named otherwise:
+sign-off run of 1ecdd0d unless named otherwise:
 
 .. image:: transfer_corners.png
 
@@ -516,8 +520,8 @@ bench, extracted core, logic as kit cells at transistor level).
 
 .. image:: core_layout.png
 
-The drawn core, 148.4 x 32.4 um (4807 um2), made by layout/picture.py from
-the drawing of 4050e6b: the conveyor's and the memory's matched groups each
+The drawn core, 157.5 x 32.4 um (5104 um2), made by layout/picture.py from
+the drawing of 1ecdd0d: the conveyor's and the memory's matched groups each
 common-centroid on one diffusion with end dummies in rings of their own, the
 compensation capacitor on the left and the storage capacitor on the right. doc/tables_gmid.png holds the
 gm/ID and fT tables at tt (made by hakion.tables).
