@@ -37,8 +37,8 @@ block on its schematic, and the wake bench runs the logic as kit cells at
 transistor level. That run ended SIGNOFF PASS for the core and SIGNOFF FAIL for
 the channel, only because its pending list still named transconductor_offset
 (met in that draw) and lacked hold_pedestal and offset_steady_state. With the
-list corrected, the next commit's clean-clone run ends SIGNOFF OPEN with the
-same figures: every row that fails is in signoff/pending, and all three of the
+list corrected, the clean-clone run of 53c9e2f ended SIGNOFF OPEN with the
+same figures (689 s of wall time): every row that fails is in signoff/pending, and all three of the
 channel's planted faults and the core's layout fault are caught.
 
 Rows of the specification:
