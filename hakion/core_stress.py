@@ -19,6 +19,7 @@ CELLS = ("conveyor", "memory")
 REGION_UM = 0.29
 BUS_SWEEP = (4e-6, 11e-6, 0.1e-6)
 SENSE_SWEEP = (0.885, 0.915, 0.1e-3)
+# C and VREST as benches/core_stimulus.inc holds them
 VREST = 0.9
 
 
@@ -111,7 +112,7 @@ def zero_crossing(x, y):
 
 # deck
 
-def deck(header, cells):
+def deck(header, cells, stimulus=ROOT / "benches" / "core_stimulus.inc"):
     start, stop, step = BUS_SWEEP
     low, high, sense_step = SENSE_SWEEP
     return f"""* core with the drawn stress: bus error and transconductor offset
@@ -119,29 +120,7 @@ def deck(header, cells):
 .include {cells}
 .option reltol=1e-4
 
-VDD VDD 0 {{vdd}}
-VSS VSS 0 0
-
-* bias lines as the bias block makes them, as in benches/core.sp
-INB VDD NB 4u
-XNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4
-INC VDD NC 2u
-XNC NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=2
-VPB PB 0 {{vdd - 0.8}}
-VVD VD 0 {{vdd * 10 / 12}}
-VPIXREF PIXREF 0 {{vdd * 10 / 12}}
-VPD PD 0 0
-VPDB PD_B 0 {{vdd}}
-VAZ AZ 0 0
-VAZB AZ_B 0 {{vdd}}
-VC C 0 {VREST}
-VVREST VREST 0 {VREST}
-VM M 0 0.7
-
-* the selected pixel with the triode device's output conductance, and the bus load
-IPIX VDD BUS 7u
-RPIX BUS PIXREF 50k
-CBUS BUS VSS 1.1p
+.include {stimulus}
 
 XCONVEYOR VDD VSS BUS VD M NB PB PD PD_B conveyor
 XMEMORY VDD VSS M C VREST AZ AZ_B NB NC PD PD_B VSS OUT LEFT memory
