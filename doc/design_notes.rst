@@ -1284,12 +1284,51 @@ Held current remembers the previous input at ss
   as gain. The model does not carry it, so at ss its codes lead the
   transistors' by two codes after the two largest steps (model_agreement, 2
   LSB). The history is what one cycle-1 window leaves of the previous
-  conversion's disturbance: the window overshoots to 1.32 of an error at ss
-  (memory bench), against 1.10 and 1.08 at tt and ff. Two working runs at ss
-  bear on it: with the hold's MIM cut to 2 x 2 um the fit reads 0.54%, and
-  with the 6 um zero resistor 0.79%. A transconductor tail of 2/14 um raised
-  the margin to 55 to 57 degrees but cut one window's removal to 0.46, 0.31
-  and 0.93 (memory bench, tt, ss, ff). Listed, with model_agreement at ss.
+conversion's disturbance: the window overshoots to 1.32 of an error at ss
+(memory bench), against 1.10 and 1.08 at tt and ff. In the sign-off run of
+1ecdd0d the same figures read 0.70% of span, -0.114% per pH and 1.22. Three
+attempts, each a working run of the transfer bench at ss (extracted core)
+unless said otherwise, none kept:
+
+1. The hold's MIM cut to 2 x 2 um, which takes the hold's node out of the
+   loop's way: 0.54%, still over the row, and the MIM is the hold's
+   pedestal budget.
+2. The 6 um zero resistor of the memory's seventh attempt: 0.79%.
+3. A transconductor tail of 2/14 um, for a lower crossing: 55 to 57
+   degrees, but one window then removes only 0.46, 0.31 and 0.93 of an error
+   (memory bench, tt, ss, ff), so the transfer was not run.
+
+frontend_linearity and model_agreement at ss and offset_steady_state at tt
+are listed. The removal must come near 1 at every corner, which the loop's
+spread over the corners and passives does not allow yet.
+
+Old mirror and hold did not converge at gmin 1e-15
+  A working copy with the mirror's 0.5 x 1 um units and the hold's 8 x 1 um
+  devices (MIM kept) stopped the transfer bench at ss before its first
+  step: "Too many iterations without convergence" after the operating point
+  (gmin 1e-15). The design as kept converges at every corner, with gmin
+  stepping finishing the operating point at tt and ss and the wake bench
+  falling back to its transient operating point at ss (sign-off run of
+  1ecdd0d). The copy was not pursued.
+
+Zero resistor in two segments broke DRC
+  The zero resistor of 13 and 18 um, drawn by the script as two segments
+  in series, gave 8 errors of met3.4 (metal 3 overlap of via2 under 0.025
+  um) at the fold. Its length is kept at 12 um, the longest single segment
+  (MAX_SEGMENT in layout/core.py), which the loop needs anyway.
+
+Offset rows that move with the draw
+  The offset rows with 16 samples sit close to their limits, so a new draw
+  moves them across. Two end dummies more on the transconductor's loads
+  (1ecdd0d) reorder the extracted devices and so the mismatch draws, and
+  offset_sigma went from 0.53 to 0.66 LSB, transconductor_offset from 2.57
+  to 2.08 mV (met), hold_pedestal from 0.146 to 0.151 LSB (missed) and
+  offset_steady_state from 0.46 to 0.59 LSB at worst (missed). For the
+  hold's pedestal one attempt was made on the seventh offset attempt's
+  design (schematic, working run): a 0.4 pF held gate gives about 0.10 LSB
+  sigma at ff, where 0.3 pF gives 0.164, but takes about 4 degrees from the
+  auto-zero loop, which now has 47.8 at ss, so it was not kept.
+  offset_steady_state has the history's three attempts above.
 
 Behavioural model
 -----------------
