@@ -62,33 +62,33 @@ Rows of the specification:
 | model_dnl (stretch) | at most 0.7 LSB | 0.41 LSB, worst of 4 samples at tt | model, DAC bits from a block run | printed, met |
 | gate_noise (stretch) | at most 0.3 mV | 0.20 / 0.17 / 0.26 mV | extracted core, .noise plus kT/C | printed, met |
 
-The project's own rows:
+The project's own rows, from the same run:
 
-| Row | Bench | Limit | Figure, tt / ss / ff | Status |
-|---|---|---|---|---|
-| bus_error (core.toml) | core | at most 5 mV | 0.21 / 0.20 / 0.41 mV, extracted core | met |
-| core_stress_bus_error | core_stress | at most 5 mV | 0.38 / 0.37 / 0.56 mV | met |
-| core_stress_sense_offset | core_stress | at most 0.5 mV | 0.24 / 0.23 / 0.46 mV | met |
-| comparator rows (four) | comparator | +-14 nA read right after a -+3.6 uA trial | all read right | met |
-| autozero_polarity | loops | error into C raises the storage gate | yes | met |
-| reset_pedestal | reset | at most 3 mV | 8.18 / 8.85 / 7.64 mV | missed, pending |
-| pixel_drift | pixel | at most 0.5 LSB over 127 conversions | 0.023 / 0.0075 / 1.51 LSB | missed at ff, pending |
-| mirror_curvature | frontend | at most 0.12% of span | 0.028 / 0.077 / 0.004% | met |
-| mirror_gain_spread | frontend | at most 1.5% sigma, 16 samples | 1.30%, tt | met |
-| hold_headroom | frontend | at most 0.5% of span | 0.08 / 0.22 / 0.03% | met |
-| transfer_unclipped | transfer | 0 clipped codes | 1 / 1 / 0 | missed at tt and ss, pending |
-| bias_fast_settle | bias | at most 0.5 us | 0.43 / 0.43 / 0.40 us | met |
-| bias_fast_start | bias | at least 2 uA | 3.62 / 2.88 / 4.86 uA | met |
-| bias_dac_error, bias_dac_move | bias | at most 1%, 0.4% | 0.10%, 0.10% at worst | met |
-| bias_sink_move, bias_vd_move, bias_lines | bias | at most 0.4%, 0.3 mV, 2% | under 0.0001%, 0.001 mV, 0.003% | met |
-| memory_droop | memory | at most 0.1 LSB, ff | 0.0025 LSB | met |
-| autozero_removal | memory | at least 0.6 | 1.08 / 1.22 / 1.07 | met |
-| wake_conversions | wake | at least 3 codes | 3 / 3 / 3 | met |
-| model_nominal_dnl | model_dnl | at most 0.25 LSB | 0.031 / 0.031 / 0 LSB | met |
-| offset_steady_state | offset | at most 0.5 LSB in every sample | 0.59 LSB in one of 16 samples at tt | missed, pending |
-| clamp_conductance | offset_terms | at most 4 uS | 6.91 / 4.77 / 8.01 uS | missed, pending |
-| transconductor_offset | offset_terms | at most 2.5 mV sigma, 16 samples | 2.08 mV, tt | met |
-| hold_pedestal | offset_terms | at most 0.15 LSB sigma, 16 samples | 0.151 LSB, tt | missed, pending |
+| Row | Bench | Limit | Figure, tt / ss / ff | Source | Status |
+|---|---|---|---|---|---|
+| bus_error (core.toml) | core | at most 5 mV | 0.21 / 0.20 / 0.41 mV | extracted core | met |
+| core_stress_bus_error | core_stress | at most 5 mV | 0.38 / 0.37 / 0.56 mV | core schematic with the drawn sa and sb | met |
+| core_stress_sense_offset | core_stress | at most 0.5 mV | 0.24 / 0.23 / 0.46 mV | core schematic with the drawn sa and sb | met |
+| comparator rows (four) | comparator | +-14 nA read right after a -+3.6 uA trial | all read right | schematic | met |
+| autozero_polarity | loops | error into C raises the storage gate | yes | extracted core | met |
+| reset_pedestal | reset | at most 3 mV | 8.18 / 8.85 / 7.64 mV | schematic pixel, extracted core | missed, pending |
+| pixel_drift | pixel | at most 0.5 LSB over 127 conversions | 0.023 / 0.0075 / 1.51 LSB | schematic pixel | missed at ff, pending |
+| mirror_curvature | frontend | at most 0.12% of span | 0.028 / 0.077 / 0.004% | schematic | met |
+| mirror_gain_spread | frontend | at most 1.5% sigma, 16 samples | 1.30%, tt | schematic | met |
+| hold_headroom | frontend | at most 0.5% of span | 0.08 / 0.22 / 0.03% | schematic | met |
+| transfer_unclipped | transfer | 0 clipped codes | 1 / 1 / 0 | extracted core | missed at tt and ss, pending |
+| bias_fast_settle | bias | at most 0.5 us | 0.43 / 0.43 / 0.40 us | schematic | met |
+| bias_fast_start | bias | at least 2 uA | 3.62 / 2.88 / 4.86 uA | schematic | met |
+| bias_dac_error, bias_dac_move | bias | at most 1%, 0.4% | 0.10%, 0.10% at worst | schematic | met |
+| bias_sink_move, bias_vd_move, bias_lines | bias | at most 0.4%, 0.3 mV, 2% | under 0.0001%, 0.001 mV, 0.003% | schematic | met |
+| memory_droop | memory | at most 0.1 LSB, ff | 0.0025 LSB | extracted core | met |
+| autozero_removal | memory | at least 0.6 | 1.08 / 1.22 / 1.07 | extracted core | met |
+| wake_conversions | wake | at least 3 codes | 3 / 3 / 3 | extracted core, logic as kit cells | met |
+| model_nominal_dnl | model_dnl | at most 0.25 LSB | 0.031 / 0.031 / 0 LSB | model | met |
+| offset_steady_state | offset | at most 0.5 LSB in every sample | 0.59 LSB in one of 16 samples at tt | extracted core | missed, pending |
+| clamp_conductance | offset_terms | at most 4 uS | 6.91 / 4.77 / 8.01 uS | schematic comparator | missed, pending |
+| transconductor_offset | offset_terms | at most 2.5 mV sigma, 16 samples | 2.08 mV, tt | extracted core | met |
+| hold_pedestal | offset_terms | at most 0.15 LSB sigma, 16 samples | 0.151 LSB, tt | schematic hold, extracted core | missed, pending |
 
 The pixel now has the specification's three transistors. Its single reset
 switch leaves a pedestal of about -8 mV, which no size or edge inside the
