@@ -296,8 +296,11 @@ yet built).
        mismatch it is 4.9 mV sigma, so the weak clamp's share was 1.37 LSB
        and offset_sigma read 1.55 LSB.
      - blocks offset_sigma
-     - Clamp of at most 4 uS, a larger transconductor with long loads, and
-       the auto-zero loop recompensated for C's lower pole.
+     - A larger transconductor (pair 6/2 um, loads 0.84/4 um, two fingers
+       each); offset_sigma is met. The clamp of at most 4 uS is not built:
+       with it the transconductor no longer slews the storage gate from the
+       start phase's level within the warm phase, so the clamp stays at
+       130 kOhm and clamp_conductance is listed.
      - offset bench (offset_sigma, 16 samples); offset_terms bench
        (transconductor offset, 16 samples); loops and memory benches at the
        corners and the four crossings (design notes)
