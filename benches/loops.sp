@@ -1,12 +1,13 @@
-* hakion loops: conveyor, auto-zero and DAC reference loops, the first two at the lowest pixel current
+* hakion loops: conveyor at the lowest pixel current, auto-zero loop in cycle 1, DAC reference loop
 
 * currents of a few nA against microamps: tighter than the default tolerance
 .option reltol=1e-4
 
 .include top/row.spice
 
-* reference gate 45 mV above the 0.3 V reset level, the -0.9 uA end of full scale
-.param vrst=0.345
+* reference gate at the reset level, as the reference pixel's is in cycle 1; the conveyor's
+* run raises it by 45 mV, the -0.9 uA end of full scale
+.param vrst=0.3
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -67,19 +68,9 @@ IERR VSS C DC 0
 .control
 set num_threads=1
 
-op
-let bus_error_mv = 1000 * (v(bus) - v(vd))
-echo "bus_error_mv = $&bus_error_mv"
-
-* the loop must pull C back: C moves little and the storage gate rises with the error
-dc IERR 0 200n 200n
-let gate_step_mv = 1000 * (v(xcore.xmemory.gate)[1] - v(xcore.xmemory.gate)[0])
-let c_step_mv = 1000 * (v(c)[1] - v(c)[0])
-let az_polarity = gate_step_mv gt 0
-echo "az_gate_step_mv = $&gate_step_mv"
-echo "az_c_step_mv = $&c_step_mv"
-echo "az_polarity_ok = $&az_polarity"
-
+* conveyor loop at the lowest pixel current
+alterparam vrst=0.345
+reset
 alter @vvdac[acmag] = 1
 ac dec 40 1e3 1e9
 let h = v(bus) / v(vd)
@@ -94,7 +85,22 @@ echo "conveyor_ugb_mhz = $&conveyor_ugb_mhz"
 echo "conveyor_pm_deg = $&conveyor_pm_deg"
 set conveyor_margin = $&conveyor_pm_deg
 
-alter @vvdac[acmag] = 0
+* the rest in cycle 1
+alterparam vrst=0.3
+reset
+op
+let bus_error_mv = 1000 * (v(bus) - v(vd))
+echo "bus_error_mv = $&bus_error_mv"
+
+* the loop must pull C back: C moves little and the storage gate rises with the error
+dc IERR 0 200n 200n
+let gate_step_mv = 1000 * (v(xcore.xmemory.gate)[1] - v(xcore.xmemory.gate)[0])
+let c_step_mv = 1000 * (v(c)[1] - v(c)[0])
+let az_polarity = gate_step_mv gt 0
+echo "az_gate_step_mv = $&gate_step_mv"
+echo "az_c_step_mv = $&c_step_mv"
+echo "az_polarity_ok = $&az_polarity"
+
 alter @vazac[acmag] = 1
 ac dec 40 1e3 1e9
 let voltage_ratio = -v(m) / v(n)
