@@ -63,10 +63,12 @@ XNR VREST VREST VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4
 * The stored offset is this conductance times the memory transconductor's input offset.
 * The switch sits at the VREST end, so its charge goes into the low-impedance VREST node.
 * 130 kOhm (7.7 uS at tt) keeps C's pole near 16 MHz, since the parked first stage doubles
-* the clamp's view of C. Minimum switches, their resistance is a few percent of the clamp's.
+* the clamp's view of C. At ss and 0 C the nfet is off at VREST and the lvt pfet carries the
+* clamp. At 0.42 um it added about 70 kOhm there, which raised the auto-zero loop's gain at
+* ss alone; at 0.84 um the loop crosses near 3.9 MHz at every corner.
 XCLAMP C CLAMPEND VSS sky130_fd_pr__res_high_po w=0.35 l=130
 XCLAMPN CLAMPEND AZ VREST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XCLAMPP CLAMPEND AZ_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XCLAMPP CLAMPEND AZ_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * strong preset of C to VREST at the start of cycle 1, with half-size dummies on C
 * sized as the reset switch, which settles C within the 4 ns pulse

@@ -18,8 +18,11 @@ XHOLD STORE VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=1
 * auto-zero switch and dummy
 * OUT is a high-impedance node, so nearly all of the switch's channel charge lands on GATE
 * at sub-ns edges. The dummy is therefore half the switch's width rather than half its charge.
-XSWITCH GATE AZ OUT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nf=2 m=1
-XDUMMY GATE AZ_B GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+* lvt, because GATE sits near 0.86 V at ss and 0 C, where a standard nfet with its gate at
+* 1.71 V is in weak inversion (about 200 kOhm, and several times that with a high threshold
+* draw). The window then stalled with OUT up to 0.3 V above GATE.
+XSWITCH GATE AZ OUT VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nf=2 m=1
+XDUMMY GATE AZ_B GATE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 * transconductor, C on the diode side so that C up drives GATE up
 * The stored error is the clamp's conductance times this stage's input offset. One tail, so
@@ -41,10 +44,12 @@ XPARK OUT AZ_B LEFT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XOFFLEFT LEFT PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
 
 * start switch
-* After a long power-down GATE has leaked toward VSS. In the start phase the storage device
-* is a diode on M with the reference pixel selected, which brings GATE near its level,
-* and the warm phase trims the rest through the transconductor.
-XSTART GATE START M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=1
+* After a long power-down GATE has leaked toward VSS. In the start phase GATE is joined to C
+* with the reference pixel selected, so the storage device, the mirror and the hold form one
+* diode that settles where the hold's current meets the DAC and the sink, and the warm phase
+* only trims the clamp's share. A diode on M would share the pixel current with the mirror's
+* input and leave GATE 85 to 150 mV low. lvt for the same reason as the auto-zero switch.
+XSTART GATE START C VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
 
 * drawn dummies that touch a signal: the inner end gates of the matched strips and of the
 * storage device's strip, all off on their rail

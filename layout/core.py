@@ -73,7 +73,7 @@ class Device:
     m: int = 1
 
 
-MODELS = {"nfet_01v8": 4, "pfet_01v8": 4, "pfet_01v8_lvt": 4, "res_high_po": 3, "cap_mim_m3_1": 2}
+MODELS = {"nfet_01v8": 4, "nfet_01v8_lvt": 4, "pfet_01v8": 4, "pfet_01v8_lvt": 4, "res_high_po": 3, "cap_mim_m3_1": 2}
 
 
 def read_cell(path, name):
@@ -783,9 +783,9 @@ def draw():
         "bias": Ring("bias", "p", [bias, memory_tail], ["VSS", c + "TAIL", c + "GATE", m + "TAIL"], ["VSS", "NB"]),
         "pair": Ring("pair", "p", [pair], ["VSS", c + "MIRROR", c + "FIRST", c + "TAIL"], ["VSS", "BUS", "VD"]),
         "sense": Ring("sense", "p", [sense], ["VSS", m + "LEFT", m + "OUT", m + "TAIL"], ["VSS", "C", "VREST"]),
-        # M's strap is the lowest, so that its stub beside the start switch's GATE stays short.
+        # C's strap is the lowest, so that its stub beside the start switch's GATE stays short.
         "switch": Ring("switch", "p", [park_strip, switches, start_strip],
-                       ["M", m + "LEFT", m + "OUT", "VSS", m + "GATE", "VSS:5"], ["VSS", "AZ", "AZ_B", "START"]),
+                       ["C", m + "LEFT", m + "OUT", "VSS", m + "GATE", "VSS:5"], ["VSS", "AZ", "AZ_B", "START"]),
         "loads": Ring("loads", "n", [load], ["VDD", c + "MIRROR", c + "FIRST", c + "GATE"], ["VDD", c + "MIRROR", c + "FIRST"]),
         "pass": Ring("pass", "n", [passing], ["VDD", "BUS", "M"], ["VDD", c + "GATE"]),
         "off": Ring("off", "n", offs, ["VDD", m + "LEFT", "BUS", c + "FIRST", c + "GATE"], ["VDD", "PD_B"]),
@@ -870,10 +870,12 @@ def draw():
     R["switch"].reach.setdefault(("above", m + "LEFT"), []).append(region_x(park_strip, m + "LEFT"))
     R["sense"].reach.setdefault(("above", m + "OUT"), []).append(region_x(switches, m + "OUT", -1))
 
-    # memory: storage gate from the switch up to the storage device, and M past it to its trunk
+    # memory: storage gate from the switch up to the storage device, M from the cascode to its
+    # trunk, and C from the pair's gate to the start switch through the gap between their rings
     riser(layout, m + "GATE", region_x(switches, m + "GATE"), [(R["switch"], "above"), (R["store"], "below")])
-    held = [region_x(start_strip, "M"), region_x(passing, "M")]
-    riser(layout, "M", held[0], [(R["switch"], "above"), (R["store"], "above"), y_m])
+    held = [region_x(cascode, "M"), region_x(passing, "M")]
+    riser(layout, "M", held[0], [(R["store"], "above"), y_m])
+    riser(layout, "C", R["switch"].x - RING_GAP // 2, [(R["sense"], "below"), (R["switch"], "above")])
     riser(layout, "M", held[1], [(R["pass"], "above"), y_m])
     trunk(layout, "M", y_m, held)
 
