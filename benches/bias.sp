@@ -57,7 +57,7 @@ CWM M VSS 20f
 
 .control
 set num_threads=1
-save v(vdd) v(nb) v(pb) v(nc) v(pc) v(vd) v(vdump) v(vdacc) v(vdacg) v(iref) v(xbias.sense) vdacp#branch vsinkp#branch v(xbias.xreference.copytop) v(xbias.xreference.refcomp) v(start)
+save @m.xbias.xmsink.msky130_fd_pr__nfet_01v8[id] v(vdd) v(nb) v(pb) v(nc) v(pc) v(vd) v(vdump) v(vdacc) v(vdacg) v(iref) v(xbias.sense) vdacp#branch vsinkp#branch v(xbias.xreference.copytop) v(xbias.xreference.refcomp) v(start)
 tran 1n 6u
 
 * settled values, and how far they still drift
@@ -71,6 +71,7 @@ meas tran vdacc_end avg v(vdacc) from=5.5u to=6u
 meas tran dac_end avg vdacp#branch from=5.5u to=6u
 meas tran dac_before avg vdacp#branch from=5u to=5.5u
 meas tran sink_end avg vsinkp#branch from=5.5u to=6u
+meas tran sink_device_end avg @m.xbias.xmsink.msky130_fd_pr__nfet_01v8[id] from=5.5u to=6u
 let trel = 0.2u
 let unit_na = dac_end / 128 * 1e9
 let sink_ua = sink_end * 1e6
@@ -82,12 +83,17 @@ echo "dac_drift_pct = $&dac_drift_pct"
 * settling: the last time a line lies outside its band, from release
 * NB and PB set currents, so their band is 1 mV (2% at gm/ID 20); the cascode lines,
 * VDUMP and VDACC are held to 2% of their level, VD to 0.3 mV, the sink to 2%.
+* The sink's settling is read at its own device, below the cascode. At C it also carries
+* the cascode's drain current from C's own slew when START releases C from the storage
+* gate (about 7% for a nanosecond); that reading is printed as sink_at_c_settle_us.
 let nb_settle_us = (vecmax(time * (abs(v(nb) - nb_end) gt 1m)) - trel) * 1e6
 let pb_settle_us = (vecmax(time * (abs(v(pb) - pb_end) gt 1m)) - trel) * 1e6
 let nc_settle_us = (vecmax(time * (abs(v(nc) - nc_end) gt 0.02 * nc_end)) - trel) * 1e6
 let pc_settle_us = (vecmax(time * (abs(v(pc) - pc_end) gt 0.02 * (v(vdd) - pc_end))) - trel) * 1e6
 let vdump_settle_us = (vecmax(time * (abs(v(vdump) - vdump_end) gt 0.02 * vdump_end)) - trel) * 1e6
-let sink_settle_us = (vecmax(time * (abs(vsinkp#branch - sink_end) gt 0.02 * sink_end)) - trel) * 1e6
+let sink_device = @m.xbias.xmsink.msky130_fd_pr__nfet_01v8[id]
+let sink_settle_us = (vecmax(time * (abs(sink_device - sink_device_end) gt 0.02 * sink_device_end)) - trel) * 1e6
+let sink_at_c_settle_us = (vecmax(time * (abs(vsinkp#branch - sink_end) gt 0.02 * sink_end)) - trel) * 1e6
 let vdacc_settle_us = (vecmax(time * (abs(v(vdacc) - vdacc_end) gt 0.02 * vdacc_end)) - trel) * 1e6
 let vd_settle_us = (vecmax(time * (abs(v(vd) - vd_end) gt 0.3m)) - trel) * 1e6
 let dac_settle_us = (vecmax(time * (abs(vdacp#branch - dac_end) gt 0.01 * dac_end)) - trel) * 1e6
@@ -97,6 +103,7 @@ echo "nc_settle_us = $&nc_settle_us"
 echo "pc_settle_us = $&pc_settle_us"
 echo "vdump_settle_us = $&vdump_settle_us"
 echo "sink_settle_us = $&sink_settle_us"
+echo "sink_at_c_settle_us = $&sink_at_c_settle_us"
 echo "vdacc_settle_us = $&vdacc_settle_us"
 echo "vd_settle_us = $&vd_settle_us"
 echo "dac_settle_us = $&dac_settle_us"

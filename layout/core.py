@@ -37,6 +37,7 @@ WIRE = 260
 VIA = 150
 PITCH = 500
 STRIP_GAP = 600
+LVT_GAP = 760          # two lvtn borders of 180 and the 380 lvtn spacing (lvtn.2)
 RING = 340
 MARGIN = 500
 RING_GAP = 1800
@@ -354,9 +355,16 @@ class Ring:
             if self.rail not in levels:
                 raise ValueError(f"ring {self.name}: the rail needs a level on each side")
 
+    def strip_gaps(self):
+        """Gaps between neighbouring strips: as given, or STRIP_GAP, and wide enough that two
+        lvt strips keep their lvtn apart."""
+        gaps = self.gaps or [STRIP_GAP] * (len(self.strips) - 1)
+        return [max(gap, LVT_GAP) if one.kind.endswith("_lvt") and two.kind.endswith("_lvt") else gap
+                for gap, one, two in zip(gaps, self.strips, self.strips[1:])]
+
     @property
     def inner_width(self):
-        gaps = self.gaps or [STRIP_GAP] * (len(self.strips) - 1)
+        gaps = self.strip_gaps()
         return 2 * MARGIN + sum(strip.length for strip in self.strips) + sum(gaps)
 
     @property
@@ -496,7 +504,7 @@ def draw_ring(layout, ring):
     x0, y0, x1, y1 = ring.x, ring.y0, ring.x + ring.width, ring.y1
     ix0, iy0, ix1, iy1 = x0 + RING, y0 + RING, x1 - RING, y1 - RING
     x = ix0 + MARGIN
-    gaps = (ring.gaps or [STRIP_GAP] * (len(ring.strips) - 1)) + [0]
+    gaps = ring.strip_gaps() + [0]
     for strip, gap in zip(ring.strips, gaps):
         strip.x = x
         draw_strip(layout, ring, strip, x)
@@ -675,7 +683,7 @@ def plate_landing(layout, x, y):
 
 def offset(ring, index):
     """x of a strip's left end from the ring's outer left edge."""
-    gaps = ring.gaps or [STRIP_GAP] * (len(ring.strips) - 1)
+    gaps = ring.strip_gaps()
     return RING + MARGIN + sum(strip.length for strip in ring.strips[:index]) + sum(gaps[:index])
 
 
