@@ -137,10 +137,12 @@ conductance times the transconductor's input offset.
 
 After PD falls, the logic waits two clock edges in its synchronizer. A start
 phase of seven cycles follows (START high), in which the DAC's reference loop
-is precharged from replicas and the storage device is diode-connected with the
-reference pixel selected, which brings the storage gate near its level after a
-long power-down. The logic then holds the cycle-1 state (reference selected,
-loop closed) for 15 cycles while the bias and the auto-zero loop settle. The
+is precharged from replicas and the storage gate is joined to node C with the
+reference pixel selected. The storage device, the mirror and the hold then
+settle as one diode at the current that balances C, which brings the storage
+gate within about 15 mV of its level after a long power-down. The logic then
+holds the cycle-1 state (reference selected, loop closed) for 15 cycles while
+the bias settles and the auto-zero loop trims the gate. The
 first code is loaded 35 clock edges after release, 2.92 us at the latest
 clock phase, and a new code follows every 1 us. With PD high the bias is off,
 both selects are open, CODE and VALID are low and the clock is gated off at

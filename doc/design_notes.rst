@@ -900,6 +900,89 @@ Offset with mismatch (offset_sigma, seventh attempt)
   term. The extracted core has not been run with these sizes, since the
   drawing is being redone. Kept.
 
+Auto-zero at ss with mismatch (offset_sigma at every corner)
+  offset_sigma now holds its 16 samples at tt, ss and ff, and the loops
+  bench holds the reference pixel's gate at VRST, as cycle 1 does. On the
+  design of cdaef8f the offset bench at ss reads 74.7 LSB after the warm
+  phase and 45.2 LSB after the full-scale conversion with nominal devices,
+  and its 16 samples spread 73.6 LSB sigma (working run, extracted core,
+  0.70 LSB at tt). The auto-zero loop has 40.8 degrees at ss (51.0 at tt,
+  51.3 at ff), since the reference pixel at 0.3 V carries more current and
+  raises the storage device's gm.
+
+  A copy of the offset deck at ss with the storage gate, C and VREST saved
+  shows two causes. The start phase's diode on M shares the pixel current
+  evenly with the mirror's input, so it leaves the gate at 0.70 V against
+  about 0.86 V and the hold at 17.7 uA against 6.5. And at 0.86 V the
+  auto-zero switch, a standard nfet with its gate at 1.71 V, is in weak
+  inversion (threshold 0.97 V with its body effect, about 200 kOhm). The
+  transconductor is saturated, the parked first stage pulls VREST to
+  0.31 V, and the gate moves at about 0.11 V/us, so the warm phase ends
+  about 8 mV short and each later window adds about 4 mV. With a high
+  threshold draw the switch stalls altogether: one sample held OUT 0.28 V
+  above the gate for a whole window.
+
+  The attempts, each a working run on the extracted core of cdaef8f with the
+  named devices edited in its netlist, offset bench at ss unless said:
+
+  1. Clamp switch of an lvt nfet of 2 um and an lvt pfet of 4 um: 70.0 LSB
+     after the warm phase and 41.9 LSB after the full-scale conversion. The
+     start is unchanged. Not kept alone.
+  2. The start switch joins the storage gate to C (lvt nfet, 1/0.15 um), so
+     the storage device, the mirror and the hold settle as one diode at the
+     current that balances C. The gate leaves the start phase 13 mV high and
+     settles within 0.5 us of the warm phase; nominal offsets 0.21 and 0.78
+     LSB. Over 16 samples the offset after the full-scale conversion still
+     spreads 1.7 LSB sigma (one sample 6.8 LSB), from the auto-zero switch.
+  3. As 2, with a transmission gate for the auto-zero switch (an lvt pfet
+     of 0.84/0.35 um and its dummy on AZ_B): 0.53 LSB sigma at ss, 0.63 at
+     tt and ff; auto-zero margin 51.2, 46.2 and 51.3 degrees (44.7 to 49.6
+     over 8 samples at ss).
+  4. As 3, with the clamp switch of attempt 1: margin 55.9, 61.4 and 53.2
+     degrees, but at ss the offset after the full-scale conversion averages
+     2.0 LSB against 0.41 after the warm phase (0.68 LSB sigma), since one
+     window no longer removes what the previous input left. Not kept. A
+     zero resistor of 16 or 20 um in place of the clamp gave only 47.8 and
+     45.4 degrees at ss (loops bench).
+  5. As 3, with only the clamp's lvt pfet widened to 0.84 um: 52.8, 54.5 and
+     51.7 degrees (53.4 to 56.2 over 8 samples at ss), 0.59 LSB sigma at
+     ss, and frontend_linearity at ss 0.58% of span against 0.70%.
+  6. As 5, with the auto-zero switch and its dummy lvt nfets in place of the
+     transmission gate: the same margins and 0.52 LSB sigma at ss. Kept,
+     since it needs no n-well ring in the switch row of the drawn core.
+
+  On the redrawn core (working runs of 3fbab41) the auto-zero loop has
+  52.7, 54.5 and 51.6 degrees at tt, ss and ff, one window removes 0.98,
+  0.87 and 1.04 of an error, and offset_sigma reads 0.70, 0.63 and 0.79
+  LSB. At ss the lvt switch still sits only 29 mV above its threshold
+  (24 kOhm for its two fingers), which is enough, since the loop no longer
+  passes large currents through it. The clamp reads 7.1, 5.6 and 8.1 uS
+  at tt, ss and ff (offset_terms). At ss the offset after a full-scale
+  conversion averages 0.85 LSB more than after the warm phase, and 13 of 16
+  samples lie more than 0.5 LSB apart (1.36 at worst); offset_steady_state is
+  judged at tt, where one sample reads 0.78 LSB. That is the previous
+  input's history (see the note on it under Crossings).
+
+Two lvt strips too close for KLayout
+  With the auto-zero switch and the start switch both lvt, their lvtn
+  borders in the switch ring stood 0.24 um apart. Magic's full rules passed
+  it, and KLayout's deck in signoff run core.toml failed lvtn.2 (0.38 um).
+  layout/core.py now widens the gap between two lvt strips of a ring to
+  0.76 um.
+
+Standing sink read through C at the end of the start phase
+  With the storage gate joined to C in the start phase, C leaves the
+  gate's level when START falls and slews by about 15 mV in a nanosecond,
+  since the DAC's unit current is still rising then and the diode was
+  carrying the difference. The bias bench read the sink through C, so the
+  cascode's drain current from that slew (about 7% for a nanosecond) set
+  bias_fast_settle to 0.667 us at every corner, the end of START (sign-off
+  run of 3fbab41). The sink device's own current had settled by 0.37 us. The
+  bench now reads the sink's settling at its device, below the cascode, and
+  still prints the reading at C as sink_at_c_settle_us. In the design
+  before, C sat at the followers' limit near 1.09 V through the start and
+  warm phases, so the reading at C never moved there.
+
 Drawn core
 ----------
 
@@ -1271,6 +1354,39 @@ Loop margin with the larger mirror and hold
   res_high_po and the storage MIM move it in the same direction; a storage
   gm or a transconductor bias that follows the passives would be the next
   step.
+
+Start phase through C
+  With the storage gate joined to C in the start phase, lvt auto-zero and
+  start switches and the clamp's pfet at 0.84 um (see Auto-zero at ss with
+  mismatch), the loops and memory benches ran at the three corners in the
+  sign-off run of 3fbab41 and at the four crossings in working runs of the
+  same commit (crossings/crossings.toml), extracted core and schematic
+  blocks. The conveyor's margin is read at the lowest pixel current and the
+  auto-zero loop's with the reference gate at VRST.
+
+  =========================  ======  ======  ======  ============  ==========  ===============  ================
+  Figure                     tt      ss      ff      ss_cold_high  ff_hot_low  ss_passives_low  ff_passives_high
+  =========================  ======  ======  ======  ============  ==========  ===============  ================
+  auto-zero crossing, MHz    3.93    3.81    4.01    3.72          4.03        4.48             2.53
+  auto-zero margin, degrees  52.7    54.5    51.6    54.7          51.9        48.1             65.6
+  conveyor crossing, MHz     8.39    6.57    10.67   7.12          9.82        9.90             6.67
+  conveyor margin, degrees   78.2    74.8    78.1    85.5          69.9        61.3             89.5
+  reference crossing, MHz    0.98    0.96    0.89    1.10          0.89        1.10             0.76
+  reference margin, degrees  71.1    60.4    69.2    74.0          66.3        46.6             80.6
+  removal in one window      0.98    0.87    1.04    0.81          1.04        1.54             0.47
+  droop, LSB a conversion    0.031   0.056   0.0031  0.052         0.0089      0.025            0.015
+  =========================  ======  ======  ======  ============  ==========  ===============  ================
+
+  The auto-zero loop now crosses within 3.8 to 4.0 MHz at the corners,
+  since the clamp no longer weakens at ss alone, and keeps 48 degrees or
+  more at every crossing, against the 50 that the plan asks. The window
+  still overshoots at ss with low passives (1.54) and removes 0.47 at ff
+  with high passives, because the clamp's and the zero's res_high_po and
+  the storage MIM still move the crossing together (2.5 to 4.5 MHz). The
+  comparator's four rows hold at the four crossings. The offset bench with
+  nominal devices reads 0.06 and 0.62 LSB (after the warm phase and after
+  the full-scale conversion) at ss and 1.89 V, and 0.24 and 0.25 LSB at ff
+  and 1.71 V (working runs).
 
 Held current remembers the previous input at ss
   With the inputs interleaved, the nine held currents lie 0.40, 0.71 and

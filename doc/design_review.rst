@@ -212,8 +212,9 @@ yet built).
      - After a long power-down the storage gate starts near 0 V and the
        transconductor slews it too slowly.
      - blocks wake_up
-     - The start phase diode-connects the storage device with the
-       reference selected.
+     - In the start phase the storage gate is joined to C with the
+       reference selected, so the storage device, mirror and hold settle as
+       one diode.
      - wake bench, started with the storage gate at 0 V
    * - R21
      - The storage switch could leak into a railed transconductor output, 5 pA
@@ -401,3 +402,11 @@ yet built).
        not allow yet.
      - transfer bench (frontend_linearity); model bench (model_agreement),
        listed in signoff/pending
+   * - N14
+     - At ss the start phase left the storage gate 150 mV low behind an
+       auto-zero switch in weak inversion: offset 73.6 LSB sigma, auto-zero
+       margin 40.8 degrees.
+     - blocks offset_sigma and loop_stability
+     - The start switch joins the storage gate to C, the auto-zero and
+       start switches are lvt, and the clamp pfet is 0.84 um wide.
+     - offset bench at every corner; loops bench at VRST
