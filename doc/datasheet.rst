@@ -168,10 +168,11 @@ power-of-two period), and every 2.7 ms at tt.
 Electrical characteristics
 --------------------------
 
-Figures of the sign-off run of commit 1ecdd0d (``.ci/run`` on a clean clone),
+Figures of the sign-off run of commit a2860c6 (``.ci/run`` on a clean clone),
 at tt (1.8 V, 27 C), ss (1.71 V, 0 C) and ff (1.89 V, 70 C). Where one
-corner is given, the limit is judged there. Mismatch figures are at tt. Rows
-not met are listed with their causes in signoff/pending.
+corner is given, the limit is judged there. The offset is drawn with
+mismatch at every corner, the other mismatch figures at tt. Rows not met are
+listed with their causes in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -185,26 +186,26 @@ not met are listed with their causes in signoff/pending.
    * - Transfer, nine codes from their best-fit line (LSB)
      - at most 1.5 at tt, 2 at each corner
      - 0.82
-     - 4.29
+     - 4.67
      - 0.49
      - extracted core, not met at ss
    * - Front-end linearity, held current from its best-fit line (% of span)
      - at most 0.5
-     - 0.40
-     - 0.70
+     - 0.39
+     - 0.58
      - 0.31
      - extracted core, not met at ss
    * - Codes at pH 2, 7 and 12
      - no clipped code
      - 42, 150, 255
-     - 39, 152, 255
+     - 40, 152, 255
      - 49, 146, 243
      - extracted core, not met at tt and ss
    * - Offset with mismatch, sigma of 16 samples (LSB)
      - at most 1
-     - 0.66
-     - 
-     - 
+     - 0.81
+     - 0.71
+     - 0.90
      - extracted core
    * - Wake-up, PD release to a settled code (us)
      - at most 3
@@ -226,15 +227,15 @@ not met are listed with their causes in signoff/pending.
      - extracted core, logic as kit cells
    * - Least phase margin of the feedback loops (degrees)
      - at least 45
-     - 51.2
-     - 47.8
-     - 50.7
+     - 52.7
+     - 54.5
+     - 51.6
      - extracted core
    * - Model codes against transistor codes, nine inputs (LSB)
      - at most 1
-     - 0
-     - 2
      - 1
+     - 2
+     - 0
      - model against extracted core, not met at ss
    * - Model DNL, nominal devices (LSB)
      - at most 0.25 (project row)
@@ -290,12 +291,12 @@ derate.
 
 DNL and INL of the model over all 256 codes, with the DAC bit currents, sink
 and mirror of four mismatch samples at tt (model_dnl bench, figures from the
-model, sign-off run of 1ecdd0d, made by ``python3 -m hakion.plots``).
+model, sign-off run of a2860c6, made by ``python3 -m hakion.plots``).
 
 Run log
 -------
 
-Figures of the sign-off run of commit 1ecdd0d (``.ci/run`` on a clean clone).
+Figures of the sign-off run of commit a2860c6 (``.ci/run`` on a clean clone).
 The core is simulated as its Magic extraction, every other block on its
 schematic, and the wake bench runs the logic as kit cells at transistor level.
 
@@ -308,11 +309,11 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - ff
    * - transfer: fit_error_lsb
      - 0.82
-     - 4.29
+     - 4.67
      - 0.49
    * - transfer: hold_fit_error_pct
-     - 0.40
-     - 0.70
+     - 0.39
+     - 0.58
      - 0.31
    * - transfer: code slope (codes a pH)
      - 21.3
@@ -320,20 +321,20 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 19.4
    * - transfer: codes at pH 2, 7 and 12
      - 42, 150, 255
-     - 39, 152, 255
+     - 40, 152, 255
      - 49, 146, 243
    * - transfer: reset pedestal (mV)
      - -8.17
      - -8.84
      - -7.63
-   * - loops: conveyor UGB (MHz) and margin (degrees)
+   * - loops: conveyor UGB (MHz) and margin (degrees), lowest pixel current
      - 8.4, 78.2
-     - 6.6, 74.4
+     - 6.6, 74.8
      - 10.7, 78.1
-   * - loops: auto-zero UGB (MHz) and margin (degrees)
-     - 4.1, 51.2
-     - 4.0, 47.8
-     - 4.1, 50.7
+   * - loops: auto-zero UGB (MHz) and margin (degrees), reference gate at VRST
+     - 3.9, 52.7
+     - 3.8, 54.5
+     - 4.0, 51.6
    * - loops: DAC reference loop UGB (MHz) and margin (degrees)
      - 0.98, 71.1
      - 0.96, 60.4
@@ -345,7 +346,7 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
    * - comparator: threshold (nA), rest level (V)
      - 5.2, 0.879
      - 5.7, 0.881
-     - 73.0, 0.890
+     - 73.6, 0.890
    * - comparator: C range (V)
      - 0.66 to 1.05
      - 0.62 to 1.07
@@ -360,12 +361,12 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 40.9
    * - bias: fast path settled (us), DAC unit move over the conversion (%)
      - 0.43, 0.08
-     - 0.43, 0.10
-     - 0.40, 0.02
+     - 0.41, 0.09
+     - 0.40, 0.01
    * - memory: droop over a conversion (LSB), removal in one window
-     - 0.023, 1.08
-     - 0.044, 1.22
-     - 0.0025, 1.07
+     - 0.030, 0.98
+     - 0.054, 0.87
+     - 0.0027, 1.04
    * - reset: worst pedestal at either end of the window (mV)
      - 8.18
      - 8.85
@@ -403,16 +404,15 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 91
      - 288
 
-The offset bench gives 0.66 LSB sigma over 16 samples at tt for the
-conversion that follows a full-scale input, and its two conversions agree
-within 0.5 LSB in 15 of the 16 samples (0.59 LSB in the other). The
-offset_terms bench gives the memory transconductor's input offset as 2.08 mV
-sigma and the hold's pedestal as 0.151 LSB sigma over 16 samples at tt. The
-sign-off run of 4050e6b, whose drawn core had two end dummies fewer on the
-transconductor's loads and so drew other mismatch for its extracted devices,
-gave 0.53 LSB, 0.46 LSB, 2.57 mV and 0.146 LSB. The clamp
-reads 6.9, 4.8 and 8.0 uS at tt,
-ss and ff. The gain from the bus to the held current spreads by 1.30% sigma
+The offset bench gives 0.81, 0.71 and 0.90 LSB sigma over 16 samples at tt,
+ss and ff for the conversion that follows a full-scale input, and at tt its
+two conversions agree within 0.5 LSB in 15 of the 16 samples (0.89 LSB in the
+other). The offset_terms bench gives the memory transconductor's input offset
+as 1.94 mV sigma and the hold's pedestal as 0.138 LSB sigma over 16 samples at
+tt. The sign-off run of 3fbab41, whose drawing differs only by 0.16 um in the
+switch ring but extracts the core's devices in another order and so draws
+other mismatch, gave 0.70, 0.63 and 0.79 LSB. The clamp reads 7.1, 5.6 and
+8.1 uS at tt, ss and ff. The gain from the bus to the held current spreads by 1.30% sigma
 over 16 samples (front-end bench). The noise figure is an estimate from
 .noise of the front end in its sampling state plus the kT/C of the storage
 and hold capacitances, since ngspice has no periodic noise analysis. The
@@ -420,7 +420,7 @@ memory droop row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt
 and ss are printed.
 
 Each ngspice run is one thread. Time of each run in the sign-off run of
-1ecdd0d, from the first file that signoff wrote into the run's folder to the
+a2860c6, from the first file that signoff wrote into the run's folder to the
 last log, on 8 cores with the runs sharing them:
 
 .. list-table::
@@ -432,79 +432,80 @@ last log, on 8 cores with the runs sharing them:
      - Seconds in all
    * - wake
      - 3 corners
-     - 424 to 458
-     - 1325
+     - 555 to 601
+     - 1718
    * - offset
-     - 16 samples at tt
-     - 68 to 78
-     - 1182
+     - 16 samples at each corner
+     - 76 to 151
+     - 4973
    * - model
      - 3 corners, each with its own transfer
-     - 249 to 259
-     - 760
+     - 292 to 328
+     - 919
    * - transfer
      - 3 corners
-     - 207 to 213
-     - 632
+     - 260 to 286
+     - 830
    * - flow
      - once, two threads
-     - 90 (wall)
-     - 90 (wall)
+     - 100 (wall)
+     - 100 (wall)
    * - offset_terms
      - 3 corners and 16 samples
-     - 3 to 5
-     - 77
+     - 4 to 6
+     - 93
    * - comparator
      - 3 corners
-     - 25
-     - 75
+     - 25 to 29
+     - 80
    * - memory
      - 3 corners
-     - 20
-     - 60
+     - 23 to 26
+     - 74
    * - core_stress
      - 3 corners
-     - 9 to 24
-     - 50
+     - 10 to 28
+     - 57
    * - model_dnl
      - 3 corners and 4 samples
-     - 6 to 7
-     - 44
+     - 6 to 8
+     - 46
    * - reset
      - 3 corners
-     - 12 to 14
-     - 40
+     - 13 to 16
+     - 44
    * - frontend
      - 3 corners and 16 samples
-     - 1 to 2
-     - 35
+     - 1 to 4
+     - 42
    * - noise
      - 3 corners
-     - 9 to 10
-     - 29
+     - 11 to 13
+     - 36
    * - bias
      - 3 corners
-     - 9
-     - 27
+     - 11
+     - 32
    * - loops
      - 3 corners
      - 4 to 5
      - 13
    * - pixel
      - 3 corners
-     - 1
-     - 3
+     - 1 to 2
+     - 5
    * - logic
      - once
-     - under 1
-     - under 1
+     - 1
+     - 1
 
-Build, tests and both sign-off runs took 722 s of wall time, and the
-simulations about 74 CPU-minutes. The wake runs are the longest, since the
+Build, tests and both sign-off runs took 1379 s of wall time, and the
+simulations about 151 CPU-minutes. The offset bench takes the most time in all,
+with 48 runs, and the wake runs are the longest single runs, since the
 logic runs there as kit cells at transistor level under Gear at trtol=2.
 
 Plots, each made by ``python3 -m hakion.plots`` from the bench tables of the
-sign-off run of 1ecdd0d unless named otherwise:
+sign-off run of a2860c6 unless named otherwise:
 
 .. image:: transfer_corners.png
 
@@ -523,7 +524,7 @@ bench, extracted core, logic as kit cells at transistor level).
 .. image:: core_layout.png
 
 The drawn core, 157.5 x 32.4 um (5104 um2), made by layout/picture.py from
-the drawing of 1ecdd0d: the conveyor's and the memory's matched groups each
+the drawing of a2860c6: the conveyor's and the memory's matched groups each
 common-centroid on one diffusion with end dummies in rings of their own, the
 compensation capacitor on the left and the storage capacitor on the right. doc/tables_gmid.png holds the
 gm/ID and fT tables at tt (made by hakion.tables).

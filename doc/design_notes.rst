@@ -954,14 +954,20 @@ Auto-zero at ss with mismatch (offset_sigma at every corner)
   On the redrawn core (working runs of 3fbab41) the auto-zero loop has
   52.7, 54.5 and 51.6 degrees at tt, ss and ff, one window removes 0.98,
   0.87 and 1.04 of an error, and offset_sigma reads 0.70, 0.63 and 0.79
-  LSB. At ss the lvt switch still sits only 29 mV above its threshold
-  (24 kOhm for its two fingers), which is enough, since the loop no longer
-  passes large currents through it. The clamp reads 7.1, 5.6 and 8.1 uS
-  at tt, ss and ff (offset_terms). At ss the offset after a full-scale
-  conversion averages 0.85 LSB more than after the warm phase, and 13 of 16
-  samples lie more than 0.5 LSB apart (1.36 at worst); offset_steady_state is
-  judged at tt, where one sample reads 0.78 LSB. That is the previous
-  input's history (see the note on it under Crossings).
+  LSB. The sign-off run of a2860c6, whose only change to the drawing is
+  0.16 um more between the two lvt strips, extracts the core's devices in
+  another order and reads 0.81, 0.71 and 0.90 LSB, so ff keeps about 10%
+  of margin in that draw. At ff the clamp is at its strongest (8.1 uS), and
+  the stored offset there is mostly the clamp's conductance times the
+  transconductor's offset (1.9 mV sigma at tt). At ss the lvt switch sits
+  only 29 mV above its threshold (24 kOhm for its two fingers), which is
+  enough, since the loop no longer passes large currents through it. The
+  clamp reads 7.1, 5.6 and 8.1 uS at tt, ss and ff (offset_terms). At ss the
+  offset after a full-scale conversion averages 0.85 LSB more than after
+  the warm phase, and 13 of 16 samples lie more than 0.5 LSB apart (1.36 at
+  worst, working run of 3fbab41). offset_steady_state is judged at tt, where
+  one sample reads 0.78 LSB (3fbab41) and 0.89 LSB (a2860c6). That is the
+  previous input's history (see the note on it under Crossings).
 
 Two lvt strips too close for KLayout
   With the auto-zero switch and the start switch both lvt, their lvtn
