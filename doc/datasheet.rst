@@ -53,6 +53,8 @@ Operating conditions
      - 0.9 uA, sunk by the macro; the pin sits near 1.15 to 1.35 V
    * - Pixel reset level VRST
      - 0.3 V
+   * - Pixel reset RST, falling edge
+     - at least 300 ns, the whole edge while SELSIG_B is low
    * - Full scale
      - +-0.9 uA at the pixel, 7.03 nA a code, code 128 at zero difference
    * - Bus level
@@ -151,13 +153,17 @@ the logic's input.
 The pixel has three transistors: the 1 x 1 um sensing pfet, an nfet reset
 switch on RST (0.42/0.15 um) and the two-finger select switch. Its reset is
 driven by the chip. RST must fall while SELSIG_B is low (cycles 2 to 11), with
-its whole edge inside that window and the channel running. A release while the
-signal pixel is deselected lets its drain's return to the bus couple onto the
-floating gate. The reset bench releases RST with a 300 ns edge that ends 5 ns
-before the window closes, and one that starts 5 ns after it opens, and reads
-the gate's pedestal while the pixel is selected. The single switch leaves
-about -8 mV on the gate (-7.6 to -8.9 mV over the corners), which moves every
-signal code up by about 23. RST_B is not used by the pixel.
+its whole edge inside that window and the channel running, and the fall must
+take at least 300 ns, the edge that every documented figure assumes. A
+faster fall, such as a logic cell's few nanoseconds, leaves a larger pedestal,
+since less of the switch's channel charge returns to VRST before the switch
+turns off. A release while the signal pixel is deselected lets its drain's
+return to the bus couple onto the floating gate. The reset bench releases RST
+with a 300 ns edge that ends 5 ns before the window closes, and one that starts
+5 ns after it opens, and reads the gate's pedestal while the pixel is selected.
+The single switch leaves about -8 mV on the gate (-7.6 to -8.9 mV over the
+corners), which moves every signal code up by about 23. RST_B is not used by
+the pixel.
 
 Between resets the floating gate leaks through the reset switch's drain
 junction, and falls by 5.0 uV/us at ff and 70 C, 0.07 uV/us at tt and 0.02

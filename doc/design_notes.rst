@@ -626,9 +626,10 @@ Units' drains pumped over VDD
   overshot by 26 mV at ss and 24 mV at ss with low passives. A diode
   switched in by START now takes that charge. The reference drains peak
   under 2.2 V and are back at their level before START falls, and the gate
-  line overshoots by at most 3.5 mV. The DAC units' drains still reach
-  2.7 V at ss during START, over the 1.8 V devices' rating; they are not
-  clamped yet, and this is listed.
+  line overshoots by at most 3.5 mV. The DAC units' drains are still
+  pumped well above VDD during START, at every corner of the whole channel,
+  over the 1.8 V devices' rating; they are not clamped yet, and this is
+  listed.
 
 Offset with mismatch (offset_sigma, first attempt)
   The offset bench gives 30.5 LSB sigma over 16 samples at tt against

@@ -155,7 +155,9 @@ routed block and prints its slack and routing figures. CI runs `.ci/run`.
 Ports, operating conditions, the conversion sequence and the rule for the
 pixel's reset are in doc/datasheet.rst. The pixel's reset switch is driven by
 the chip, and RST must fall while SELSIG_B is low, with its whole edge inside
-that window. The floating gate leaks through the reset switch's drain junction,
+that window. The fall must take at least 300 ns, the edge that the documented
+figures assume, and a faster fall leaves a larger pedestal on the floating gate.
+The floating gate leaks through the reset switch's drain junction,
 so a pixel must be reset at least every 42 conversions at ff and 70 C to stay
 within 0.5 LSB (every 2.7 ms at tt).
 
