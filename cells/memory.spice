@@ -47,8 +47,9 @@ XOFFLEFT LEFT PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * After a long power-down GATE has leaked toward VSS. In the start phase GATE is joined to C
 * with the reference pixel selected, so the storage device, the mirror and the hold form one
 * diode that settles where the hold's current meets the DAC and the sink, and the warm phase
-* only trims the clamp's share. A diode on M would share the pixel current with the mirror's
-* input and leave GATE 85 to 150 mV low. lvt for the same reason as the auto-zero switch.
+* only trims what the DAC's still rising current leaves. A diode on M would share the pixel
+* current with the mirror's input and leave GATE 85 to 150 mV low. lvt for the same reason as
+* the auto-zero switch.
 XSTART GATE START C VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1
 
 * drawn dummies that touch a signal: the inner end gates of the matched strips and of the

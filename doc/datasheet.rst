@@ -142,7 +142,8 @@ phase of seven cycles follows (START high), in which the DAC's reference loop
 is precharged from replicas and the storage gate is joined to node C with the
 reference pixel selected. The storage device, the mirror and the hold then
 settle as one diode at the current that balances C, which brings the storage
-gate within about 15 mV of its level after a long power-down. The logic then
+gate near its level after a long power-down (about 15 mV above it at ss, where
+the DAC's unit current is still rising when START falls). The logic then
 holds the cycle-1 state (reference selected, loop closed) for 15 cycles while
 the bias settles and the auto-zero loop trims the gate. The
 first code is loaded 35 clock edges after release, 2.92 us at the latest
