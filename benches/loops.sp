@@ -5,8 +5,8 @@
 
 .include top/row.spice
 
-* reference gate at the reset level, as the reference pixel's is in cycle 1; the conveyor's
-* run raises it by 45 mV, the -0.9 uA end of full scale
+* The reference pixel's gate sits at the reset level, as it does in cycle 1. The conveyor's
+* run raises it by 45 mV, the -0.9 uA end of full scale.
 .param vrst=0.3
 
 VDD VDD 0 {vdd}

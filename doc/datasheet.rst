@@ -411,20 +411,20 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 91
      - 288
 
-The offset bench gives 0.81, 0.71 and 0.90 LSB sigma over 16 samples at tt,
-ss and ff for the conversion that follows a full-scale input, and at tt its
-two conversions agree within 0.5 LSB in 15 of the 16 samples (0.89 LSB in the
+The offset bench gives 0.81, 0.71 and 0.90 LSB sigma over 16 samples at tt, ss
+and ff for the conversion that follows a full-scale input, and at tt its two
+conversions agree within 0.5 LSB in 15 of the 16 samples (0.89 LSB in the
 other). The offset_terms bench gives the memory transconductor's input offset
 as 1.94 mV sigma and the hold's pedestal as 0.138 LSB sigma over 16 samples at
 tt. The sign-off run of 3fbab41, whose drawing differs only by 0.16 um in the
-switch ring but extracts the core's devices in another order and so draws
-other mismatch, gave 0.70, 0.63 and 0.79 LSB. The clamp reads 7.1, 5.6 and
-8.1 uS at tt, ss and ff. The gain from the bus to the held current spreads by 1.30% sigma
-over 16 samples (front-end bench). The noise figure is an estimate from
-.noise of the front end in its sampling state plus the kT/C of the storage
-and hold capacitances, since ngspice has no periodic noise analysis. The
-memory droop row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt
-and ss are printed.
+switch ring but extracts the core's devices in another order and so draws other
+mismatch, gave 0.70, 0.63 and 0.79 LSB. The clamp reads 7.1, 5.6 and 8.1 uS at
+tt, ss and ff. The gain from the bus to the held current spreads by 1.30% sigma
+over 16 samples (front-end bench). The noise figure is an estimate from .noise
+of the front end in its sampling state plus the kT/C of the storage and hold
+capacitances, since ngspice has no periodic noise analysis. The memory droop
+row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt and ss are
+printed.
 
 Each ngspice run is one thread. Time of each run in the sign-off run of
 a2860c6, from the first file that signoff wrote into the run's folder to the

@@ -93,12 +93,12 @@ signal window removes, and that moves every signal code up by about 23, so
 pH 12 clips at tt and ss. With the transfer bench's inputs interleaved in
 time, the held current at ss also keeps a share of the previous conversion's
 input, which is why frontend_linearity and model_agreement miss there. Both
-are explained in doc/design_notes.rst and listed in signoff/pending. The
-offset rows with mismatch move with the draw: the sign-off run of 3fbab41,
-whose switch ring was 0.16 um narrower, extracted the core's devices in
-another order and so drew other mismatch for them, and gave offset_sigma 0.70 / 0.63 / 0.79 LSB and
-offset_steady_state 0.78 LSB at worst. The drawn core is 5104 um2 (157.5 x
-32.4 um), with every matched group common-centroid on one diffusion.
+are explained in doc/design_notes.rst and listed in signoff/pending. The offset
+rows with mismatch move with the draw: the sign-off run of 3fbab41, whose
+switch ring was 0.16 um narrower, extracted the core's devices in another order
+and so drew other mismatch for them, and gave offset_sigma 0.70 / 0.63 / 0.79
+LSB and offset_steady_state 0.78 LSB at worst. The drawn core is 5104 um2
+(157.5 x 32.4 um), with every matched group common-centroid on one diffusion.
 
 The run took 1379 s of wall time for build, tests and sign-off on 8 cores, and
 its simulations about 151 CPU-minutes; the longest are the 48 offset runs
