@@ -95,9 +95,8 @@ echo "threshold_high_na = $&range_high"
 * of the threshold: the last time before the clock edge that COMP is on the wrong side of
 * half supply (0 where it never is)
 * At ff the release kicks C hard enough that COMP falls at once for either sign, and a net
-* current above the threshold brings it back high only later. Near the threshold COMP can
-* turn again after the edge, since the followers then take the net current from C, so the
-* search stops at the edge.
+* current above the threshold brings it back high only later. The search stops at the edge,
+* where the logic reads COMP.
 let release = 1.5*83.3333n
 set release = "$&release"
 set strobe = 166.467n

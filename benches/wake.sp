@@ -11,12 +11,14 @@
 .param vrst=0.3
 .param tclk=83.3333n
 
-* Gear integration at trtol=2. At the default trtol the registers at transistor level
+* Gear integration at trtol=1. At the default trtol the registers at transistor level
 * dropped clock edges, with a 1 ns step limit too. Trapezoidal steps keep the registers
 * right but ring in the DAC's and the hold's currents into C, which moved the codes by up to
-* 16 at tt. Gear at trtol=2 gives the codes, power and power-down current of trtol=1 at
-* tt and ss in about two thirds of its time. KLU, the sparse solver, and a 5 ns print step.
-.option klu method=gear trtol=2
+* 16 at tt. At trtol=2 the MSB register's slave latch flipped at ff about 2 ns after the
+* clock's falling edge, while its pass gates were off, and three codes read 127 for 214; the
+* register alone, driven with the same clock and data, holds, and trtol=1 reads 214.
+* KLU, the sparse solver, and a 5 ns print step.
+.option klu method=gear trtol=1
 
 * macro: channel and its logic
 XLOGIC VDD VSS CLK PD COMP SEL_REF SEL_SIG AZ_L TRACK_L RSTC_L DAC7 DAC6 DAC5 DAC4 DAC3 DAC2 DAC1 DAC0

@@ -41,7 +41,14 @@ XPARKN X1 AZ VREST VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XPARKP X1 AZ_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * second stage, same current density as the first, so the same trip point
-XP2 X2 PL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=4 mult=4
+* Its load hangs on a bias line of its own, PL2, since X2's rail-to-rail step kicks its
+* load's gate line. On PL, about 8 mV of kick would cut the first stage's current for some
+* 15 ns while the followers take that charge off C, and turn a decision on a few LSB back
+* before the strobe.
+XP2 X2 PL2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=4 mult=4
+* PL2's copy of NL at 2 uA, as PL's, so the units of both lines run at 1 uA
+XNM2 PL2 NL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 mult=2
+XPL2 PL2 PL2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=2 mult=2
 XN2 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.72 l=2 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 nf=1
 
 * output, Y = NOR(X2, RSTC) and OUT = NOR(Y, PD)
@@ -62,11 +69,12 @@ XNR VREST VREST VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4
 * weak clamp of C to VREST while AZ is high (cycle 1)
 * The stored offset is this conductance times the memory transconductor's input offset.
 * The switch sits at the VREST end, so its charge goes into the low-impedance VREST node.
-* 130 kOhm (7.7 uS at tt) keeps C's pole near 16 MHz, since the parked first stage doubles
-* the clamp's view of C. At ss and 0 C the nfet is off at VREST and the lvt pfet carries the
-* clamp. At 0.42 um it added about 70 kOhm there, which raised the auto-zero loop's gain at
-* ss alone; at 0.84 um the loop crosses near 3.9 MHz at every corner.
-XCLAMP C CLAMPEND VSS sky130_fd_pr__res_high_po w=0.35 l=130
+* 180 kOhm, about 5.2 uS at tt with its switch, for a stored offset near 0.6 LSB sigma.
+* The parked first stage doubles the clamp's view of C, which puts C's pole near 12 MHz. The
+* memory's storage capacitor is sized with this resistor, so the auto-zero loop still
+* crosses near 4.2 MHz. At ss and 0 C the nfet is off at VREST and the lvt pfet carries the
+* clamp; at 0.84 um it adds too little there to raise the loop's gain at ss alone.
+XCLAMP C CLAMPEND VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XCLAMPN CLAMPEND AZ VREST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XCLAMPP CLAMPEND AZ_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
@@ -78,9 +86,10 @@ XPRESETP C PRESET_B VREST VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.243
 XPRESETND C PRESET_B C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPRESETPD C PRESET C VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* power-down, local bias off, X1, X2 and VREST to VSS
+* power-down, local bias lines off, X1, X2 and VREST to VSS
 XPDN NL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPDP PL PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XPDP2 PL2 PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPDX X2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPDX1 X1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPDR VREST PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

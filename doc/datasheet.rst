@@ -103,7 +103,7 @@ held by the comparator's reset for the first half; C integrates the
 difference between the held current and the DAC in the second half, and the
 logic reads the comparator at the next rising edge. In cycle 1 the
 comparator's reset is open and its first stage is parked, and C sees only a
-130 kOhm clamp to the replica level VREST, against which the memory's
+180 kOhm clamp to the replica level VREST, against which the memory's
 transconductor also compares C. The auto-zero loop then stores the clamp's
 conductance times the transconductor's input offset.
 

@@ -172,7 +172,7 @@ gmin=1e-15 and convergence
   bench at tt gives the transistors' nine codes exactly (model_agreement
   0 LSB). The wake run at ff does not: see the next note.
 
-Wake at ff: one SAR decision lost at the strobe (wake_up at ff, not met)
+Wake at ff: one SAR decision lost at the strobe (wake_up at ff)
   The wake run at ff strobes 214, 127 and 214, so the post finds no settled
   code and wake_up has no figure at ff. Run again, it gives the same codes.
   Copies of its deck under signoff's own ngspice set-up (hsa mode) strobe
@@ -188,6 +188,18 @@ Wake at ff: one SAR decision lost at the strobe (wake_up at ff, not met)
   release and the SAR register, which any small change of the run can tip,
   and it lies in the comparator and the logic rather than the pixel. It is
   not mended here, and gmin=1e-16 is not used to hide it.
+
+  With the comparator's second stage on its own bias line (see Comparator
+  decision turned back at ff) the wake run at ff reads 127 three times, and
+  wake_us 2.86 us from that wrong code (working run, extracted core). A copy
+  with the MSB register's nodes saved shows DAC7 falling about 2 ns after
+  the clock's falling edge: the register's slave node falls about 1.3 ns
+  after its master has taken the dip in COMP, while both slave pass gates
+  are off. A dfstp_1 alone, driven by the same clock and data as saved from
+  that run, holds, at the bench's options too, and the whole deck at
+  trtol=1 reads 214, 214 and 214 with wake_us 2.86 us (11.4 minutes against
+  8.5 at trtol=2). So the flip is numerical, and the wake bench now runs
+  Gear at trtol=1.
 
 Transfer in an interleaved order (transfer_unclipped and transfer_corners at ss, not met)
   The transfer bench now applies pH 7, 2, 10.75, 4.5, 12, 3.25, 9.5, 5.75
@@ -990,6 +1002,62 @@ Standing sink read through C at the end of the start phase
   before, C sat at the followers' limit near 1.09 V through the start and
   warm phases, so the reading at C never moved there.
 
+Comparator decision turned back at ff (offset_sigma on the code)
+  offset_sigma now holds the code at zero input less 128, so the
+  comparator's decisions count. On the design of bdff927 the offset bench
+  at ff reads 3.05 LSB sigma over 16 samples, codes 8 below to 2 above 128,
+  while the held current less the DAC at 128 and the sink (the residue at
+  C) lies within -1.30 to +2.11 LSB, 0.90 LSB sigma (working run, extracted
+  core). Each sample reads the same code in all three conversions.
+
+  A copy of sample 5's deck (residue +0.19 LSB, code 122) with the
+  comparator's nodes saved shows the decisions at DAC 124 and 123, 4 and 5
+  LSB under the held current, read low. In each decision X2's rise to VDD
+  lifts the comparator's local pfet bias line PL by 8 to 11 mV through XP2's
+  gate, about 5 ns after COMP switches. The first stage's pull-up, on the
+  same line, loses about 1 uA, X1 falls further, the p follower takes that
+  charge off C (C and VREST, whose replica hangs on PL too, dip by 10 to
+  15 mV), and once PL has recovered C sits under its trip point and
+  X1 rises back through X2's trip before the strobe. The same copy with 20
+  pF from PL to VDD reads 127 (sample 12: 126 against 122, residue -1.27
+  LSB); 20 pF on VREST alone reads 121. The design notes' earlier turn-back
+  of COMP 45.5 ns after release at ff (comparator delay, below) is the same
+  kick.
+
+  The attempts, working runs on the extracted core, offset bench with 16
+  samples:
+
+  1. The second stage's load on a bias line of its own, PL2, with its own
+     copy of NL at 2 uA and its own power-down pull-up. PL then moves by
+     less than 0.3 mV in a decision. In a copy of the model's comparator
+     deck at ff, +7, +14 and +28 nA over the threshold turn COMP high 25.9,
+     15.6 and 10.0 ns after release and it stays high to 50 ns, where the
+     design before turned back from +28 nA at 47.1 ns. The comparator
+     bench's threshold reads 1.9, 2.5 and 0.8 nA at tt, ss and ff (5.2, 5.7
+     and 73.6 nA in the sign-off run of a2860c6), and its supply 31.9, 24.8
+     and 44.1 uA. The code offset reads 0.96, 0.81 and 1.06 LSB sigma at tt,
+     ss and ff: every code at ff is now the residue rounded down, within one
+     code, so what is left at ff is the residue (0.90 LSB sigma) and the
+     code's own step. Kept.
+  2. As 1, with the weak clamp at 180 kOhm in place of 130 (l = 180 um):
+     the residue at ff falls to 0.61 LSB sigma and the code offset to 0.82,
+     but the auto-zero loop's gain rises by the same 1.38 and C's pole falls
+     by it, and the loop keeps 38.6, 40.4 and 37.3 degrees at tt, ss and ff,
+     with one window removing 1.75, 1.76 and 1.33 of an error. Not kept
+     alone.
+  3. As 2, with the storage capacitor grown by the same ratio, 37.6 x 37.6
+     um (about 2.8 pF) in place of 32 x 32, the zero resistor unchanged:
+     the loop's gain and crossing come back and the zero moves down with
+     C's pole. On the schematic the margin reads 54.8, 55.1 and 55.1
+     degrees (54.7, 55.7 and 54.2 before); 160 kOhm with 34.4 um gave 52.2
+     to 53.1, and 180 kOhm with 2 pF and a 16.6 um zero resistor 35.5 to
+     39.9. On the drawn core, now 6199 um2, the loop keeps 53.5, 55.2 and
+     52.8 degrees at 4.2 MHz, one window removes 0.98, 0.91 and 0.96 of an
+     error, the clamp reads 5.2 uS at tt, and the code offset reads 0.77,
+     0.70 and 0.81 LSB sigma (residue 0.58, 0.53 and 0.66). The
+     steady-state read at tt lies within 0.43 LSB of the first in every
+     sample (0.89 in the sign-off run of a2860c6). Kept.
+
 Drawn core
 ----------
 
@@ -1495,7 +1563,11 @@ Comparator delay at ff
   and 8.9 ns. Past the edge COMP can turn again: at 1 LSB over the threshold it
   falls 45.5 ns after release at ff, which the logic reads 41.5 ns after
   release at 50% duty, but at the clock's 45% duty the low phase is 45.8 ns.
-  This has not been run in the channel, and it is listed (comparator_duty).
+  That turn was X2's kick on the shared bias line PL (see Comparator
+  decision turned back at ff); with the second stage on its own line, a copy
+  of this deck at ff holds COMP high from 10.0 ns to past 50 ns at +28 nA.
+  The comparator has not been run at the duty limits, and that is listed
+  (comparator_duty).
 
 Mirror mismatch in the model's linearity
   With four mismatch samples at tt the mirror and hold gain spreads from -9.4%

@@ -298,10 +298,10 @@ yet built).
        and offset_sigma read 1.55 LSB.
      - blocks offset_sigma
      - A larger transconductor (pair 6/2 um, loads 0.84/4 um, two fingers
-       each); offset_sigma is met. The clamp of at most 4 uS is not built:
-       with it the transconductor no longer slews the storage gate from the
-       start phase's level within the warm phase, so the clamp stays at
-       130 kOhm and clamp_conductance is listed.
+       each), and a 180 kOhm clamp with a 2.8 pF storage capacitor;
+       offset_sigma is met. The clamp of at most 4 uS is not built: with
+       the start phase of that time the transconductor no longer slewed the
+       storage gate within the warm phase, and clamp_conductance is listed.
      - offset bench (offset_sigma, 16 samples); offset_terms bench
        (transconductor offset, 16 samples); loops and memory benches at the
        corners and the four crossings (design notes)
@@ -410,3 +410,9 @@ yet built).
      - The start switch joins the storage gate to C, the auto-zero and
        start switches are lvt, and the clamp pfet is 0.84 um wide.
      - offset bench at every corner; loops bench at VRST
+   * - N15
+     - At ff the comparator's second stage kicked the first's bias line,
+       turning close decisions back before the strobe (3.05 LSB sigma).
+     - blocks offset_sigma
+     - Second stage's own bias line; 180 kOhm clamp, 2.8 pF storage.
+     - offset bench, every corner
