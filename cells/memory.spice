@@ -12,7 +12,7 @@ XSTORE SOURCE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 * 12 um (about 12 kOhm) also offsets the mirror's input pole and the hold's input node, which
 * sit inside the loop near 20 MHz; the drawing takes it in one straight segment.
 XZERO GATE STORE VSS sky130_fd_pr__res_high_po w=0.35 l=12
-* 37.6 x 37.6 um MIM, about 2.8 pF: with the storage and transconductor gm and the comparator's
+* 37.6 x 37.6 um MIM, about 2.9 pF: with the storage and transconductor gm and the comparator's
 * 180 kOhm clamp on C it sets the loop near 4.2 MHz; it scales with that clamp
 XHOLD STORE VSS sky130_fd_pr__cap_mim_m3_1 w=37.6 l=37.6 m=1
 

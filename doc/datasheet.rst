@@ -101,7 +101,9 @@ Every conversion has the same twelve cycles. The rising clock edge starts a
 cycle. In the SAR cycles the DAC moves at the rising edge while node C is
 held by the comparator's reset for the first half; C integrates the
 difference between the held current and the DAC in the second half, and the
-logic reads the comparator at the next rising edge. In cycle 1 the
+logic reads the comparator at the next rising edge. The comparator's second
+stage has a bias line of its own, so its output step does not move the first
+stage's current while the decision waits for that edge. In cycle 1 the
 comparator's reset is open and its first stage is parked, and C sees only a
 180 kOhm clamp to the replica level VREST, against which the memory's
 transconductor also compares C. The auto-zero loop then stores the clamp's
@@ -175,7 +177,7 @@ power-of-two period), and every 2.7 ms at tt.
 Electrical characteristics
 --------------------------
 
-Figures of the sign-off run of commit a2860c6 (``.ci/run`` on a clean clone),
+Figures of the sign-off run of commit 62c9076 (``.ci/run`` on a clean clone),
 at tt (1.8 V, 27 C), ss (1.71 V, 0 C) and ff (1.89 V, 70 C). Where one
 corner is given, the limit is judged there. The offset is drawn with
 mismatch at every corner, the other mismatch figures at tt. Rows not met are
@@ -193,57 +195,57 @@ listed with their causes in signoff/pending.
    * - Transfer, nine codes from their best-fit line (LSB)
      - at most 1.5 at tt, 2 at each corner
      - 0.82
-     - 4.67
+     - 4.82
      - 0.49
      - extracted core, not met at ss
    * - Front-end linearity, held current from its best-fit line (% of span)
      - at most 0.5
      - 0.39
-     - 0.58
-     - 0.31
+     - 0.55
+     - 0.30
      - extracted core, not met at ss
    * - Codes at pH 2, 7 and 12
      - no clipped code
      - 42, 150, 255
-     - 40, 152, 255
+     - 39, 152, 255
      - 49, 146, 243
      - extracted core, not met at tt and ss
-   * - Offset with mismatch, sigma of 16 samples (LSB)
+   * - Offset with mismatch, code at zero input less 128, sigma of 16 samples (LSB)
      - at most 1
+     - 0.77
+     - 0.70
      - 0.81
-     - 0.71
-     - 0.90
      - extracted core
    * - Wake-up, PD release to a settled code (us)
      - at most 3
      - 2.86
      - 2.86
-     - none
-     - extracted core, logic as kit cells, not met at ff
+     - 2.86
+     - extracted core, logic as kit cells
    * - Power at 1 MS/s (mW)
      - at most 0.75 at tt
-     - 0.327
-     - 0.261
-     - 0.433
+     - 0.331
+     - 0.264
+     - 0.438
      - extracted core, logic as kit cells
    * - Power-down current (nA)
      - at most 1000 at ff
-     - 110
-     - 91
-     - 288
+     - 112
+     - 87
+     - 281
      - extracted core, logic as kit cells
    * - Least phase margin of the feedback loops (degrees)
      - at least 45
-     - 52.7
-     - 54.5
-     - 51.6
+     - 53.5
+     - 55.2
+     - 52.8
      - extracted core
    * - Model codes against transistor codes, nine inputs (LSB)
      - at most 1
-     - 1
-     - 2
      - 0
-     - model against extracted core, not met at ss
+     - 1
+     - 1
+     - model against extracted core
    * - Model DNL, nominal devices (LSB)
      - at most 0.25 (project row)
      - 0.031
@@ -252,19 +254,19 @@ listed with their causes in signoff/pending.
      - model
    * - Model DNL with DAC unit mismatch, 4 samples (LSB)
      - at most 0.7 (stretch)
-     - 0.19 to 0.41
+     - 0.19 to 0.31
      - 
      - 
      - model
    * - Model INL, nominal devices, and with mismatch (LSB)
      - none
-     - 0.13; 0.50 to 1.05
+     - 0.13; 0.16 to 0.47
      - 0.34
      - 0
      - model
    * - Model SNDR, sine 0.5 dB under full scale (dB)
      - none
-     - 49.3; 46.0 to 48.5
+     - 49.3; 48.4 to 49.2
      - 48.8
      - 49.4
      - model
@@ -298,12 +300,12 @@ derate.
 
 DNL and INL of the model over all 256 codes, with the DAC bit currents, sink
 and mirror of four mismatch samples at tt (model_dnl bench, figures from the
-model, sign-off run of a2860c6, made by ``python3 -m hakion.plots``).
+model, sign-off run of 62c9076, made by ``python3 -m hakion.plots``).
 
 Run log
 -------
 
-Figures of the sign-off run of commit a2860c6 (``.ci/run`` on a clean clone).
+Figures of the sign-off run of commit 62c9076 (``.ci/run`` on a clean clone).
 The core is simulated as its Magic extraction, every other block on its
 schematic, and the wake bench runs the logic as kit cells at transistor level.
 
@@ -316,32 +318,32 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - ff
    * - transfer: fit_error_lsb
      - 0.82
-     - 4.67
+     - 4.82
      - 0.49
    * - transfer: hold_fit_error_pct
      - 0.39
-     - 0.58
-     - 0.31
+     - 0.55
+     - 0.30
    * - transfer: code slope (codes a pH)
      - 21.3
-     - 21.7
+     - 21.8
      - 19.4
    * - transfer: codes at pH 2, 7 and 12
      - 42, 150, 255
-     - 40, 152, 255
+     - 39, 152, 255
      - 49, 146, 243
    * - transfer: reset pedestal (mV)
      - -8.17
      - -8.84
      - -7.63
    * - loops: conveyor UGB (MHz) and margin (degrees), lowest pixel current
-     - 8.4, 78.2
-     - 6.6, 74.8
-     - 10.7, 78.1
+     - 8.4, 78.1
+     - 6.6, 74.7
+     - 10.6, 78.0
    * - loops: auto-zero UGB (MHz) and margin (degrees), reference gate at VRST
-     - 3.9, 52.7
-     - 3.8, 54.5
-     - 4.0, 51.6
+     - 4.2, 53.5
+     - 4.2, 55.2
+     - 4.2, 52.8
    * - loops: DAC reference loop UGB (MHz) and margin (degrees)
      - 0.98, 71.1
      - 0.96, 60.4
@@ -351,29 +353,29 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
      - 0.19
      - 0.36
    * - comparator: threshold (nA), rest level (V)
-     - 5.2, 0.879
-     - 5.7, 0.881
-     - 73.6, 0.890
+     - 1.9, 0.879
+     - 2.5, 0.881
+     - 0.8, 0.890
    * - comparator: C range (V)
      - 0.66 to 1.05
      - 0.62 to 1.07
      - 0.70 to 1.03
    * - comparator: DAC error 30 ns after a step (LSB)
-     - 0.34
-     - 0.19
-     - 0.25
+     - 0.16
+     - 0.17
+     - 0.11
    * - comparator: supply (uA)
-     - 29.6
-     - 22.9
-     - 40.9
+     - 31.9
+     - 24.8
+     - 44.1
    * - bias: fast path settled (us), DAC unit move over the conversion (%)
      - 0.43, 0.08
      - 0.41, 0.09
      - 0.40, 0.01
    * - memory: droop over a conversion (LSB), removal in one window
-     - 0.030, 0.98
-     - 0.054, 0.87
-     - 0.0027, 1.04
+     - 0.041, 0.98
+     - 0.069, 0.91
+     - 0.0070, 0.96
    * - reset: worst pedestal at either end of the window (mV)
      - 8.18
      - 8.85
@@ -397,29 +399,28 @@ schematic, and the wake bench runs the logic as kit cells at transistor level.
    * - wake: codes after release in 5.6 us
      - 222, 222, 222
      - 223, 224, 224
-     - 214, 127, 214
+     - 214, 214, 214
    * - wake: wake-up time (us)
      - 2.86
      - 2.86
-     - none
+     - 2.86
    * - wake: power (mW)
-     - 0.327
-     - 0.261
-     - 0.433
+     - 0.331
+     - 0.264
+     - 0.438
    * - wake: power-down current (nA)
-     - 110
-     - 91
-     - 288
+     - 112
+     - 87
+     - 281
 
-The offset bench gives 0.81, 0.71 and 0.90 LSB sigma over 16 samples at tt, ss
-and ff for the conversion that follows a full-scale input, and at tt its two
-conversions agree within 0.5 LSB in 15 of the 16 samples (0.89 LSB in the
-other). The offset_terms bench gives the memory transconductor's input offset
-as 1.94 mV sigma and the hold's pedestal as 0.138 LSB sigma over 16 samples at
-tt. The sign-off run of 3fbab41, whose drawing differs only by 0.16 um in the
-switch ring but extracts the core's devices in another order and so draws other
-mismatch, gave 0.70, 0.63 and 0.79 LSB. The clamp reads 7.1, 5.6 and 8.1 uS at
-tt, ss and ff. The gain from the bus to the held current spreads by 1.30% sigma
+The offset bench gives 0.77, 0.70 and 0.81 LSB sigma over 16 samples at tt, ss
+and ff for the code at zero input less 128, in the conversion that follows a
+full-scale input; the held current less the DAC at 128 and the sink spreads
+0.58, 0.53 and 0.66 LSB sigma there, and the codes add their own step. At tt
+the two read conversions agree within 0.43 LSB in every sample. The
+offset_terms bench gives the memory transconductor's input offset as 1.94 mV
+sigma and the hold's pedestal as 0.140 LSB sigma over 16 samples at tt. The
+clamp reads 5.2, 4.3 and 6.0 uS at tt, ss and ff. The gain from the bus to the held current spreads by 1.30% sigma
 over 16 samples (front-end bench). The noise figure is an estimate from .noise
 of the front end in its sampling state plus the kT/C of the storage and hold
 capacitances, since ngspice has no periodic noise analysis. The memory droop
@@ -427,7 +428,7 @@ row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt and ss are
 printed.
 
 Each ngspice run is one thread. Time of each run in the sign-off run of
-a2860c6, from the first file that signoff wrote into the run's folder to the
+62c9076, from the first file that signoff wrote into the run's folder to the
 last log, on 8 cores with the runs sharing them:
 
 .. list-table::
@@ -437,82 +438,82 @@ last log, on 8 cores with the runs sharing them:
      - Runs
      - Seconds a run
      - Seconds in all
-   * - wake
-     - 3 corners
-     - 555 to 601
-     - 1718
    * - offset
      - 16 samples at each corner
-     - 76 to 151
-     - 4973
+     - 93 to 132
+     - 5497
+   * - wake
+     - 3 corners
+     - 745 to 784
+     - 2300
    * - model
      - 3 corners, each with its own transfer
-     - 292 to 328
-     - 919
+     - 352 to 369
+     - 1085
    * - transfer
      - 3 corners
-     - 260 to 286
-     - 830
+     - 294 to 315
+     - 911
    * - flow
      - once, two threads
-     - 100 (wall)
-     - 100 (wall)
+     - 115 (wall)
+     - 115 (wall)
    * - offset_terms
      - 3 corners and 16 samples
-     - 4 to 6
-     - 93
+     - 5 to 7
+     - 110
    * - comparator
      - 3 corners
-     - 25 to 29
-     - 80
+     - 30 to 35
+     - 98
    * - memory
      - 3 corners
-     - 23 to 26
-     - 74
+     - 31 to 34
+     - 95
    * - core_stress
      - 3 corners
-     - 10 to 28
-     - 57
+     - 15 to 37
+     - 72
    * - model_dnl
      - 3 corners and 4 samples
-     - 6 to 8
-     - 46
+     - 7 to 9
+     - 60
    * - reset
      - 3 corners
-     - 13 to 16
-     - 44
+     - 15 to 19
+     - 50
    * - frontend
      - 3 corners and 16 samples
      - 1 to 4
-     - 42
-   * - noise
-     - 3 corners
-     - 11 to 13
-     - 36
+     - 44
    * - bias
      - 3 corners
-     - 11
-     - 32
+     - 12 to 15
+     - 41
+   * - noise
+     - 3 corners
+     - 11 to 15
+     - 39
    * - loops
      - 3 corners
-     - 4 to 5
-     - 13
+     - 5 to 6
+     - 16
    * - pixel
      - 3 corners
      - 1 to 2
-     - 5
+     - 4
    * - logic
      - once
      - 1
      - 1
 
-Build, tests and both sign-off runs took 1379 s of wall time, and the
-simulations about 151 CPU-minutes. The offset bench takes the most time in all,
+Build, tests and both sign-off runs took 1626 s of wall time, and the
+simulations about 176 CPU-minutes. The offset bench takes the most time in all,
 with 48 runs, and the wake runs are the longest single runs, since the
-logic runs there as kit cells at transistor level under Gear at trtol=2.
+logic runs there as kit cells at transistor level under Gear at trtol=1.
 
 Plots, each made by ``python3 -m hakion.plots`` from the bench tables of the
-sign-off run of a2860c6 unless named otherwise:
+sign-off run of 62c9076 unless named otherwise:
 
 .. image:: transfer_corners.png
 
@@ -530,8 +531,8 @@ bench, extracted core, logic as kit cells at transistor level).
 
 .. image:: core_layout.png
 
-The drawn core, 157.5 x 32.4 um (5104 um2), made by layout/picture.py from
-the drawing of a2860c6: the conveyor's and the memory's matched groups each
+The drawn core, 163.1 x 38.0 um (6199 um2), made by layout/picture.py from
+the drawing of 62c9076: the conveyor's and the memory's matched groups each
 common-centroid on one diffusion with end dummies in rings of their own, the
 compensation capacitor on the left and the storage capacitor on the right. doc/tables_gmid.png holds the
 gm/ID and fT tables at tt (made by hakion.tables).

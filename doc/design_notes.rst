@@ -1008,14 +1008,15 @@ Comparator decision turned back at ff (offset_sigma on the code)
   at ff reads 3.05 LSB sigma over 16 samples, codes 8 below to 2 above 128,
   while the held current less the DAC at 128 and the sink (the residue at
   C) lies within -1.30 to +2.11 LSB, 0.90 LSB sigma (working run, extracted
-  core). Each sample reads the same code in all three conversions.
+  core). Fifteen of the samples read the same code after the warm phase
+  and after the full-scale conversion.
 
   A copy of sample 5's deck (residue +0.19 LSB, code 122) with the
   comparator's nodes saved shows the decisions at DAC 124 and 123, 4 and 5
   LSB under the held current, read low. In each decision X2's rise to VDD
   lifts the comparator's local pfet bias line PL by 8 to 11 mV through XP2's
-  gate, about 5 ns after COMP switches. The first stage's pull-up, on the
-  same line, loses about 1 uA, X1 falls further, the p follower takes that
+  gate, within about 5 ns of COMP's switching. The first stage's pull-up,
+  on the same line, loses roughly 1 uA (its gm times the kick), X1 falls further, the p follower takes that
   charge off C (C and VREST, whose replica hangs on PL too, dip by 10 to
   15 mV), and once PL has recovered C sits under its trip point and
   X1 rises back through X2's trip before the strobe. The same copy with 20
@@ -1030,14 +1031,14 @@ Comparator decision turned back at ff (offset_sigma on the code)
   1. The second stage's load on a bias line of its own, PL2, with its own
      copy of NL at 2 uA and its own power-down pull-up. PL then moves by
      less than 0.3 mV in a decision. In a copy of the model's comparator
-     deck at ff, +7, +14 and +28 nA over the threshold turn COMP high 25.9,
+     deck at ff, a net +7, +14 and +28 nA into C turns COMP high 25.9,
      15.6 and 10.0 ns after release and it stays high to 50 ns, where the
      design before turned back from +28 nA at 47.1 ns. The comparator
      bench's threshold reads 1.9, 2.5 and 0.8 nA at tt, ss and ff (5.2, 5.7
      and 73.6 nA in the sign-off run of a2860c6), and its supply 31.9, 24.8
      and 44.1 uA. The code offset reads 0.96, 0.81 and 1.06 LSB sigma at tt,
-     ss and ff: every code at ff is now the residue rounded down, within one
-     code, so what is left at ff is the residue (0.90 LSB sigma) and the
+     ss and ff: every code at ff now lies within one code of the residue
+     rounded down, so what is left at ff is the residue (0.90 LSB sigma) and the
      code's own step. Kept.
   2. As 1, with the weak clamp at 180 kOhm in place of 130 (l = 180 um):
      the residue at ff falls to 0.61 LSB sigma and the code offset to 0.82,
@@ -1046,17 +1047,18 @@ Comparator decision turned back at ff (offset_sigma on the code)
      with one window removing 1.75, 1.76 and 1.33 of an error. Not kept
      alone.
   3. As 2, with the storage capacitor grown by the same ratio, 37.6 x 37.6
-     um (about 2.8 pF) in place of 32 x 32, the zero resistor unchanged:
+     um (about 2.9 pF at tt) in place of 32 x 32, the zero resistor unchanged:
      the loop's gain and crossing come back and the zero moves down with
      C's pole. On the schematic the margin reads 54.8, 55.1 and 55.1
-     degrees (54.7, 55.7 and 54.2 before); 160 kOhm with 34.4 um gave 52.2
+     degrees (54.7, 55.7 and 54.2 before); 160 kOhm with 34.4 um gave 52.0
      to 53.1, and 180 kOhm with 2 pF and a 16.6 um zero resistor 35.5 to
      39.9. On the drawn core, now 6199 um2, the loop keeps 53.5, 55.2 and
      52.8 degrees at 4.2 MHz, one window removes 0.98, 0.91 and 0.96 of an
      error, the clamp reads 5.2 uS at tt, and the code offset reads 0.77,
-     0.70 and 0.81 LSB sigma (residue 0.58, 0.53 and 0.66). The
-     steady-state read at tt lies within 0.43 LSB of the first in every
-     sample (0.89 in the sign-off run of a2860c6). Kept.
+     0.70 and 0.81 LSB sigma (residue 0.58, 0.53 and 0.66), the same
+     figures as in the sign-off run of 62c9076. The steady-state read at tt
+     lies within 0.43 LSB of the first in every sample (0.89 in the
+     sign-off run of a2860c6). Kept.
 
 Drawn core
 ----------
@@ -1463,6 +1465,33 @@ Start phase through C
   the full-scale conversion) at ss and 1.89 V, and 0.24 and 0.25 LSB at ff
   and 1.71 V (working runs).
 
+Clamp of 180 kOhm with a 2.9 pF storage capacitor
+  With the comparator's second stage on its own bias line and the clamp and
+  storage capacitor grown together (see Comparator decision turned back at
+  ff), the loops and memory benches ran at the three corners in the sign-off
+  run of 62c9076 and at the four crossings with ``make crossings`` on the
+  same design, extracted core and schematic blocks.
+
+  =========================  ======  ======  ======  ============  ==========  ===============  ================
+  Figure                     tt      ss      ff      ss_cold_high  ff_hot_low  ss_passives_low  ff_passives_high
+  =========================  ======  ======  ======  ============  ==========  ===============  ================
+  auto-zero crossing, MHz    4.24    4.16    4.25    4.07          4.24        4.61             2.77
+  auto-zero margin, degrees  53.5    55.2    52.8    54.9          53.7        50.9             67.3
+  conveyor crossing, MHz     8.39    6.58    10.65   7.13          9.81        9.89             6.67
+  conveyor margin, degrees   78.1    74.7    78.0    85.3          69.8        61.3             89.3
+  reference crossing, MHz    0.98    0.96    0.89    1.10          0.89        1.10             0.76
+  reference margin, degrees  71.1    60.4    69.2    74.0          66.3        46.6             80.6
+  removal in one window      0.98    0.91    0.96    0.87          0.99        1.31             0.48
+  droop, LSB a conversion    0.041   0.069   0.0070  0.064         0.016       0.040            0.019
+  =========================  ======  ======  ======  ============  ==========  ===============  ================
+
+  The auto-zero loop keeps 50.9 degrees or more at every crossing. The
+  window overshoots to 1.31 at ss with low passives and removes 0.48 at ff
+  with high passives, since the clamp's and the zero's res_high_po and the
+  storage MIM still move the crossing together (2.8 to 4.6 MHz). The
+  comparator's four rows hold at the four crossings, and the reset pedestal
+  reads 7.6 to 8.8 mV there, as at the corners.
+
 Held current remembers the previous input at ss
   With the inputs interleaved, the nine held currents lie 0.40, 0.71 and
   0.31% of span from their line at tt, ss and ff (transfer bench, extracted
@@ -1565,9 +1594,9 @@ Comparator delay at ff
   release at 50% duty, but at the clock's 45% duty the low phase is 45.8 ns.
   That turn was X2's kick on the shared bias line PL (see Comparator
   decision turned back at ff); with the second stage on its own line, a copy
-  of this deck at ff holds COMP high from 10.0 ns to past 50 ns at +28 nA.
-  The comparator has not been run at the duty limits, and that is listed
-  (comparator_duty).
+  of this deck at ff holds COMP high from 10.0 ns to past 50 ns at a net
+  +28 nA. The comparator has not been run at the duty limits, and that is
+  listed (comparator_duty).
 
 Mirror mismatch in the model's linearity
   With four mismatch samples at tt the mirror and hold gain spreads from -9.4%

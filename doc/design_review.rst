@@ -298,7 +298,7 @@ yet built).
        and offset_sigma read 1.55 LSB.
      - blocks offset_sigma
      - A larger transconductor (pair 6/2 um, loads 0.84/4 um, two fingers
-       each), and a 180 kOhm clamp with a 2.8 pF storage capacitor;
+       each), and a 180 kOhm clamp with a 2.9 pF storage capacitor;
        offset_sigma is met. The clamp of at most 4 uS is not built: with
        the start phase of that time the transconductor no longer slewed the
        storage gate within the warm phase, and clamp_conductance is listed.
@@ -414,5 +414,5 @@ yet built).
      - At ff the comparator's second stage kicked the first's bias line,
        turning close decisions back before the strobe (3.05 LSB sigma).
      - blocks offset_sigma
-     - Second stage's own bias line; 180 kOhm clamp, 2.8 pF storage.
+     - Second stage's own bias line; 180 kOhm clamp, 2.9 pF storage.
      - offset bench, every corner

@@ -29,34 +29,37 @@ simulates its extraction.
 
 ## Results
 
-All figures below come from the sign-off run of commit a2860c6 (`.ci/run` on a
+All figures below come from the sign-off run of commit 62c9076 (`.ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` on signoff/core.toml
-and signoff/hakion.toml whole); the commits after it change records only. The
-core (conveyor and memory) is simulated as its Magic extraction, every other
-block on its schematic, and the wake bench runs the logic as kit cells at
-transistor level. That run ended SIGNOFF PASS for the core and SIGNOFF OPEN for
-the channel: every row that fails is in signoff/pending, and all three of the
-channel's planted faults and the core's layout fault are caught.
+and signoff/hakion.toml whole); the commits after it change records, comments
+and the pending list only. The core (conveyor and memory) is simulated as its Magic
+extraction, every other block on its schematic, and the wake bench runs the
+logic as kit cells at transistor level. That run ended SIGNOFF PASS for the
+core and SIGNOFF FAIL for the channel, only because its pending list still
+named model_agreement, offset_steady_state and wake_up, which it met; every
+other row that fails is in signoff/pending, the list no longer names those
+three, and all three of the channel's planted faults and the core's layout
+fault are caught.
 
 Rows of the specification:
 
 | Row | Limit | Figure, tt / ss / ff | Source | Status |
 |---|---|---|---|---|
 | transfer_typical | at most 1.5 LSB, tt | 0.82 LSB | extracted core | met |
-| transfer_corners | at most 2 LSB | 0.82 / 4.67 / 0.49 LSB | extracted core | missed at ss, pending |
-| frontend_linearity | at most 0.5% of span | 0.39 / 0.58 / 0.31% | extracted core | missed at ss, pending |
-| offset_sigma | at most 1 LSB sigma | 0.81 / 0.71 / 0.90 LSB, 16 samples at each corner | extracted core | met |
-| wake_up | at most 3 us | 2.86 / 2.86 us / no figure | extracted core, logic as kit cells | missed at ff, pending |
-| power | at most 0.75 mW, tt | 0.327 mW | extracted core, logic as kit cells | met |
-| powerdown_current | at most 1000 nA, ff | 288 nA | extracted core, logic as kit cells | met |
-| loop_stability | at least 45 degrees | 52.7 / 54.5 / 51.6 degrees | extracted core | met |
-| model_agreement | at most 1 LSB | 1 / 2 / 0 LSB | model against extracted core | missed at ss, pending |
+| transfer_corners | at most 2 LSB | 0.82 / 4.82 / 0.49 LSB | extracted core | missed at ss, pending |
+| frontend_linearity | at most 0.5% of span | 0.39 / 0.55 / 0.30% | extracted core | missed at ss, pending |
+| offset_sigma | at most 1 LSB sigma | 0.77 / 0.70 / 0.81 LSB, code at zero input less 128, 16 samples at each corner | extracted core | met |
+| wake_up | at most 3 us | 2.86 / 2.86 / 2.86 us | extracted core, logic as kit cells | met |
+| power | at most 0.75 mW, tt | 0.331 mW | extracted core, logic as kit cells | met |
+| powerdown_current | at most 1000 nA, ff | 281 nA | extracted core, logic as kit cells | met |
+| loop_stability | at least 45 degrees | 53.5 / 55.2 / 52.8 degrees | extracted core | met |
+| model_agreement | at most 1 LSB | 0 / 1 / 1 LSB | model against extracted core | met |
 | logic_bench | 0 failures | 0 of 573 checks | Icarus, RTL around the model | met |
 | logic_reset | 0 unknown outputs | 0 of 530 checks, RTL and kit-cell netlist | Icarus | met |
 | logic_setup_slack | at least 0 ns | 0.294 ns, slow and fast, 5% derate | stock OpenROAD flow | met |
 | logic_hold_slack | at least 0 ns | 0.084 ns | stock OpenROAD flow | met |
 | logic_route | 0 violations | 0 | stock OpenROAD flow | met |
-| model_dnl (stretch) | at most 0.7 LSB | 0.41 LSB, worst of 4 samples at tt | model, DAC bits from a block run | printed, met |
+| model_dnl (stretch) | at most 0.7 LSB | 0.31 LSB, worst of 4 samples at tt | model, DAC bits from a block run | printed, met |
 | gate_noise (stretch) | at most 0.3 mV | 0.20 / 0.17 / 0.26 mV | extracted core, .noise plus kT/C | printed, met |
 
 The project's own rows, from the same run:
@@ -76,34 +79,33 @@ The project's own rows, from the same run:
 | transfer_unclipped | transfer | 0 clipped codes | 1 / 1 / 0 | extracted core | missed at tt and ss, pending |
 | bias_fast_settle | bias | at most 0.5 us | 0.43 / 0.41 / 0.40 us | schematic | met |
 | bias_fast_start | bias | at least 2 uA | 3.62 / 2.88 / 4.86 uA | schematic | met |
-| bias_dac_error, bias_dac_move | bias | at most 1%, 0.4% | 0.10%, 0.09% at worst | schematic | met |
+| bias_dac_error, bias_dac_move | bias | at most 1%, 0.4% | 0.09%, 0.09% at worst | schematic | met |
 | bias_sink_move, bias_vd_move, bias_lines | bias | at most 0.4%, 0.3 mV, 2% | under 0.0001%, 0.001 mV, 0.003% | schematic | met |
-| memory_droop | memory | at most 0.1 LSB, ff | 0.0027 LSB | extracted core | met |
-| autozero_removal | memory | at least 0.6 | 0.98 / 0.87 / 1.04 | extracted core | met |
+| memory_droop | memory | at most 0.1 LSB, ff | 0.0070 LSB | extracted core | met |
+| autozero_removal | memory | at least 0.6 | 0.98 / 0.91 / 0.96 | extracted core | met |
 | wake_conversions | wake | at least 3 codes | 3 / 3 / 3 | extracted core, logic as kit cells | met |
 | model_nominal_dnl | model_dnl | at most 0.25 LSB | 0.031 / 0.031 / 0 LSB | model | met |
-| offset_steady_state | offset | at most 0.5 LSB in every sample | 0.89 LSB in one of 16 samples at tt | extracted core | missed, pending |
-| clamp_conductance | offset_terms | at most 4 uS | 7.09 / 5.58 / 8.11 uS | schematic comparator | missed, pending |
+| offset_steady_state | offset | at most 0.5 LSB in every sample | 0.43 LSB at worst of 16 samples at tt | extracted core | met |
+| clamp_conductance | offset_terms | at most 4 uS | 5.25 / 4.28 / 5.95 uS | schematic comparator | missed, pending |
 | transconductor_offset | offset_terms | at most 2.5 mV sigma, 16 samples | 1.94 mV, tt | extracted core | met |
-| hold_pedestal | offset_terms | at most 0.15 LSB sigma, 16 samples | 0.138 LSB, tt | schematic hold, extracted core | met |
+| hold_pedestal | offset_terms | at most 0.15 LSB sigma, 16 samples | 0.140 LSB, tt | schematic hold, extracted core | met |
 
 The pixel now has the specification's three transistors. Its single reset
 switch leaves a pedestal of about -8 mV, which no size or edge inside the
 signal window removes, and that moves every signal code up by about 23, so
 pH 12 clips at tt and ss. With the transfer bench's inputs interleaved in
 time, the held current at ss also keeps a share of the previous conversion's
-input, which is why frontend_linearity and model_agreement miss there. Both
-are explained in doc/design_notes.rst and listed in signoff/pending. The offset
-rows with mismatch move with the draw: the sign-off run of 3fbab41, whose
-switch ring was 0.16 um narrower, extracted the core's devices in another order
-and so drew other mismatch for them, and gave offset_sigma 0.70 / 0.63 / 0.79
-LSB and offset_steady_state 0.78 LSB at worst. The drawn core is 5104 um2
-(157.5 x 32.4 um), with every matched group common-centroid on one diffusion.
+input, which is why frontend_linearity misses there. Both are explained in
+doc/design_notes.rst and listed in signoff/pending. The offset is read on the
+code at zero input, so it carries the comparator's decisions and the code's own
+step: the held current less the DAC at 128 and the sink spreads 0.58 / 0.53 /
+0.66 LSB sigma in the same samples. The drawn core is 6199 um2 (163.1 x 38.0
+um), with every matched group common-centroid on one diffusion.
 
-The run took 1379 s of wall time for build, tests and sign-off on 8 cores, and
-its simulations about 151 CPU-minutes; the longest are the 48 offset runs
-(16 samples at each corner, 76 to 151 s each) and the three wake runs, about
-580 s each.
+The run took 1626 s of wall time for build, tests and sign-off on 8 cores, and
+its simulations about 176 CPU-minutes; the longest are the 48 offset runs
+(16 samples at each corner, 93 to 132 s each) and the three wake runs, 745 to
+784 s each, with the logic at transistor level under Gear at trtol=1.
 
 ![transfer at tt](doc/transfer_tt.png)
 
