@@ -94,9 +94,9 @@ echo "threshold_high_na = $&range_high"
 * delay from the release of C to the decision that the logic reads, one LSB to either side
 * of the threshold: the last time before the clock edge that COMP is on the wrong side of
 * half supply (0 where it never is)
-* At ff the release kicks C hard enough that COMP falls at once for either sign, and a net
-* current above the threshold brings it back high only later. The search stops at the edge,
-* where the logic reads COMP.
+* At ff COMP falls at once after the release for either sign, since X2 rests below the
+* output gate's threshold in reset, and a net current above the threshold brings it back
+* high only later. The search stops at the edge, where the logic reads COMP.
 let release = 1.5*83.3333n
 set release = "$&release"
 set strobe = 166.467n

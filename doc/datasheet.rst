@@ -420,11 +420,11 @@ full-scale input; the held current less the DAC at 128 and the sink spreads
 the two read conversions agree within 0.43 LSB in every sample. The
 offset_terms bench gives the memory transconductor's input offset as 1.94 mV
 sigma and the hold's pedestal as 0.140 LSB sigma over 16 samples at tt. The
-clamp reads 5.2, 4.3 and 6.0 uS at tt, ss and ff. The gain from the bus to the held current spreads by 1.30% sigma
-over 16 samples (front-end bench). The noise figure is an estimate from .noise
-of the front end in its sampling state plus the kT/C of the storage and hold
-capacitances, since ngspice has no periodic noise analysis. The memory droop
-row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt and ss are
+clamp reads 5.2, 4.3 and 6.0 uS at tt, ss and ff. The gain from the bus to the
+held current spreads by 1.30% sigma over 16 samples (front-end bench). The
+noise figure is an estimate from .noise of the front end in its sampling state
+plus the kT/C of the storage and hold capacitances, since ngspice has no
+periodic noise analysis. The memory droop row is judged at ff, 1.89 V and 70 C, where leakage is worst; tt and ss are
 printed.
 
 Each ngspice run is one thread. Time of each run in the sign-off run of

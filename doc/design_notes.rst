@@ -1592,11 +1592,12 @@ Comparator delay at ff
   and 8.9 ns. Past the edge COMP can turn again: at 1 LSB over the threshold it
   falls 45.5 ns after release at ff, which the logic reads 41.5 ns after
   release at 50% duty, but at the clock's 45% duty the low phase is 45.8 ns.
-  That turn was X2's kick on the shared bias line PL (see Comparator
-  decision turned back at ff); with the second stage on its own line, a copy
-  of this deck at ff holds COMP high from 10.0 ns to past 50 ns at a net
-  +28 nA. The comparator has not been run at the duty limits, and that is
-  listed (comparator_duty).
+  That turn was X2's kick on the shared bias line PL, now removed (see
+  Comparator decision turned back at ff). The fall at the release itself is
+  not a kick on C: in a copy of this deck at ff with nominal devices C moves
+  by 0.2 mV there, but X2 rests at 0.73 V in reset, below the output NOR's
+  threshold, so COMP falls as soon as RSTC does. The comparator has not been
+  run at the duty limits, and that is listed (comparator_duty).
 
 Mirror mismatch in the model's linearity
   With four mismatch samples at tt the mirror and hold gain spreads from -9.4%

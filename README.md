@@ -32,9 +32,9 @@ simulates its extraction.
 All figures below come from the sign-off run of commit 62c9076 (`.ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` on signoff/core.toml
 and signoff/hakion.toml whole); the commits after it change records, comments
-and the pending list only. The core (conveyor and memory) is simulated as its Magic
-extraction, every other block on its schematic, and the wake bench runs the
-logic as kit cells at transistor level. That run ended SIGNOFF PASS for the
+and the pending list only. The core (conveyor and memory) is simulated as its
+Magic extraction, every other block on its schematic, and the wake bench runs
+the logic as kit cells at transistor level. That run ended SIGNOFF PASS for the
 core and SIGNOFF FAIL for the channel, only because its pending list still
 named model_agreement, offset_steady_state and wake_up, which it met; every
 other row that fails is in signoff/pending, the list no longer names those
